@@ -1,0 +1,35 @@
+* band: transmit frequency at the operating code and its neighbours
+.param txlevel = {vdd}
+.include benches/oscillator.inc
+
+.control
+let low = $opcode - 1
+let high = $opcode + 1
+if low < 0
+  let low = 0
+end
+if high > 15
+  let high = 15
+end
+set code = $&low
+set last = $&high
+while $code <= $last
+  let b0 = $code % 2
+  let b1 = floor($code / 2) % 2
+  let b2 = floor($code / 4) % 2
+  let b3 = floor($code / 8) % 2
+  let l0 = b0 * $vs
+  let l1 = b1 * $vs
+  let l2 = b2 * $vs
+  let l3 = b3 * $vs
+  alter vc0 = $&l0
+  alter vc1 = $&l1
+  alter vc2 = $&l2
+  alter vc3 = $&l3
+  tran 4p 120n 0 4p
+  wrdata band_$code.txt v(tankp) v(tankn) v(vdd)
+  let next = $code + 1
+  set code = $&next
+end
+.endc
+.end

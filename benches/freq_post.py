@@ -1,0 +1,52 @@
+# ============================================================================
+# freq_post.py   oscillation frequency figures for pushing and band
+# ============================================================================
+
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lasquen.band import band_figures, pushing_mhz_per_v
+from lasquen.measure import frequency
+from lasquen.waveform import read_wrdata
+
+WINDOW_NS = 30.0
+
+
+def tank_frequency_mhz(path):
+    time, data = read_wrdata(path, ["vp", "vn", "vdd"])
+    return frequency(time, data["vp"] - data["vn"], WINDOW_NS) * 1e-6, float(data["vdd"].mean())
+
+
+def pushing(folder):
+    points = [tank_frequency_mhz(path)[::-1] for path in folder.glob("push_*.txt")]
+    return [("mhz_per_v", pushing_mhz_per_v(points))]
+
+
+def band(folder):
+    table = {int(path.stem.split("_")[1]): tank_frequency_mhz(path)[0]
+             for path in folder.glob("band_*.txt")}
+    margin, step = band_figures(table)
+    return [("margin_mhz", margin), ("step_mhz", step)]
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("pushing", "band"):
+        print("usage: freq_post.py pushing|band", file=sys.stderr)
+        return 2
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = pushing(folder) if argv[1] == "pushing" else band(folder)
+    except (OSError, ValueError) as error:
+        print(f"freq_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,107 @@
+* trim: tank common mode at the best DR code in each range, in oscillation
+.param txlevel = {vdd}
+.include benches/oscillator.inc
+
+.control
+* DR search by operating point in each range, then a transient at the chosen
+* code. The transient's shift from the operating point is added to every code
+* and the choice is made again, so the code is judged in steady oscillation.
+set worst = -1
+foreach range 1 0
+  let tl = $range * $vs
+  alter vtx = $&tl
+  alter vena = $vs
+  set cmlist = ( )
+  set icmlist = ( )
+  set dr = 0
+  while $dr < 16
+    let d0 = $dr % 2
+    let d1 = floor($dr / 2) % 2
+    let d2 = floor($dr / 4) % 2
+    let d3 = floor($dr / 8) % 2
+    let k0 = d0 * $vs
+    let k1 = d1 * $vs
+    let k2 = d2 * $vs
+    let k3 = d3 * $vs
+    alter vdr0 = $&k0
+    alter vdr1 = $&k1
+    alter vdr2 = $&k2
+    alter vdr3 = $&k3
+    op
+    set cmlist = ( $cmlist $&v(ctap) )
+    set icmlist = ( $icmlist $&i(vct) )
+    let next = $dr + 1
+    set dr = $&next
+  end
+  set cmraw = $cmlist[9]
+  set icmraw = $icmlist[9]
+
+  set pass = 0
+  set shift = 0
+  set tried = -1
+  while $pass < 2
+    set best = 0
+    set berr = 1e9
+    set dr = 0
+    while $dr < 16
+      let ix = $dr + 1
+      set ixs = $&ix
+      let e = abs($cmlist[$ixs] + $shift - $vs / 2)
+      if $&e < $berr
+        set berr = $&e
+        set best = $dr
+      end
+      let next = $dr + 1
+      set dr = $&next
+    end
+    if $best = $tried
+      break
+    end
+    let d0 = $best % 2
+    let d1 = floor($best / 2) % 2
+    let d2 = floor($best / 4) % 2
+    let d3 = floor($best / 8) % 2
+    let k0 = d0 * $vs
+    let k1 = d1 * $vs
+    let k2 = d2 * $vs
+    let k3 = d3 * $vs
+    alter vdr0 = $&k0
+    alter vdr1 = $&k1
+    alter vdr2 = $&k2
+    alter vdr3 = $&k3
+    alter vena = 0
+    tran 4p 90n 0 4p
+    meas tran cmp avg v(tankp) from=60n to=90n
+    meas tran cmn avg v(tankn) from=60n to=90n
+    meas tran icmt avg i(vct) from=60n to=90n
+    let cmt = (cmp + cmn) / 2
+    set cmtran = $&cmt
+    set icmtrim = $&icmt
+    let ib = $best + 1
+    set ibs = $&ib
+    let sh = cmt - $cmlist[$ibs]
+    set shift = $&sh
+    set tried = $best
+    alter vena = $vs
+    let next = $pass + 1
+    set pass = $&next
+  end
+
+  let err = 1000 * abs($cmtran - $vs / 2)
+  echo range $range raw cm $cmraw raw current $icmraw code $tried cm in oscillation $cmtran
+  if $&err > $worst
+    set worst = $&err
+    let rawmv = 1000 * abs($cmraw - $vs / 2)
+    let rawua = 1e6 * abs($icmraw)
+    let trimua = 1e6 * abs($icmtrim)
+    set out_raw_mv = $&rawmv
+    set out_raw_ua = $&rawua
+    set out_trim_ua = $&trimua
+  end
+end
+echo "cm_error_mv = $worst"
+echo "cm_raw_mv = $out_raw_mv"
+echo "icm_raw_ua = $out_raw_ua"
+echo "icm_trim_ua = $out_trim_ua"
+.endc
+.end

@@ -1,0 +1,28 @@
+# ============================================================================
+# __init__.py   Lasquen measurement package
+# ============================================================================
+
+from lasquen.leeson import leeson
+from lasquen.measure import (
+    MeasurementError,
+    envelope,
+    frequency,
+    out_swing_pct,
+    ripple_pct,
+    swing_pp,
+    t90,
+)
+from lasquen.waveform import WaveformError, read_wrdata
+
+__all__ = [
+    "MeasurementError",
+    "WaveformError",
+    "envelope",
+    "frequency",
+    "leeson",
+    "out_swing_pct",
+    "read_wrdata",
+    "ripple_pct",
+    "swing_pp",
+    "t90",
+]

@@ -1,0 +1,96 @@
+# ============================================================================
+# cli.py   command line for testbench measurements
+# ============================================================================
+
+import argparse
+import math
+import sys
+
+from lasquen.leeson import leeson
+from lasquen.measure import frequency, out_swing_pct, ripple_pct, swing_pp, t90
+from lasquen.waveform import read_wrdata
+
+TANK = ("vp", "vn")
+OUTPUTS = ("outp", "outn")
+
+
+def _startup(arguments):
+    vectors = [name.strip() for name in arguments.vectors.split(",")]
+    if vectors[0].lower() != "time":
+        raise ValueError(f"first vector must be time, got {vectors[0]}")
+    names = vectors[1:]
+    for name in TANK:
+        if name not in names:
+            raise ValueError(f"--vectors lacks {name}")
+    outputs = [name for name in OUTPUTS if name in names]
+    if len(outputs) == 1:
+        raise ValueError(f"--vectors has {outputs[0]} without its pair")
+    if outputs and arguments.vdd is None:
+        raise ValueError("--vdd is needed for out_swing_pct")
+
+    time, data = read_wrdata(arguments.file, names)
+    tank = data["vp"] - data["vn"]
+    window = arguments.window
+
+    figures = [
+        ("t90_ns", t90(time, tank, arguments.t_enable, window)),
+        ("swing_mv", swing_pp(time, tank, window) * 1e3),
+        ("ripple_pct", ripple_pct(time, tank, window)),
+        ("freq_ghz", frequency(time, tank, window) * 1e-9),
+    ]
+    if outputs:
+        figures.append(("out_swing_pct", out_swing_pct(
+            time, data["outp"], data["outn"], arguments.vdd, window)))
+    return figures
+
+
+def _leeson(arguments):
+    value = leeson(arguments.f0, 1e6, arguments.q, arguments.noise_factor,
+                   arguments.power, arguments.temp, arguments.flicker_corner)
+    return [("pn_1mhz_dbc", value)]
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="python3 -m lasquen.cli")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    startup = commands.add_parser("startup", help="start-up transient figures")
+    startup.add_argument("file", help="ngspice wrdata file")
+    startup.add_argument("--vectors", required=True,
+                         help="comma list in wrdata order, e.g. time,vp,vn,outp,outn")
+    startup.add_argument("--t-enable", type=float, required=True, help="enable edge in s")
+    startup.add_argument("--vdd", type=float, help="supply in V")
+    startup.add_argument("--window", type=float, default=40.0, help="final window in ns")
+    startup.set_defaults(run=_startup)
+
+    noise = commands.add_parser("leeson", help="phase noise at 1 MHz offset")
+    noise.add_argument("--f0", type=float, required=True, help="oscillation frequency in Hz")
+    noise.add_argument("--q", type=float, required=True, help="loaded tank Q")
+    noise.add_argument("--noise-factor", type=float, required=True)
+    noise.add_argument("--power", type=float, required=True, help="signal power in W")
+    noise.add_argument("--temp", type=float, default=300.0, help="temperature in K")
+    noise.add_argument("--flicker-corner", type=float, default=0.0, help="in Hz")
+    noise.set_defaults(run=_leeson)
+    return parser
+
+
+def main(argv=None):
+    arguments = _parser().parse_args(argv)
+
+    # print nothing unless every figure is good
+    try:
+        figures = arguments.run(arguments)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise ValueError(f"{name} is not finite")
+    except (ValueError, OSError) as error:
+        print(f"lasquen: {arguments.command}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

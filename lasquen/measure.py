@@ -1,0 +1,180 @@
+# ============================================================================
+# measure.py   oscillator start-up and steady-state measurements
+# ============================================================================
+
+import numpy as np
+
+MINIMUM_CYCLES = 10
+T90_FRACTION = 0.9
+DECAY_FRACTION = 0.5
+
+
+class MeasurementError(ValueError):
+    """A waveform from which the figure cannot be measured."""
+
+
+# ----------------------------------------------------------------------------
+# Cycle detection
+# ----------------------------------------------------------------------------
+
+def _signal(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasurementError(f"time and signal shapes differ: {t.shape} {v.shape}")
+    if t.size < 3:
+        raise MeasurementError("fewer than three samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time not increasing")
+    return t, v
+
+
+def _rising_crossings(t, x):
+    """Sample indices just before each rising zero crossing, and the
+    interpolated crossing times."""
+    index = np.flatnonzero((x[:-1] < 0) & (x[1:] >= 0))
+    fraction = -x[index] / (x[index + 1] - x[index])
+    return index, t[index] + fraction * (t[index + 1] - t[index])
+
+
+def envelope(t, v, centre=None):
+    """Per-cycle peak-to-peak of an oscillation.
+
+    A cycle runs from one rising crossing of v - centre to the next, and its
+    peak-to-peak is the largest minus the smallest sample inside it. centre
+    defaults to the mean of v over the run. Returns the cycle mid-times and
+    the peak-to-peak values, in the units of t and v.
+    """
+    t, v = _signal(t, v)
+    x = v - (np.mean(v) if centre is None else float(centre))
+    index, crossing = _rising_crossings(t, x)
+    if index.size < 2:
+        return np.empty(0), np.empty(0)
+
+    # samples index[k]+1 .. index[k+1] form cycle k
+    starts = index[:-1] + 1
+    span = x[: index[-1] + 1]
+    peak = np.maximum.reduceat(span, starts)
+    trough = np.minimum.reduceat(span, starts)
+    return 0.5 * (crossing[:-1] + crossing[1:]), peak - trough
+
+
+def _last_window(t, v, window_ns):
+    t, v = _signal(t, v)
+    window = window_ns * 1e-9
+    if window <= 0:
+        raise MeasurementError(f"window of {window_ns} ns")
+    if t[-1] - t[0] < window:
+        raise MeasurementError(
+            f"run of {(t[-1] - t[0]) * 1e9:.3g} ns is shorter than the {window_ns} ns window"
+        )
+    keep = t >= t[-1] - window
+    return t[keep], v[keep]
+
+
+def _window_envelope(t, v, window_ns):
+    t, v = _last_window(t, v, window_ns)
+    times, amplitude = envelope(t, v)
+    if times.size < MINIMUM_CYCLES:
+        raise MeasurementError(
+            f"{times.size} cycles in the last {window_ns} ns, need {MINIMUM_CYCLES}"
+        )
+    return times, amplitude
+
+
+# ----------------------------------------------------------------------------
+# Steady state
+# ----------------------------------------------------------------------------
+
+def swing_pp(t, v, window_ns=40):
+    """Mean per-cycle peak-to-peak over the last window, in the units of v."""
+    return float(np.mean(_window_envelope(t, v, window_ns)[1]))
+
+
+def ripple_pct(t, v, window_ns=40):
+    """Envelope ripple over the last window, (max - min) / mean in percent."""
+    amplitude = _window_envelope(t, v, window_ns)[1]
+    return float((amplitude.max() - amplitude.min()) / amplitude.mean() * 100)
+
+
+def frequency(t, v, window_ns=40):
+    """Mean frequency in Hz from the rising crossings in the last window."""
+    t, v = _last_window(t, v, window_ns)
+    crossing = _rising_crossings(t, v - np.mean(v))[1]
+    cycles = crossing.size - 1
+    if cycles < MINIMUM_CYCLES:
+        raise MeasurementError(
+            f"{max(cycles, 0)} cycles in the last {window_ns} ns, need {MINIMUM_CYCLES}"
+        )
+    return float(cycles / (crossing[-1] - crossing[0]))
+
+
+def out_swing_pct(t, outp, outn, vdd, window_ns=40):
+    """Smaller of the two outputs' mean peak-to-peak, in percent of vdd.
+
+    An output that makes fewer than the minimum number of cycles in the
+    window is taken at its window maximum minus minimum, so that a held
+    output reads near zero instead of failing.
+    """
+    if not vdd > 0:
+        raise MeasurementError(f"vdd of {vdd}")
+    swings = []
+    for v in (outp, outn):
+        window_t, window_v = _last_window(t, v, window_ns)
+        amplitude = envelope(window_t, window_v)[1]
+        if amplitude.size >= MINIMUM_CYCLES:
+            swings.append(np.mean(amplitude))
+        else:
+            swings.append(np.ptp(window_v))
+    return float(min(swings) / vdd * 100)
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+def t90(t, v, t_enable, window_ns=40, centre=None):
+    """Start-up time in ns from t_enable to 90% of the final amplitude.
+
+    The final amplitude is the mean envelope over the last window. The
+    result is the last rise of the envelope through 90% of it, interpolated
+    between cycles, so the envelope stays above from then on.
+    """
+    t, v = _signal(t, v)
+    window = window_ns * 1e-9
+    if not t[0] <= t_enable < t[-1]:
+        raise MeasurementError(f"enable at {t_enable} s lies outside the run")
+    if window <= 0 or t[-1] - t_enable < window:
+        raise MeasurementError(
+            f"run after enable is shorter than the {window_ns} ns window"
+        )
+
+    times, amplitude = envelope(t, v, centre)
+    final = amplitude[times >= t[-1] - window]
+    if final.size < MINIMUM_CYCLES:
+        raise MeasurementError(f"no oscillation in the last {window_ns} ns")
+    final = np.mean(final)
+
+    after = times > t_enable
+    times, amplitude = times[after], amplitude[after]
+    if final < DECAY_FRACTION * amplitude.max():
+        raise MeasurementError("oscillation decays, no sustained amplitude")
+
+    # last cycle below threshold
+    threshold = T90_FRACTION * final
+    below = np.flatnonzero(amplitude < threshold)
+    if below.size == 0:
+        raise MeasurementError("envelope above 90% from the first cycle, no start-up seen")
+    last = below[-1]
+    if last == amplitude.size - 1:
+        raise MeasurementError("final amplitude not reached")
+
+    fraction = (threshold - amplitude[last]) / (amplitude[last + 1] - amplitude[last])
+    crossing = times[last] + fraction * (times[last + 1] - times[last])
+    if crossing > t[-1] - window:
+        raise MeasurementError(
+            f"envelope below 90% of its final value inside the last {window_ns} ns"
+        )
+    return float((crossing - t_enable) * 1e9)

@@ -1,0 +1,159 @@
+* ============================================================================
+* lasquen_bias.spice   mirrors, replicas, gating and settle pulse
+* ============================================================================
+* Mirror units, shared with lasquen_gm and lasquen_buf:
+*   nmos  w=5  l=0.5        carries 50 uA with its gate at vtailn
+*   pmos  w=10 l=0.25       carries 50 uA with its gate at vtailp
+
+.subckt lasquen_bias vdd vss en tx vgn vgp vtailn vtailn_tx vtailp vtailp_tx
++ vcasn vcasn_tx vcasp vcasp_tx settle
+
+* ----------------------------------------------------------------------------
+* Enable and range logic
+* ----------------------------------------------------------------------------
+xienn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xienp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xibn  enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xibp  enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xntp1 txenb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntp2 txenb tx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntn1 txenb en ntx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntn2 ntx   tx vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xitn  txen txenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xitp  txen txenb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
+* Settle pulse, high for about 15 ns after en rises
+* ----------------------------------------------------------------------------
+xrsd enbuf endly vss sky130_fd_pr__res_high_po w=0.35 l=92    $ 100 k
+xcsd endly vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10           $ 0.2 pF, tau 20 ns
+xrst endly enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ clears the delay while en is low, so a quick re-enable still gets a full pulse
+
+xidn  endlyb endly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xidp  endlyb endly vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspa settleb en     vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspb settleb endlyb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsna settleb en     nst vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnb nst     endlyb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xson settle settleb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsop settle settleb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ----------------------------------------------------------------------------
+* Reference and mirror lines
+* ----------------------------------------------------------------------------
+xdref vtailn vtailn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ nmos unit, vtailn is the iref pin
+xpdn  vtailn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xtgtn vtailn txen  vtailn_tx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgtp vtailn txenb vtailn_tx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdt  vtailn_tx txenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xnpr  vtailp vtailn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ 50 uA into the pmos diode
+xdpr  vtailp vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6    $ pmos unit, short so the tail gates charge in time
+xpup  vtailp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xtgpn vtailp txen  vtailp_tx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgpp vtailp txenb vtailp_tx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xput  vtailp_tx txen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Fast settle of the mirror lines
+* ----------------------------------------------------------------------------
+* While settle is high each line gets four more diode units and four times
+* the current, so it lands at its own level about five times sooner. The
+* nmos boost current comes from a resistor, because no mirror is up yet.
+xbnsw  bnr settleb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbnr   bnr vtailn vss sky130_fd_pr__res_high_po w=0.35 l=5.5                                       $ 5 k, about 200 uA at 1.8 V
+xbnd   bnd bnd vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.62 as=3.62 pd=26.4 ps=26.4       $ four nmos units
+xbndsw bnd settle vtailn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbndpd bnd settleb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xbps   bps vtailn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.62 as=3.62 pd=26.4 ps=26.4       $ four units, 200 uA
+xbpssw vtailp settle bps vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpd   bpd bpd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=7.25 as=7.25 pd=52.9 ps=52.9        $ four pmos units
+xbpdsn bpd settle vtailp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpdsp bpd settleb vtailp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpdpu bpd settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Pair gate bias, diode replicas at 1/16 of one pair device
+* ----------------------------------------------------------------------------
+* The 6.4 k under each diode stands for the tail's drain voltage, so the tail
+* stays out of triode at the slow corner.
+xgns  vgn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 nf=1 ad=2.18 as=2.18 pd=15.6 ps=15.6  $ 37.5 uA
+xgnd  vgn vgn gnr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6      $ one 5 um finger of the 80 um pair device
+xgnr  gnr vss vss sky130_fd_pr__res_high_po w=0.35 l=5.7                                          $ 6.4 k, 0.24 V
+xgnpu vgn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ parked high, the diode's strong direction
+
+xgps  vgp vtailn vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08   $ 37.5 uA
+xgpd  vgp vgp gpr vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.17 as=2.17 pd=15.9 ps=15.9      $ two 5 um fingers of the 160 um pair device
+xgpr  gpr vdd vss sky130_fd_pr__res_high_po w=0.35 l=5.7
+xgppd vgp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ parked low
+
+* Four more replicas join each gate line while settle is high, because the
+* line then carries the coupling caps through the shorted gate resistors.
+xbgsw  bgs settleb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+xbgns  bgn vtailp bgs vdd sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=3 ad=5.8 as=5.8 pd=41.2 ps=41.2    $ 150 uA
+xbgnd  bgn bgn bgnr vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.62 as=3.62 pd=26.4 ps=26.4     $ four replica diodes
+xbgnr  bgnr vss vss sky130_fd_pr__res_high_po w=1.4 l=5.7                                            $ 1.6 k
+xbgntn bgn settle vgn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbgntp bgn settleb vgn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbgnpd bgn settleb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xbgps  bgp vtailn bgq vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.2 ps=21.2      $ 150 uA
+xbgqsw bgq settle vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbgpd  bgp bgp bgpr vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=6.52 as=6.52 pd=47.6 ps=47.6     $ four replica diodes
+xbgpr  bgpr vdd vss sky130_fd_pr__res_high_po w=1.4 l=5.7
+xbgptn bgp settle vgp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbgptp bgp settleb vgp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbgppu bgp settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Cascode gates, 1/10 replicas of the folding legs
+* ----------------------------------------------------------------------------
+* Each replica cascode drains through 0.4 V of resistor, so its drain sits at
+* the tank's level and drain-induced barrier lowering matches the main device.
+xrcp  vdd frp sky130_fd_pr__res_generic_po w=6 l=377                                             $ 10x the 307 leg, same width so the narrow-width term tracks
+xcps1 frp vtailn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6    $ In/20, 60 uA
+xcpd  cpdd vcasp frp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4  $ 1/10 of the cascode
+xcpl  cpdd vcasp vss sky130_fd_pr__res_high_po w=0.35 l=4.9                                         $ 5.7 k, drops 0.4 V so the replica sees the cascode's own Vds
+xcps2 vcasp vtailn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.6 ps=14.6    $ Ic/20, 70 uA
+xcppu vcasp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xrcn  frn vss sky130_fd_pr__res_generic_po w=6 l=377
+xcns1 frn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ Ip/20, 60 uA
+xcnd  cndd vcasn frn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xcnl  vcasn cndd vss sky130_fd_pr__res_high_po w=0.35 l=4.9
+xcns2 vcasn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.25 nf=1 ad=4.06 as=4.06 pd=28.6 ps=28.6  $ Ic/20, 70 uA
+xcnpd vcasn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xrcpt  vdd frpt sky130_fd_pr__res_generic_po w=2 l=387                                            $ 10x the 941 tx leg
+xcpts1 frpt vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 nf=1 ad=0.652 as=0.652 pd=5.08 ps=5.08  $ 22.5 uA
+xcptd  cptdd vcasp_tx frpt vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one finger of the tx cascode
+xcptl  cptdd vcasp_tx vss sky130_fd_pr__res_high_po w=0.35 l=19                                        $ 20 k at 20 uA
+xcpts2 vcasp_tx vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA
+xcptpu vcasp_tx txen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xrcnt  frnt vss sky130_fd_pr__res_generic_po w=2 l=387
+xcnts1 frnt vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 nf=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xcntd  cntdd vcasn_tx frnt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ one finger of the tx cascode
+xcntl  vcasn_tx cntdd vss sky130_fd_pr__res_high_po w=0.35 l=19
+xcnts2 vcasn_tx vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcntpd vcasn_tx txenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+cwl1 vtailn    vss 30f    $ lines run the length of the transconductor
+cwl2 vtailn_tx vss 30f
+cwl3 vtailp    vss 30f
+cwl4 vtailp_tx vss 30f
+cwl5 vcasn     vss 30f
+cwl6 vcasn_tx  vss 30f
+cwl7 vcasp     vss 30f
+cwl8 vcasp_tx  vss 30f
+cwl9 vgn       vss 30f
+cwla vgp       vss 30f
+
+.ends lasquen_bias

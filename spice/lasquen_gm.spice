@@ -1,0 +1,118 @@
+* ============================================================================
+* lasquen_gm.spice   complementary folded transconductor, two slices
+* ============================================================================
+* sensep/sensen take the coupling caps' tank side. The top level ties them to
+* tankp/tankn; the loop-gain bench drives them to open the loop.
+
+.subckt lasquen_gm vdd vss tankp tankn sensep sensen vgn vgp
++ vtailn vtailn_tx vtailp vtailp_tx vcasn vcasn_tx vcasp vcasp_tx
++ settle dr0 dr1 dr2 dr3
+
+* ----------------------------------------------------------------------------
+* Input coupling and gate bias
+* ----------------------------------------------------------------------------
+xccnp sensep gnp sky130_fd_pr__cap_mim_m3_1 w=18 l=18    $ 9x the 75 fF of both nmos gates, kappa 0.9
+xccnn sensen gnn sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xccpp sensep gpp sky130_fd_pr__cap_mim_m3_1 w=29 l=29    $ 9x the 195 fF of both pmos gates
+xccpn sensen gpn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+
+xrbnp vgn gnp vss sky130_fd_pr__res_high_po w=0.35 l=37  $ 40 k, loads the tank by 40 k differential
+xrbnn vgn gnn vss sky130_fd_pr__res_high_po w=0.35 l=37
+xrbpp vgp gpp vss sky130_fd_pr__res_high_po w=0.35 l=37
+xrbpn vgp gpn vss sky130_fd_pr__res_high_po w=0.35 l=37
+
+* R_b bypass while settle is high
+xsinv  settleb settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinvp settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbnpn vgn settle  gnp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbnpp vgn settleb gnp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbnnn vgn settle  gnn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbnnp vgn settleb gnn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbppn vgp settle  gpp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbppp vgp settleb gpp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbpnn vgp settle  gpn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbpnp vgp settleb gpn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
+* Listen slice, nmos pair folding into pmos cascodes
+* ----------------------------------------------------------------------------
+xmnlp fnlp gnp tnl vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.3 as=12.3 pd=89.9 ps=89.9    $ 0.6 mA, gm/Id near 13
+xmnln fnln gnn tnl vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.3 as=12.3 pd=89.9 ps=89.9
+xmtnl tnl vtailn vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=18.1 as=18.1 pd=132 ps=132   $ 24 mirror units, 1.2 mA
+
+xr2lp vdd fnlp sky130_fd_pr__res_generic_po w=6 l=44.1    $ 358, with DR code 8 gives 307 for 0.4 V at 1.3 mA
+xr2ln vdd fnln sky130_fd_pr__res_generic_po w=6 l=44.1
+
+xmcplp tankn vcasp fnlp vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.9 as=23.9 pd=175 ps=175   $ 0.7 mA
+xmcpln tankp vcasp fnln vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.9 as=23.9 pd=175 ps=175
+
+* ----------------------------------------------------------------------------
+* Listen slice, pmos pair folding into nmos cascodes
+* ----------------------------------------------------------------------------
+xmplp fplp gpp tpl vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.9 as=23.9 pd=175 ps=175    $ 0.6 mA
+xmpln fpln gpn tpl vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.9 as=23.9 pd=175 ps=175
+xmtpl tpl vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=24 ad=36.2 as=36.2 pd=257 ps=257   $ 24 mirror units, 1.2 mA
+
+xr1lp fplp vss sky130_fd_pr__res_generic_po w=6 l=37.7    $ 307 for 0.4 V at 1.3 mA
+xr1ln fpln vss sky130_fd_pr__res_generic_po w=6 l=37.7
+
+xmcnlp tankn vcasn fplp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.42 as=9.42 pd=68.8 ps=68.8    $ 0.7 mA
+xmcnln tankp vcasn fpln vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.42 as=9.42 pd=68.8 ps=68.8
+
+* ----------------------------------------------------------------------------
+* DR trim, parallel conductance on the listen R2 legs
+* ----------------------------------------------------------------------------
+* A low bit switches its segment in. Code 8 leaves seven units of 15 k in
+* parallel with each R2 leg, and one unit moves the cascode current by ~14 uA.
+xsd0p vdd dr0 dd0p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsd0n vdd dr0 dd0n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsd1p vdd dr1 dd1p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsd1n vdd dr1 dd1n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsd2p vdd dr2 dd2p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+xsd2n vdd dr2 dd2n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+xsd3p vdd dr3 dd3p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=3.04 as=3.04 pd=23 ps=23
+xsd3n vdd dr3 dd3n vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=3.04 as=3.04 pd=23 ps=23
+
+xrd0p dd0p fnlp vss sky130_fd_pr__res_high_po w=0.35 l=13.5    $ 15 k
+xrd0n dd0n fnln vss sky130_fd_pr__res_high_po w=0.35 l=13.5
+xrd1p dd1p fnlp vss sky130_fd_pr__res_high_po w=0.7  l=13.5    $ 7.5 k
+xrd1n dd1n fnln vss sky130_fd_pr__res_high_po w=0.7  l=13.5
+xrd2p dd2p fnlp vss sky130_fd_pr__res_high_po w=1.4  l=13.5    $ 3.75 k
+xrd2n dd2n fnln vss sky130_fd_pr__res_high_po w=1.4  l=13.5
+xrd3p dd3p fnlp vss sky130_fd_pr__res_high_po w=2.8  l=13.5    $ 1.9 k
+xrd3n dd3n fnln vss sky130_fd_pr__res_high_po w=2.8  l=13.5
+
+* ----------------------------------------------------------------------------
+* Tx slice, 3/8 of the listen pair current at the same density
+* ----------------------------------------------------------------------------
+xmntp fntp gnp tnt vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=5.07 as=5.07 pd=37 ps=37    $ 0.225 mA
+xmntn fntn gnn tnt vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=5.07 as=5.07 pd=37 ps=37
+xmtnt tnt vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.5 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9  $ 9 units, 0.45 mA
+
+xr2tp vdd fntp sky130_fd_pr__res_generic_po w=2 l=38.7  $ 941 for 0.4 V at 0.425 mA
+xr2tn vdd fntn sky130_fd_pr__res_generic_po w=2 l=38.7
+
+xmcptp tankn vcasp_tx fntp vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=10 ad=3.99 as=3.99 pd=30.7 ps=30.7    $ 0.2 mA, narrow to stay out of weak inversion
+xmcptn tankp vcasp_tx fntn vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=10 ad=3.99 as=3.99 pd=30.7 ps=30.7
+
+xmpttp fptp gpp tpt vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=9.42 as=9.42 pd=68.8 ps=68.8    $ 0.225 mA
+xmpttn fptn gpn tpt vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=9.42 as=9.42 pd=68.8 ps=68.8
+xmtpt tpt vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=9 ad=14.5 as=14.5 pd=103 ps=103    $ 9 units, 0.45 mA
+
+xr1tp fptp vss sky130_fd_pr__res_generic_po w=2 l=38.7
+xr1tn fptn vss sky130_fd_pr__res_generic_po w=2 l=38.7
+
+xmcntp tankn vcasn_tx fptp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=10 ad=1.6 as=1.6 pd=14.5 ps=14.5    $ 0.2 mA
+xmcntn tankp vcasn_tx fptn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=10 ad=1.6 as=1.6 pd=14.5 ps=14.5
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+cwtp tankp vss 20f    $ cascode drains to the tank pads
+cwtn tankn vss 20f
+cwfa fnlp  vss 10f
+cwfb fnln  vss 10f
+cwfc fplp  vss 10f
+cwfd fpln  vss 10f
+
+.ends lasquen_gm

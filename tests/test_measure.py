@@ -1,0 +1,279 @@
+# ============================================================================
+# test_measure.py   tests of the oscillator measurements and the CLI
+# ============================================================================
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lasquen import cli
+from lasquen.measure import (
+    MeasurementError,
+    envelope,
+    frequency,
+    out_swing_pct,
+    ripple_pct,
+    swing_pp,
+    t90,
+)
+
+F0 = 2.45e9
+STEP = 2e-12
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def timebase(stop, step=STEP):
+    return np.arange(0, stop, step)
+
+
+def growing(tau, start, final, t_enable, stop=200e-9, step=STEP):
+    """Sine whose amplitude relaxes from start to final after t_enable."""
+    t = timebase(stop, step)
+    amplitude = np.where(
+        t < t_enable, start,
+        final - (final - start) * np.exp(-(t - t_enable) / tau))
+    return t, amplitude * np.sin(2 * np.pi * F0 * t)
+
+
+def shaped(t, knots_ns, amplitudes):
+    amplitude = np.interp(t, np.array(knots_ns) * 1e-9, amplitudes)
+    return amplitude * np.sin(2 * np.pi * F0 * t)
+
+
+# ----------------------------------------------------------------------------
+# Envelope
+# ----------------------------------------------------------------------------
+
+def test_envelope_is_peak_to_peak_per_cycle():
+    t = timebase(20e-9)
+    times, amplitude = envelope(t, 0.3 * np.sin(2 * np.pi * F0 * t))
+    assert amplitude == pytest.approx(0.6, rel=1e-3)
+    assert np.diff(times) == pytest.approx(1 / F0, rel=1e-4)
+    assert times.size == math.floor(20e-9 * F0) - 1
+
+
+def test_envelope_cycles_start_on_rising_crossings():
+    t = timebase(5e-9)
+    times = envelope(t, np.sin(2 * np.pi * F0 * t + 1.0), centre=0.0)[0]
+    first_rising = (1 - 1 / (2 * np.pi)) / F0
+    assert times[0] == pytest.approx(first_rising + 0.5 / F0, rel=1e-4)
+
+
+def test_envelope_about_given_centre():
+    t = timebase(20e-9)
+    v = 0.9 + 0.25 * np.sin(2 * np.pi * F0 * t)
+    assert envelope(t, v, centre=0.9)[1] == pytest.approx(0.5, rel=1e-3)
+    assert envelope(t, v, centre=2.0)[1].size == 0
+
+
+# ----------------------------------------------------------------------------
+# Start-up time
+# ----------------------------------------------------------------------------
+
+def test_t90_exponential_settling():
+    tau, start, final, enable = 4e-9, 1e-3, 0.4, 10e-9
+    t, v = growing(tau, start, final, enable)
+    expected = tau * math.log((final - start) / (0.1 * final)) * 1e9
+    assert t90(t, v, enable) == pytest.approx(expected, abs=0.02)
+
+
+def test_t90_counts_from_enable():
+    tau, final = 3e-9, 0.3
+    early = growing(tau, 1e-4, final, 10e-9)
+    late = growing(tau, 1e-4, final, 30e-9)
+    assert t90(*late, 30e-9) == pytest.approx(t90(*early, 10e-9), abs=0.02)
+
+
+def test_t90_takes_last_rise():
+    t = timebase(150e-9)
+    v = shaped(t, [0, 10, 20, 40, 45, 50, 60, 150],
+               [1e-3, 1e-3, 0.4, 0.4, 0.2, 0.2, 0.4, 0.4])
+    # 0.9 of final is met at 0.8 of the 50 to 60 ns ramp
+    assert t90(t, v, 10e-9) == pytest.approx(48.0, abs=0.05)
+
+
+def test_t90_needs_oscillation():
+    t = timebase(100e-9)
+    with pytest.raises(MeasurementError, match="no oscillation"):
+        t90(t, np.full(t.size, 1e-3), 10e-9)
+
+
+def test_t90_rejects_decay():
+    t = timebase(100e-9)
+    v = 0.4 * np.exp(-t / 10e-9) * np.sin(2 * np.pi * F0 * t)
+    with pytest.raises(MeasurementError, match="decays"):
+        t90(t, v, 0.0)
+
+
+def test_t90_rejects_unsettled_run():
+    t, v = growing(40e-9, 1e-3, 0.4, 10e-9, stop=100e-9)
+    with pytest.raises(MeasurementError, match="inside the last"):
+        t90(t, v, 10e-9)
+
+
+def test_t90_rejects_short_run():
+    t, v = growing(2e-9, 1e-3, 0.4, 10e-9, stop=45e-9)
+    with pytest.raises(MeasurementError, match="shorter"):
+        t90(t, v, 10e-9)
+
+
+def test_t90_rejects_running_oscillator():
+    t, v = growing(2e-9, 0.4, 0.4, 10e-9, stop=100e-9)
+    with pytest.raises(MeasurementError, match="no start-up"):
+        t90(t, v, 10e-9)
+
+
+# ----------------------------------------------------------------------------
+# Steady state
+# ----------------------------------------------------------------------------
+
+def test_swing_uses_last_window():
+    t = timebase(120e-9)
+    v = shaped(t, [0, 60, 62, 120], [0.2, 0.2, 0.35, 0.35])
+    assert swing_pp(t, v) == pytest.approx(0.7, rel=1e-3)
+    assert swing_pp(t, v, window_ns=100) < 0.6
+
+
+def test_ripple_of_modulated_sine():
+    t = timebase(80e-9)
+    depth = 0.05
+    v = 0.3 * (1 + depth * np.sin(2 * np.pi * 100e6 * t)) * np.sin(2 * np.pi * F0 * t)
+    assert ripple_pct(t, v) == pytest.approx(2 * depth * 100, abs=0.3)
+
+
+def test_ripple_of_steady_sine():
+    t = timebase(80e-9)
+    assert ripple_pct(t, 0.3 * np.sin(2 * np.pi * F0 * t)) < 0.1
+
+
+def test_frequency_uses_last_window():
+    t = timebase(100e-9)
+    rate = np.where(t < 50e-9, 2.0e9, 2.5e9)
+    phase = 2 * np.pi * np.cumsum(rate) * STEP
+    assert frequency(t, np.sin(phase)) == pytest.approx(2.5e9, rel=1e-5)
+
+
+def test_frequency_needs_ten_cycles():
+    t = timebase(100e-9, 10e-12)
+    with pytest.raises(MeasurementError, match="cycles"):
+        frequency(t, np.sin(2 * np.pi * 200e6 * t))
+
+
+def test_out_swing_picks_smaller_in_both_orders():
+    t = timebase(60e-9)
+    wave = np.sin(2 * np.pi * F0 * t)
+    full = 0.9 + 0.9 * wave
+    partial = 0.9 - 0.6 * wave
+    expected = 1.2 / 1.8 * 100
+    assert out_swing_pct(t, full, partial, 1.8) == pytest.approx(expected, rel=1e-3)
+    assert out_swing_pct(t, partial, full, 1.8) == pytest.approx(expected, rel=1e-3)
+
+
+def test_out_swing_of_held_output():
+    t = timebase(60e-9)
+    held = np.full(t.size, 1e-4)
+    running = 0.9 + 0.9 * np.sin(2 * np.pi * F0 * t)
+    assert out_swing_pct(t, running, held, 1.8) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("measure", [swing_pp, ripple_pct, frequency])
+def test_window_longer_than_run(measure):
+    t = timebase(30e-9)
+    with pytest.raises(MeasurementError, match="shorter"):
+        measure(t, np.sin(2 * np.pi * F0 * t))
+
+
+def test_garbled_signal():
+    t = timebase(60e-9)
+    v = np.sin(2 * np.pi * F0 * t)
+    v[100] = np.nan
+    with pytest.raises(MeasurementError, match="non-finite"):
+        swing_pp(t, v)
+    with pytest.raises(MeasurementError, match="shapes"):
+        swing_pp(t, v[:-1])
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+VECTORS = "time,vp,vn,outp,outn"
+
+
+def write_startup(path):
+    tau, enable, step = 3e-9, 10e-9, 5e-12
+    t, tank = growing(tau, 1e-3, 0.4, enable, stop=100e-9, step=step)
+    wave = np.sin(2 * np.pi * F0 * t)
+    columns = [0.9 + tank / 2, 0.9 - tank / 2, 0.9 + 0.8 * wave, 0.9 - 0.7 * wave]
+    table = np.column_stack([x for column in columns for x in (t, column)])
+    np.savetxt(path, table, fmt="%.9e")
+    return tau * math.log(0.399 / 0.04) * 1e9
+
+
+def figures(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines())}
+
+
+def test_cli_startup(tmp_path, capsys):
+    path = tmp_path / "startup.txt"
+    expected_t90 = write_startup(path)
+    code = cli.main(["startup", str(path), "--vectors", VECTORS,
+                     "--t-enable", "10e-9", "--vdd", "1.8"])
+    output = capsys.readouterr()
+    assert code == 0, output.err
+    result = figures(output.out)
+    assert list(result) == ["t90_ns", "swing_mv", "ripple_pct", "freq_ghz", "out_swing_pct"]
+    assert result["t90_ns"] == pytest.approx(expected_t90, abs=0.05)
+    assert result["swing_mv"] == pytest.approx(800, rel=2e-3)
+    assert result["ripple_pct"] < 0.5
+    assert result["freq_ghz"] == pytest.approx(2.45, rel=1e-5)
+    assert result["out_swing_pct"] == pytest.approx(1.4 / 1.8 * 100, rel=2e-3)
+
+
+def test_cli_startup_without_outputs(tmp_path, capsys):
+    path = tmp_path / "startup.txt"
+    write_startup(path)
+    table = np.loadtxt(path)[:, :4]
+    np.savetxt(path, table, fmt="%.9e")
+    code = cli.main(["startup", str(path), "--vectors", "time,vp,vn",
+                     "--t-enable", "10e-9"])
+    assert code == 0
+    assert "out_swing_pct" not in figures(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("text", ["", "0 1 0\n", "0 1 0 x 0 1 0 1\n"])
+def test_cli_garbled_file(tmp_path, capsys, text):
+    path = tmp_path / "startup.txt"
+    path.write_text(text)
+    code = cli.main(["startup", str(path), "--vectors", VECTORS,
+                     "--t-enable", "10e-9", "--vdd", "1.8"])
+    output = capsys.readouterr()
+    assert code != 0
+    assert output.out == ""
+    assert "lasquen" in output.err
+
+
+def test_cli_module_missing_file(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "lasquen.cli", "startup", str(tmp_path / "absent.txt"),
+         "--vectors", VECTORS, "--t-enable", "10e-9", "--vdd", "1.8"],
+        cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "cannot read" in result.stderr
+
+
+def test_cli_unsettled_run_prints_nothing(tmp_path, capsys):
+    path = tmp_path / "startup.txt"
+    t, tank = growing(40e-9, 1e-3, 0.4, 10e-9, stop=100e-9, step=5e-12)
+    np.savetxt(path, np.column_stack([t, tank / 2, t, -tank / 2]), fmt="%.9e")
+    code = cli.main(["startup", str(path), "--vectors", "time,vp,vn",
+                     "--t-enable", "10e-9"])
+    output = capsys.readouterr()
+    assert code != 0
+    assert output.out == ""
