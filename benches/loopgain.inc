@@ -9,6 +9,7 @@
 
 ven   enp 0 0
 vtx   txp 0 0
+iinj  olp oln dc 0 ac 0
 
 .control
 alter vtxol = $tl
@@ -21,4 +22,22 @@ meas ac gain find hm at=f0
 let fghz = f0 / 1e9
 echo "gain = $&gain"
 echo "f0_ghz = $&fghz"
+set f0s = $&f0
+set gains = $&gain
+
+* tank impedance at f0 with the loop's drive removed, for |Gm| and its phase
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @iinj[acmag] = 1
+ac lin 3 $f0s $f0s 1
+let z = v(oln) - v(olp)
+let zv = z
+let zmag = mag(zv)
+let rpar = 1 / real(1 / zv)
+let gmms = 1000 * $gains / zmag
+let gmdeg = -180 / pi * cph(zv)
+echo "tank_ohm = $&zmag"
+echo "rp_ohm = $&rpar"
+echo "gm_ms = $&gmms"
+echo "gm_phase_deg = $&gmdeg"
 .endc

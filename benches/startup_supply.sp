@@ -1,0 +1,46 @@
+* startup_supply: transmit start-up 5 us after a 1 us supply ramp
+.param txlevel = {vdd}
+.include benches/oscillator.inc
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Supply ramp and enable edge
+* ----------------------------------------------------------------------------
+* The supply, reference and logic levels ramp from 0 V together. The sources
+* are switched to PWL only after the code search, because that search reads
+* the settled supply at its operating point. en rises at 5 us, when the
+* keeper has not yet brought ctap near half the supply.
+alter @vdd[pwl]   = [ 0 0 1u $vs ]
+alter @iiref[pwl] = [ 0 0 1u 50u ]
+alter @vtx[pwl]   = [ 0 0 1u $tl ]
+alter @vc0[pwl]   = [ 0 0 1u $&l0 ]
+alter @vc1[pwl]   = [ 0 0 1u $&l1 ]
+alter @vc2[pwl]   = [ 0 0 1u $&l2 ]
+alter @vc3[pwl]   = [ 0 0 1u $&l3 ]
+alter @vdr3[pwl]  = [ 0 0 1u $vs ]
+alter @venb[pwl]  = [ 0 0 5u 0 5.0001u $vs ]
+
+* ----------------------------------------------------------------------------
+* Transient, coarse until just before the edge
+* ----------------------------------------------------------------------------
+* With nostepsizelimit set and no tmax given, the step is capped at a fiftieth
+* of the saved span (5 ns). The run pauses at 4.995 us, and on resume the cap
+* is recomputed without the flag, so it falls to tstep (2 ps) for the start-up.
+set nostepsizelimit
+stop when time = 4.995u
+tran 2p 5.15u 4.9u
+delete all
+unset nostepsizelimit
+resume
+
+meas tran ctap_edge find v(ctap) at=5u
+let ctap_mv = 1000 * ctap_edge
+echo "ctap_edge_mv = $&ctap_mv"
+meas tran iavg avg i(vdd) from=5.11u to=5.15u
+let idd = -1000 * iavg
+echo "idd_ma = $&idd"
+wrdata startup.txt v(tankp) v(tankn) v(outp) v(outn) v(vdd)
+.endc
+.end
