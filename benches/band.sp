@@ -13,6 +13,8 @@ if high > 15
 end
 set code = $&low
 set last = $&high
+
+* transient at each code
 while $code <= $last
   let b0 = $code % 2
   let b1 = floor($code / 2) % 2
@@ -26,8 +28,9 @@ while $code <= $last
   alter vc1 = $&l1
   alter vc2 = $&l2
   alter vc3 = $&l3
-  tran 4p 120n 0 4p
-  wrdata band_$code.txt v(tankp) v(tankn) v(vdd)
+  save v(tankp) v(tankn) v(vdd)
+  tran 4p 90n 0 4p
+  wrdata band_{$code}.txt v(tankp) v(tankn) v(vdd)
   let next = $code + 1
   set code = $&next
 end

@@ -13,6 +13,10 @@ from lasquen.leeson import leeson, noise_factor
 
 OFFSET_HZ = 1e6
 
+# The figure is an estimate from Leeson's relation, not a simulated phase
+# noise spectrum. The loaded Q, tank resistance and noise factor come from
+# small-signal runs on the opened loop, and flicker upconversion is left out.
+
 
 def run():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -3,6 +3,8 @@
 .include benches/oscillator.inc
 
 .control
+* The reset re-creates the circuit at the new supply, which drops the
+* operating code and the save list, so both are applied again after it.
 foreach supply 1.62 1.98
   alterparam vdd = $supply
   reset
@@ -18,8 +20,9 @@ foreach supply 1.62 1.98
   alter vc1 = $&l1
   alter vc2 = $&l2
   alter vc3 = $&l3
-  tran 4p 120n 0 4p
-  wrdata push_$supply.txt v(tankp) v(tankn) v(vdd)
+  save v(tankp) v(tankn) v(vdd)
+  tran 4p 90n 0 4p
+  wrdata push_{$supply}.txt v(tankp) v(tankn) v(vdd)
 end
 .endc
 .end

@@ -15,7 +15,8 @@ alter @venb[pwl] = [ 0 0 10n 0 10.1n $vs 110n $vs 110.1n 0 141.25n 0 141.35n $vs
 
 tran 2p 291.25n 0 2p
 
-meas tran swing_before pp v(tankp,tankn) from=90n to=110n
+let tank = v(tankp) - v(tankn)
+meas tran swing_before pp tank from=90n to=110n
 let before_mv = 1000 * swing_before
 echo "swing_before_mv = $&before_mv"
 meas tran iavg avg i(vdd) from=251.25n to=291.25n

@@ -2,6 +2,14 @@
 .param txlevel = {vdd}
 .include benches/oscillator.inc
 
+* ----------------------------------------------------------------------------
+* Time marker
+* ----------------------------------------------------------------------------
+* The run ends on a stop at 5.15 us on this node, not at tstop. Near 5 us a
+* train of 2 ps steps drifts by attoseconds, and a breakpoint that is left
+* that close ahead takes a step too short to converge.
+vmark mark 0 pwl(0 0 10u 10u)
+
 .control
 set num_threads=1
 
@@ -11,7 +19,7 @@ set num_threads=1
 * The supply, reference and logic levels ramp from 0 V together. The sources
 * are switched to PWL only after the code search, because that search reads
 * the settled supply at its operating point. en rises at 5 us, when the
-* keeper has not yet brought ctap near half the supply.
+* keeper has not yet brought ctap to half the supply.
 alter @vdd[pwl]   = [ 0 0 1u $vs ]
 alter @iiref[pwl] = [ 0 0 1u 50u ]
 alter @vtx[pwl]   = [ 0 0 1u $tl ]
@@ -26,13 +34,16 @@ alter @venb[pwl]  = [ 0 0 5u 0 5.0001u $vs ]
 * Transient, coarse until just before the edge
 * ----------------------------------------------------------------------------
 * With nostepsizelimit set and no tmax given, the step is capped at a fiftieth
-* of the saved span (5 ns). The run pauses at 4.995 us, and on resume the cap
-* is recomputed without the flag, so it falls to tstep (2 ps) for the start-up.
+* of the saved span (6 ns). The run pauses 5 ns before the edge, and on resume
+* the cap is recomputed without the flag, so it falls to tstep (2 ps). The
+* pause sits 1 ps off the 2 ps grid so that the edge is reached by a partial
+* step, for the reason given at the marker.
 set nostepsizelimit
-stop when time = 4.995u
-tran 2p 5.15u 4.9u
+stop when time = 4.995001u
+tran 2p 5.2u 4.9u
 delete all
 unset nostepsizelimit
+stop when v(mark) > 5.15u
 resume
 
 meas tran ctap_edge find v(ctap) at=5u

@@ -7,6 +7,7 @@
 * code. The transient's shift from the operating point is added to every code
 * and the choice is made again, so the code is judged in steady oscillation.
 set worst = -1
+save v(ctap) v(tankp) v(tankn) vct#branch
 foreach range 1 0
   let tl = $range * $vs
   alter vtx = $&tl

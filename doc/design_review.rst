@@ -1,0 +1,116 @@
+Lasquen design review
+=====================
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. The faults they showed are listed below with the
+fix that was built and the test or run that now covers each. A second review
+added cases C1 and C2. Figures are from the schematic (transistor level, kit
+models, estimated wire loads) and name the run that made them; records are
+in runs.rst.
+
+The findings and their status are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, measured figure
+   * - R1
+     - Fold-node lag and opened tx legs leave listen loop gain at 0.9 to 1.3
+       at slow_hot, 1.62 V.
+     - blocks loop_gain_listen
+     - Two slices of equal current density, each with its own fold nodes.
+       Legs at 0.4 V instead of 0.3 V, which raised alpha by about 6%. The
+       rows are still missed: see runs.rst, loop gain attempts.
+     - loopgain_tx and loopgain_listen at every corner. slow_hot: tx
+       |Gm| 5.30 mS at -21.3 degrees, gain 1.54; listen 4.05 mS at -22.1
+       degrees, gain 1.21. Pending.
+   * - R2
+     - Tank loading by gate bias resistors and cascode outputs was left out
+       of the 300 ohm budget.
+     - blocks loop_gain_listen
+     - Every loss is in the opened-loop fixture. Gate resistors are 40 k and
+       shorted by the settle pulse.
+     - loopgain benches print rp_ohm: 300 ohm at tt, 311 at slow_hot
+       (transmit). Breakdown in runs.rst.
+   * - R3
+     - A kick placed on the tank decays before the loop has gain, so t90
+       depends on the solver.
+     - breaks start-up verification
+     - A 1 mV offset is held at the transconductor input from power-down on
+       (25 nA into the p-side gate nodes through 40 k). vntol 1 nV, abstol
+       10 fA.
+     - startup benches; fine=1 rerun with half the step and reltol/10 in
+       runs.rst.
+   * - R4
+     - With the divider open in power-down the tank common mode jumps at
+       enable and cuts off the pmos pair.
+     - blocks startup_listen
+     - lasquen_ctap keeps ctap at half the supply with two long pfet diodes
+       (64 nA at ff, 85 C). Gate lines are parked in their diodes' strong
+       direction.
+     - startup_listen at every corner; powerdown.
+   * - R5
+     - The mirror gate lines take about 35 ns to charge from 50 uA.
+     - costs start-up margin
+     - Settle pulse boosts each mirror and gate line with four more diode
+       units and four times the current. Pmos unit shortened to l=0.25.
+     - startup benches; doc/notes/bias-settling.rst. t90 28 ns (transmit)
+       and 44 ns (listen) at tt.
+   * - R6
+     - A buffer budget of 1.1 mA cannot drive 2 x 50 fF at 2.44 GHz and
+       listen overruns 4.5 mA.
+     - blocks supply_current_listen
+     - Buffer budgeted at 1.4 mA, runs in transmit only, outputs held low
+       otherwise.
+     - startup benches: 6.7 mA transmit and 4.09 mA listen at tt.
+   * - R7
+     - A self-biased inverter first stage sits below threshold at
+       slow_cold, 1.62 V.
+     - blocks function_tx
+     - Current-biased nfet pair with res_high_po loads and a tail from the
+       nmos mirror, AC coupled and biased at 0.62 vdd, then AC-coupled
+       self-biased inverters.
+     - function_tx at every corner.
+   * - R8
+     - One DR code trimmed in one range leaves the other range's common mode
+       untrimmed.
+     - blocks tank_cm_mismatch
+     - DR segments sit on the listen R2 legs, which carry current in both
+       ranges. The trim bench searches both ranges and reports the worse.
+     - trim bench, tank_cm and tank_cm_mismatch.
+   * - R9
+     - The capacitance table was inconsistent and the fold lag pulls the
+       frequency down, so code 0 misses the band at slow corners.
+     - blocks band
+     - Fixed capacitor sized from transistor runs (1.0 pF differential).
+       Operating code 8 at tt, 3 at the slow corners, 13 at fast_hot.
+     - band and band_step; band_model rows wait for the model.
+   * - R10
+     - Slow-corner budgets used nominal resistors.
+     - costs margin
+     - Corners run with res and cap high or low as locked.
+     - swing, start-up and tank_cm rows at slow_hot.
+   * - R11
+     - The start-up table summed to 65 ns.
+     - costs margin
+     - Superseded by measured t90.
+     - startup rows.
+   * - C1
+     - The tank common mode judged at rest misses the shift in oscillation,
+       where the nmos and pmos cascodes enter triode differently.
+     - blocks tank_cm
+     - The trim bench picks a code by operating point, adds the shift that a
+       transient shows in steady oscillation, picks again and confirms by
+       transient.
+     - trim bench (cm in oscillation).
+   * - C2
+     - Start-up is only shown after a long power-down; the keeper needs tens
+       of microseconds to charge the centre-tap bypass.
+     - blocks startup rows after a supply ramp
+     - The settle pulse drives ctap from 260 ohm for about 15 ns.
+     - startup_supply and startup_reenable benches.
