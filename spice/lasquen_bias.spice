@@ -83,11 +83,15 @@ xbpdpu bpd settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 * stays out of triode at the slow corner.
 xgns  vgn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 nf=1 ad=2.18 as=2.18 pd=15.6 ps=15.6  $ 37.5 uA
 xgnd  vgn vgn gnr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6      $ one 5 um finger of the 80 um pair device
-xgnr  gnr vss vss sky130_fd_pr__res_high_po w=0.35 l=5.7                                          $ 6.4 k, 0.24 V
+xgnr  gnr gnrs vss sky130_fd_pr__res_high_po w=0.35 l=5.7                                          $ 6.4 k, 0.24 V
+xgnsw gnrs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ opens the stack in power-down
+xgnpu vgn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ parked high, the diode's strong direction
 
 xgps  vgp vtailn vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08   $ 37.5 uA
 xgpd  vgp vgp gpr vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.17 as=2.17 pd=15.9 ps=15.9      $ two 5 um fingers of the 160 um pair device
-xgpr  gpr vdd vss sky130_fd_pr__res_high_po w=0.35 l=5.7
+xgpr  gpr gprs vss sky130_fd_pr__res_high_po w=0.35 l=5.7
+xgpsw gprs enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6      $ opens the stack in power-down
+xgppd vgp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ parked low
 
 * Four more replicas join each gate line while settle is high, because the
 * line then carries the coupling caps through the shorted gate resistors.
