@@ -1,10 +1,10 @@
 Lasquen design review
 =====================
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan. The faults they showed are listed below with the
-fix that was built and the test or run that now covers each. A second review
-added cases C1 and C2. Figures are from the schematic (transistor level, kit
+The faults found in the plan before design work are listed below as R1 to
+R11, with the fix that was built and the test or run that now covers each.
+Cases C1 and C2 came from a second reading of the plan and the
+specification; each was checked here by the simulation named in its row. Figures are from the schematic (transistor level, kit
 models, estimated wire loads) and name the run that made them; records are
 in runs.rst.
 

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import pathlib
 import sys
 
 from lasquen.measure import envelope
@@ -31,6 +32,7 @@ def startup(source, target, title):
     lower.set_xlabel("time, ns")
     lower.legend(loc="lower right")
     figure.tight_layout()
+    pathlib.Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=110)
 
 

@@ -79,17 +79,19 @@ xbpdpu bpd settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 * ----------------------------------------------------------------------------
 * Pair gate bias, diode replicas at 1/16 of one pair device
 * ----------------------------------------------------------------------------
-* The 6.4 k under each diode stands for the tail's drain voltage, so the tail
-* stays out of triode at the slow corner.
+* The 9.6 k under each diode stands for the tail's drain voltage (0.36 V), so
+* the tails stay in saturation at 85 C, where 0.24 V cost the listen tails 10%.
+* The replicas run at the tx pairs' density, 7.5 uA/um; the listen pairs run
+* at 9.4 uA/um, which takes a few millivolts from the listen tails' drain voltage.
 xgns  vgn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 nf=1 ad=2.18 as=2.18 pd=15.6 ps=15.6  $ 37.5 uA
 xgnd  vgn vgn gnr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6      $ one 5 um finger of the 80 um pair device
-xgnr  gnr gnrs vss sky130_fd_pr__res_high_po w=0.35 l=5.7                                          $ 6.4 k, 0.24 V
+xgnr  gnr gnrs vss sky130_fd_pr__res_high_po w=0.35 l=8.6                                          $ 9.6 k, 0.36 V
 xgnsw gnrs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ opens the stack in power-down
 xgnpu vgn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ parked high, the diode's strong direction
 
 xgps  vgp vtailn vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08   $ 37.5 uA
 xgpd  vgp vgp gpr vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.17 as=2.17 pd=15.9 ps=15.9      $ two 5 um fingers of the 160 um pair device
-xgpr  gpr gprs vss sky130_fd_pr__res_high_po w=0.35 l=5.7
+xgpr  gpr gprs vss sky130_fd_pr__res_high_po w=0.35 l=8.6
 xgpsw gprs enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6      $ opens the stack in power-down
 xgppd vgp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ parked low
 
@@ -98,7 +100,7 @@ xgppd vgp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xbgsw  bgs settleb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
 xbgns  bgn vtailp bgs vdd sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=3 ad=5.8 as=5.8 pd=41.2 ps=41.2    $ 150 uA
 xbgnd  bgn bgn bgnr vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.62 as=3.62 pd=26.4 ps=26.4     $ four replica diodes
-xbgnr  bgnr vss vss sky130_fd_pr__res_high_po w=1.4 l=5.7                                            $ 1.6 k
+xbgnr  bgnr vss vss sky130_fd_pr__res_high_po w=1.4 l=8.6                                            $ 2.4 k
 xbgntn bgn settle vgn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbgntp bgn settleb vgn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbgnpd bgn settleb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,7 +108,7 @@ xbgnpd bgn settleb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xbgps  bgp vtailn bgq vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.2 ps=21.2      $ 150 uA
 xbgqsw bgq settle vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbgpd  bgp bgp bgpr vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=6.52 as=6.52 pd=47.6 ps=47.6     $ four replica diodes
-xbgpr  bgpr vdd vss sky130_fd_pr__res_high_po w=1.4 l=5.7
+xbgpr  bgpr vdd vss sky130_fd_pr__res_high_po w=1.4 l=8.6
 xbgptn bgp settle vgp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbgptp bgp settleb vgp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbgppu bgp settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -117,17 +119,17 @@ xbgppu bgp settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 * Each replica cascode drains through 0.4 V of resistor, so its drain sits at
 * the tank's level and drain-induced barrier lowering matches the main device.
 xrcp  vdd frp sky130_fd_pr__res_generic_po w=6 l=377                                             $ 10x the 307 leg, same width so the narrow-width term tracks
-xcps1 frp vtailn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6    $ In/20, 60 uA
+xcps1 frp vtailn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 nf=1 ad=2.18 as=2.18 pd=15.6 ps=15.6    $ In/20, 75 uA
 xcpd  cpdd vcasp frp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4  $ 1/10 of the cascode
-xcpl  cpdd vcasp vss sky130_fd_pr__res_high_po w=0.35 l=4.9                                         $ 5.7 k, drops 0.4 V so the replica sees the cascode's own Vds
-xcps2 vcasp vtailn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.6 ps=14.6    $ Ic/20, 70 uA
+xcpl  cpdd vcasp vss sky130_fd_pr__res_high_po w=0.35 l=6.2                                         $ 7.2 k, drops 0.4 V so the replica sees the cascode's own Vds
+xcps2 vcasp vtailn vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 nf=1 ad=1.6 as=1.6 pd=11.6 ps=11.6    $ Ic/20, 55 uA
 xcppu vcasp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xrcn  frn vss sky130_fd_pr__res_generic_po w=6 l=377
-xcns1 frn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ Ip/20, 60 uA
+xcns1 frn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 nf=1 ad=4.35 as=4.35 pd=30.6 ps=30.6   $ Ip/20, 75 uA
 xcnd  cndd vcasn frn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xcnl  vcasn cndd vss sky130_fd_pr__res_high_po w=0.35 l=4.9
-xcns2 vcasn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.25 nf=1 ad=4.06 as=4.06 pd=28.6 ps=28.6  $ Ic/20, 70 uA
+xcnl  vcasn cndd vss sky130_fd_pr__res_high_po w=0.35 l=6.2
+xcns2 vcasn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.25 nf=1 ad=3.19 as=3.19 pd=22.6 ps=22.6  $ Ic/20, 55 uA
 xcnpd vcasn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xrcpt  vdd frpt sky130_fd_pr__res_generic_po w=2 l=387                                            $ 10x the 941 tx leg

@@ -36,27 +36,27 @@ xsbpnp vgp settleb gpn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.
 * ----------------------------------------------------------------------------
 * Listen slice, nmos pair folding into pmos cascodes
 * ----------------------------------------------------------------------------
-xmnlp fnlp gnp tnl vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.3 as=12.3 pd=89.9 ps=89.9    $ 0.6 mA, gm/Id near 13
+xmnlp fnlp gnp tnl vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.3 as=12.3 pd=89.9 ps=89.9    $ 0.75 mA, gm/Id near 13
 xmnln fnln gnn tnl vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.3 as=12.3 pd=89.9 ps=89.9
-xmtnl tnl vtailn vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=18.1 as=18.1 pd=132 ps=132   $ 24 mirror units, 1.2 mA
+xmtnl tnl vtailn vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=22.6 as=22.6 pd=165 ps=165   $ 30 mirror units, 1.5 mA
 
 xr2lp vdd fnlp sky130_fd_pr__res_generic_po w=6 l=44.1    $ 358, with DR code 8 gives 307 for 0.4 V at 1.3 mA
 xr2ln vdd fnln sky130_fd_pr__res_generic_po w=6 l=44.1
 
-xmcplp tankn vcasp fnlp vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.9 as=23.9 pd=175 ps=175   $ 0.7 mA
+xmcplp tankn vcasp fnlp vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.9 as=23.9 pd=175 ps=175   $ 0.55 mA, the rest of the 1.3 mA leg
 xmcpln tankp vcasp fnln vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.9 as=23.9 pd=175 ps=175
 
 * ----------------------------------------------------------------------------
 * Listen slice, pmos pair folding into nmos cascodes
 * ----------------------------------------------------------------------------
-xmplp fplp gpp tpl vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.9 as=23.9 pd=175 ps=175    $ 0.6 mA
+xmplp fplp gpp tpl vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.9 as=23.9 pd=175 ps=175    $ 0.75 mA
 xmpln fpln gpn tpl vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.9 as=23.9 pd=175 ps=175
-xmtpl tpl vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=24 ad=36.2 as=36.2 pd=257 ps=257   $ 24 mirror units, 1.2 mA
+xmtpl tpl vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.25 nf=30 ad=45.2 as=45.2 pd=322 ps=322   $ 30 mirror units, 1.5 mA
 
 xr1lp fplp vss sky130_fd_pr__res_generic_po w=6 l=37.7    $ 307 for 0.4 V at 1.3 mA
 xr1ln fpln vss sky130_fd_pr__res_generic_po w=6 l=37.7
 
-xmcnlp tankn vcasn fplp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.42 as=9.42 pd=68.8 ps=68.8    $ 0.7 mA
+xmcnlp tankn vcasn fplp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.42 as=9.42 pd=68.8 ps=68.8    $ 0.55 mA
 xmcnln tankp vcasn fpln vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.42 as=9.42 pd=68.8 ps=68.8
 
 * ----------------------------------------------------------------------------
@@ -83,7 +83,7 @@ xrd3p dd3p fnlp vss sky130_fd_pr__res_high_po w=2.8  l=13.5    $ 1.9 k
 xrd3n dd3n fnln vss sky130_fd_pr__res_high_po w=2.8  l=13.5
 
 * ----------------------------------------------------------------------------
-* Tx slice, 3/8 of the listen pair current at the same density
+* Tx slice, 0.3 of the listen pair current, at the replicas' density
 * ----------------------------------------------------------------------------
 xmntp fntp gnp tnt vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=5.07 as=5.07 pd=37 ps=37    $ 0.225 mA
 xmntn fntn gnn tnt vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=5.07 as=5.07 pd=37 ps=37

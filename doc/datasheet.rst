@@ -1,0 +1,161 @@
+Lasquen 2.45 GHz LC oscillator
+==============================
+
+1. Description
+--------------
+
+Lasquen is an LC oscillator macro in SKY130 for the transmitter of a
+battery-assisted RFID tag. It runs from 1.62 to 1.98 V over -40 to 85 C and
+has two ranges. The transmit range delivers a full-swing differential carrier
+to the modulator driver, and the listen range keeps the tank running at low
+current with the buffer held static.
+
+A complementary folded transconductor closes positive feedback around a tank
+of an external centre-tapped coil (2.42 nH, Q of 9.3 at 2.4 GHz), a fixed
+cap_mim_m3_1 capacitor of 1.0 pF and a four-bit bank. Resistor legs R1 and R2
+take the place of the folded current sources, which leaves headroom for the
+cascodes at 1.62 V, and the trim segments DR in the R2 legs null the tank's
+common-mode current. Each input pair is coupled to the tank through
+cap_mim_m3_1 and biased through res_high_po from its own mirror.
+
+Every figure in this datasheet is from the schematic (kit models, junction
+areas and estimated wire loads) and names the run that made it. No layout
+has been drawn yet.
+
+2. Pins
+-------
+
+The pins of the macro are listed below.
+
+==============  =========  ==========================================================
+pin             direction  function
+==============  =========  ==========================================================
+vdd, vss        supply     1.62 to 1.98 V
+iref            input      50 uA reference current, sunk into a diode-connected nfet
+en              input      high runs the oscillator, low powers it down
+tx              input      high selects transmit, low selects listen
+code0..code3    input      bank code, 0 gives the highest frequency
+dr0..dr3        input      common-mode trim, offset binary, 8 is nominal
+tankp, tankn    analog     coil ends
+ctap            analog     coil centre tap, held at half the supply
+outp, outn      output     full-swing carrier in transmit, low otherwise
+==============  =========  ==========================================================
+
+3. Operation
+------------
+
+3.1 Enable and ranges
+~~~~~~~~~~~~~~~~~~~~~
+
+When en rises, a pulse of about 15 ns (settle) shorts the 40 kOhm gate bias
+resistors, adds four diode units to each mirror and gate line and drives the
+centre tap from a 260 Ohm divider. The bias lines, the coupling capacitors
+and the centre-tap bypass are then settled when the oscillation grows, so
+start-up does not depend on how long the macro was powered down.
+
+The listen slice of the transconductor runs whenever en is high. In
+transmit the tx slice adds its tails, legs and cascodes, and the buffer is
+enabled. The slices have their own fold nodes and nearly the same pair
+current density, so the fold pole and the oscillation frequency barely move
+between ranges.
+
+3.2 Frequency
+~~~~~~~~~~~~~
+
+Each step of the bank code lowers the frequency by about 30 MHz. The
+operating code is the one whose transmit frequency lies nearest the band
+centre, 2.44175 GHz. It is 8 at the typical corner, 3 at the slow corners and
+13 at fast_hot.
+
+3.3 Common-mode trim
+~~~~~~~~~~~~~~~~~~~~
+
+The cascode gates come from a 1/10 replica of the folding legs, so the
+systematic common-mode current of the transconductor is nulled whatever the
+sheet resistance. DR trims the rest. Each step of DR adds or removes a
+res_high_po segment in parallel with the listen R2 legs, which carry current
+in both ranges. The best code is found in steady oscillation, because the
+nmos and pmos cascodes shift their average currents differently once they
+swing into triode.
+
+3.4 Power-down
+~~~~~~~~~~~~~~
+
+With en low every current path is open. The gate bias lines are parked in
+their diodes' strong direction behind series switches, and two long pfet
+diodes keep the centre tap near half the supply, so the tank and the
+coupling capacitors need not move at the enable edge.
+
+4. Electrical characteristics
+-----------------------------
+
+RESULTS
+
+5. Circuit
+----------
+
+The blocks are listed below. Each is one SPICE subcircuit in spice/, with
+the reason for each size beside the device.
+
+==============  ============================================================
+block           contents
+==============  ============================================================
+lasquen_gm      listen and tx slices, each an nmos and a pmos pair folding
+                into cascodes through R1 and R2 legs; DR segments; coupling
+                capacitors; gate bias resistors with their settle bypass
+lasquen_bias    nmos and pmos mirrors from iref, a diode replica for each
+                pair's gate line, the 1/10 leg replica for the cascode gates,
+                enable and range gating, and the settle pulse
+lasquen_ctap    7.2 kOhm divider, 1.2 kOhm settle divider, 7.6 pF bypass and
+                the power-down keeper
+lasquen_bank    fixed 1.0 pF capacitor and four binary units switched by
+                nfet_01v8
+lasquen_buf     current-biased nfet pair, then AC-coupled self-biased
+                inverters, driving 50 fF per side in transmit
+lasquen         top level, wiring only
+==============  ============================================================
+
+6. Verification
+---------------
+
+Every bench starts from the settled power-down state with a 1 mV
+differential offset held at the transconductor input, drives the digital
+pins through 500 Ohm with 100 ps edges, and feeds iref from 50 uA with
+1 MOhm in parallel with 0.2 pF. Each bench finds the operating code itself
+by an .ac search on the opened loop. The benches are listed below.
+
+================  =============================================================
+bench             what it measures
+================  =============================================================
+startup_tx        t90, swing, envelope ripple, frequency, supply current and
+                  buffer output swing from the enable edge, transmit
+startup_listen    the same in listen
+startup_supply    t90 with en rising 5 us after a 1 us supply ramp
+startup_reenable  t90 after en is low for one 32 MHz clock period
+loopgain_tx       opened-loop gain, tank resistance and Gm at the zero-phase
+                  frequency, transmit
+loopgain_listen   the same in listen
+band              frequency at the codes bracketing the band, margin and step
+pushing           frequency change over 1.62 to 1.98 V
+trim              tank common mode at the best DR code in each range, judged
+                  in oscillation
+noise             phase noise at 1 MHz, a Leeson estimate from the tank Q and
+                  a noise factor from .noise on the opened loop
+powerdown         supply current with en low
+================  =============================================================
+
+ngspice has no periodic noise analysis, so the phase-noise figure is an
+estimate and not a simulation of the running oscillator.
+
+The start-up transient at the typical corner is shown below
+(``make sim``, schematic).
+
+.. image:: plots/startup_tx_tt.png
+
+7. Open items
+-------------
+
+signoff/pending lists every row that is not met and every part that is not
+built yet. The loop-gain rows are missed at every corner, and the records
+of three attempts are in runs.rst. The Verilog-A model, the control logic,
+the layouts and their planted faults are not built yet.
