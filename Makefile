@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG  := signoff/lasquen.toml
 SIMDIR  := build/signoff/lasquen.sim.startup_tx/spec/startup_tx/tt
 
-.PHONY: setup sim test unit signoff corners clean
+.PHONY: setup sim test unit signoff results clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -39,6 +39,10 @@ unit: setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# the worst figure of every row at every corner, from the last sign-off run
+results: setup
+	$(PYTHON) -m lasquen.results build/signoff/lasquen/spec/values.csv $(CONFIG)
 
 clean:
 	rm -rf build

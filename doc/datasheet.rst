@@ -89,7 +89,50 @@ coupling capacitors need not move at the enable edge.
 4. Electrical characteristics
 -----------------------------
 
-RESULTS
+The figures below are from the schematic, from the sign-off run
+``signoff run signoff/lasquen.toml -j 6`` on commit 20b0532. Typical is tt,
+1.80 V, 27 C; worst is the worst over the four corners (tt, slow_cold,
+slow_hot, fast_hot) and, where the row names them, supplies of 1.62 and
+1.98 V. The limit is the specification's. README.md gives every row at
+every corner.
+
+=====================================  ========  =================  ==========  =======
+parameter                              typical   worst, where       limit       status
+=====================================  ========  =================  ==========  =======
+t90 from enable, transmit              25.9 ns   41.8 ns, fast_hot  <= 100 ns   met
+                                                 1.62 V
+t90 from enable, listen                34.3 ns   94.8 ns, fast_hot  <= 100 ns   met
+                                                 1.62 V
+t90, enable 5 us after supply ramp     26.1 ns   30.5 ns, fast_hot  <= 100 ns   met
+t90 after one clock off                24.7 ns   31.6 ns, fast_hot  <= 100 ns   met
+tank swing, transmit (mV pp diff)      888       682, fast_hot      >= 600      met
+                                                 1.62 V
+tank swing, listen (mV pp diff)        639       393, fast_hot      >= 250      met
+                                                 1.62 V
+envelope ripple, transmit              0.13 %    0.56 %, fast_hot   <= 5 %      met
+envelope ripple, listen                0.15 %    0.83 %, fast_hot   <= 5 %      met
+buffer output swing (% of vdd)         105       104, fast_hot      >= 90       met
+transmit frequency at the code, GHz    2.447     29.9 MHz inside    in band     met
+                                                 band, slow_hot
+bank step at the band edges            30 MHz    34 MHz, slow_cold  <= 40 MHz   met
+supply pushing                         39 MHz/V  62 MHz/V,          <= 80       met
+                                                 slow_cold
+tank common mode from vdd/2            11.4 mV   16.2 mV, tt        <= 60 mV    met
+                                                 mismatch sample
+opened-loop gain, transmit             1.85      1.56, fast_hot     >= 2.0      missed
+opened-loop gain, listen               1.51      1.28, fast_hot     >= 1.5      missed
+supply current, transmit               7.07 mA   (tt only)          <= 8.0 mA   met
+supply current, listen                 4.45 mA   (tt only)          <= 4.5 mA   met
+phase noise at 1 MHz, dBc/Hz, Leeson   -116.0    -114.7, slow_hot   <= -110     met
+                                                                    (stretch)
+power-down current at 85 C             0.29 uA   2.46 uA, fast_hot  <= 1 uA     missed
+                                                                    (stretch)
+=====================================  ========  =================  ==========  =======
+
+The loop-gain rows are missed at slow_hot and fast_hot in both ranges and
+at tt in transmit, though the oscillator starts and settles at every corner
+and supply; runs.rst records four attempts and why the listen row cannot be
+met within the listen current limit with this transconductor.
 
 5. Circuit
 ----------
@@ -156,6 +199,7 @@ The start-up transient at the typical corner is shown below
 -------------
 
 signoff/pending lists every row that is not met and every part that is not
-built yet. The loop-gain rows are missed at every corner, and the records
-of three attempts are in runs.rst. The Verilog-A model, the control logic,
+built yet. The loop-gain rows are missed at slow_hot and fast_hot, and
+the records of four attempts are in runs.rst. The power-down stretch row
+is missed at fast_hot, 85 C. The Verilog-A model, the control logic,
 the layouts and their planted faults are not built yet.

@@ -19,8 +19,14 @@ corner, and by moving one corner setting at a time in a copy of the run deck:
 
 Fix: the resistors under the gate-line replicas went from 6.4 to 9.6 kOhm,
 so the tails see 0.36 V (gain 1.028), and the listen tails went from 24 to
-28 mirror units, 1.4 mA, with the cascode-gate replicas moved to the new split
-of the 1.3 mA leg (70 uA pair, 60 uA cascode). The listen supply current at
-tt is 4.35 mA against the specification's 4.5 mA. The opened-loop gain at
-fast_hot and 1.62 V is now 1.11 in listen and 1.37 in transmit, and the
-listen range starts there.
+30 mirror units, 1.5 mA, with the cascode-gate replicas moved to the new
+split of the 1.3 mA leg (75 uA pair, 55 uA cascode). An intermediate step of
+28 units met the listen current but started in 109 ns at this corner and
+1.62 V, past the 100 ns limit.
+
+With 30 units, ``signoff sim signoff/lasquen.toml startup_listen --corner tt``
+gives a listen supply current of 4.45 mA against the specification's 4.5 mA,
+and the same bench at fast_hot starts in 94.8 ns at 1.62 V.
+``signoff sim signoff/lasquen.toml loopgain_listen --corner fast_hot --at
+vdd=1.62`` now gives 1.14 (|Gm| 4.07 mS, tank 281 ohm), and loopgain_tx the
+same way gives 1.40. All figures are from the schematic.
