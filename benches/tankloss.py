@@ -65,7 +65,7 @@ def rp(folder, name, text):
     path = folder / f"tankloss_{name}.sp"
     path.write_text(text)
     run = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                         capture_output=True, text=True, timeout=600)
+                         capture_output=True, text=True)
     found = re.findall(r"^rp_ohm = ([-+0-9.eE]+)", run.stdout, re.M)
     if run.returncode != 0 or len(found) != 1:
         raise SystemExit(f"tankloss: {path} gave no rp_ohm\n{run.stdout[-2000:]}")

@@ -76,7 +76,9 @@ t90 moves by far less than 1 ns.
 ---------------------
 
 The loop_gain_tx and loop_gain_listen rows are missed. Four attempts were
-recorded, each at tt with the transmit and listen loop gains.
+recorded, each at tt with the transmit and listen loop gains, all on the
+schematic. Attempts 1 to 3 were made on the designs of their time, up to
+commit e2383d9; attempt 2's scratch bench was not kept.
 
 #. Legs at 0.3 V, pair devices 80 um (nmos) and 160 um (pmos), loopgain
    benches through signoff: 1.54 transmit, 1.23 listen.

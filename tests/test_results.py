@@ -37,19 +37,14 @@ def test_row_without_figures_and_stretch_mark():
     assert lines()["own_gain"].endswith("| 1.5 |  |  |  | met |")
 
 
-def test_garbled_value_fails(tmp_path):
+@pytest.mark.parametrize("text", [
+    "row,where,value,unit,netlist\ngain,tt,1.5x,,schematic\n",            # not a number
+    "row,where,value,unit,netlist\ngain,nokit_corner,1.5,,schematic\n",   # unknown corner
+    "name,value\ngain,1.5\n",                                              # wrong header
+])
+def test_unreadable_values_fail(tmp_path, text):
     bad = tmp_path / "values.csv"
-    bad.write_text("row,where,value,unit,netlist\ngain,tt,1.5x,,schematic\n")
-    with pytest.raises(ValueError):
-        read_values(bad)
-
-
-def test_unknown_corner_and_header_fail(tmp_path):
-    bad = tmp_path / "values.csv"
-    bad.write_text("row,where,value,unit,netlist\ngain,nokit_corner,1.5,,schematic\n")
-    with pytest.raises(ValueError):
-        read_values(bad)
-    bad.write_text("name,value\ngain,1.5\n")
+    bad.write_text(text)
     with pytest.raises(ValueError):
         read_values(bad)
 

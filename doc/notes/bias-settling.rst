@@ -16,3 +16,7 @@ centre tap is driven from 260 ohm. The iref pin is now the nmos mirror line
 itself, which removes the charge sharing of a switched line.
 
 The same run then gave t90 of 28 ns in transmit and 44 ns in listen at tt.
+These figures are from the schematic, from ``signoff sim
+signoff/lasquen.toml startup_tx --corner tt`` and startup_listen on the
+designs of that time, up to commit 56a4684; the current figures are in
+README.md.

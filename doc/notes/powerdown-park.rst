@@ -14,4 +14,8 @@ about 0.46 V and oscillation began only after 80 ns (band, tt).
 
 The parks are back, and each replica stack now has a series switch that
 opens it while en is low, so the parked line draws nothing. The powerdown
-bench reads 0.29 uA at tt, 85 C.
+bench reads 0.29 uA at tt, 85 C, in the sign-off run on commit 20b0532.
+
+All figures are from the schematic: the first two from ``signoff sim
+signoff/lasquen.toml powerdown`` (and band) on the designs of commits
+57914a8 and 009ea46.

@@ -12,7 +12,8 @@ Each replica cascode now drains through a res_high_po that drops the same
 0.4 V as the folding leg, so its drain sits at the tank's level. The finger
 widths of every replica were also matched to the working devices.
 
-Seen in the scratch operating-point run of the transconductor at tt, 1.8 V.
+Seen in a scratch operating-point run of the transconductor's schematic at
+tt, 1.8 V, on the design before commit 56a4684; the deck was not kept.
 The transmit slice still carries a systematic imbalance (166 against 257 uA
 at tt), traced to the tail mirrors' channel-length modulation; it is trimmed
 by DR and reported by the trim bench.

@@ -8,4 +8,5 @@ from the working fold node and the transmit cascode currents split 184 and
 258 uA.
 
 Every replica leg is now the leg's own width and ten times its length, so the
-width term cancels. Seen in the scratch operating-point run at tt, 1.8 V.
+width term cancels. Seen in a scratch operating-point run of the schematic at
+tt, 1.8 V, on the design before commit 56a4684; the deck was not kept.
