@@ -5,10 +5,12 @@
 from lasquen.leeson import leeson
 from lasquen.measure import (
     MeasurementError,
+    StartUp,
     envelope,
     frequency,
     out_swing_pct,
     ripple_pct,
+    start_up,
     swing_pp,
     t90,
 )
@@ -16,6 +18,7 @@ from lasquen.waveform import WaveformError, read_wrdata
 
 __all__ = [
     "MeasurementError",
+    "StartUp",
     "WaveformError",
     "envelope",
     "frequency",
@@ -23,6 +26,7 @@ __all__ = [
     "out_swing_pct",
     "read_wrdata",
     "ripple_pct",
+    "start_up",
     "swing_pp",
     "t90",
 ]

@@ -2,11 +2,14 @@
 # measure.py   oscillator start-up and steady-state measurements
 # ============================================================================
 
+from dataclasses import dataclass
+
 import numpy as np
 
-MINIMUM_CYCLES = 10
-T90_FRACTION = 0.9
-DECAY_FRACTION = 0.5
+MINIMUM_CYCLES  = 10
+T90_FRACTION    = 0.9
+DECAY_FRACTION  = 0.5
+DRIFT_LIMIT_PCT = 1.0
 
 
 class MeasurementError(ValueError):
@@ -135,12 +138,36 @@ def out_swing_pct(t, outp, outn, vdd, window_ns=40):
 # Start-up
 # ----------------------------------------------------------------------------
 
-def t90(t, v, t_enable, window_ns=40, centre=None):
-    """Start-up time in ns from t_enable to 90% of the final amplitude.
+@dataclass(frozen=True)
+class StartUp:
+    t90_ns: float
+    final: float
+    threshold: float
+    crossing: float
+    drift_pct: float
 
-    The final amplitude is the mean envelope over the last window. The
-    result is the last rise of the envelope through 90% of it, interpolated
-    between cycles, so the envelope stays above from then on.
+
+def _drift_pct(times, amplitude, window):
+    offset = times - times.mean()
+    slope = np.sum(offset * (amplitude - amplitude.mean())) / np.sum(offset * offset)
+    return float(slope * window / amplitude.mean() * 100)
+
+
+def start_up(t, v, t_enable, window_ns=40, centre=None):
+    """Start-up of an oscillation from the enable edge at t_enable.
+
+    The final amplitude is the mean per-cycle peak-to-peak over the last
+    window. The crossing is the last rise of the envelope through 90% of it,
+    interpolated between cycles, so the envelope stays above from then on.
+
+    The drift is the change of a least-squares line through the per-cycle
+    peak-to-peak values of the last window, taken across the window's length
+    and divided by their mean, in percent. A run whose drift exceeds 1% in
+    either direction has not settled, and its final amplitude and t90 cannot
+    be trusted, so it raises MeasurementError.
+
+    Returns a StartUp with t90_ns (crossing minus t_enable, in ns), final and
+    threshold (in the units of v), crossing (in the units of t) and drift_pct.
     """
     t, v = _signal(t, v)
     window = window_ns * 1e-9
@@ -152,10 +179,11 @@ def t90(t, v, t_enable, window_ns=40, centre=None):
         )
 
     times, amplitude = envelope(t, v, centre)
-    final = amplitude[times >= t[-1] - window]
-    if final.size < MINIMUM_CYCLES:
+    last = times >= t[-1] - window
+    final_times, final_amplitude = times[last], amplitude[last]
+    if final_amplitude.size < MINIMUM_CYCLES:
         raise MeasurementError(f"no oscillation in the last {window_ns} ns")
-    final = np.mean(final)
+    final = float(np.mean(final_amplitude))
 
     after = times > t_enable
     times, amplitude = times[after], amplitude[after]
@@ -167,14 +195,31 @@ def t90(t, v, t_enable, window_ns=40, centre=None):
     below = np.flatnonzero(amplitude < threshold)
     if below.size == 0:
         raise MeasurementError("envelope above 90% from the first cycle, no start-up seen")
-    last = below[-1]
-    if last == amplitude.size - 1:
+    index = below[-1]
+    if index == amplitude.size - 1:
         raise MeasurementError("final amplitude not reached")
 
-    fraction = (threshold - amplitude[last]) / (amplitude[last + 1] - amplitude[last])
-    crossing = times[last] + fraction * (times[last + 1] - times[last])
+    fraction = (threshold - amplitude[index]) / (amplitude[index + 1] - amplitude[index])
+    crossing = times[index] + fraction * (times[index + 1] - times[index])
     if crossing > t[-1] - window:
         raise MeasurementError(
             f"envelope below 90% of its final value inside the last {window_ns} ns"
         )
-    return float((crossing - t_enable) * 1e9)
+
+    drift = _drift_pct(final_times, final_amplitude, window)
+    if abs(drift) > DRIFT_LIMIT_PCT:
+        raise MeasurementError(
+            f"envelope drifts by {drift:+.2f}% across the last {window_ns} ns, "
+            f"more than {DRIFT_LIMIT_PCT:g}%, so the oscillation has not settled"
+        )
+    return StartUp(float((crossing - t_enable) * 1e9), final, float(threshold),
+                   float(crossing), drift)
+
+
+def t90(t, v, t_enable, window_ns=40, centre=None):
+    """Start-up time in ns from t_enable to 90% of the final amplitude.
+
+    See start_up for the final amplitude, the crossing and the drift limit
+    of 1% across the last window, beyond which it raises MeasurementError.
+    """
+    return start_up(t, v, t_enable, window_ns, centre).t90_ns

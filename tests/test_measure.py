@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,6 +18,7 @@ from lasquen.measure import (
     frequency,
     out_swing_pct,
     ripple_pct,
+    start_up,
     swing_pp,
     t90,
 )
@@ -37,6 +39,22 @@ def growing(tau, start, final, t_enable, stop=200e-9, step=STEP):
         t < t_enable, start,
         final - (final - start) * np.exp(-(t - t_enable) / tau))
     return t, amplitude * np.sin(2 * np.pi * F0 * t)
+
+
+def two_rate(stop, enable=10e-9, final=0.4, fast_share=0.8,
+             fast_tau=3e-9, slow_tau=120e-9, start=1e-3):
+    """Sine whose amplitude grows fast to fast_share of final, then creeps."""
+    t = timebase(stop)
+    after = np.clip(t - enable, 0, None)
+    fast = fast_share - (fast_share - start / final) * np.exp(-after / fast_tau)
+    slow = (1 - fast_share) * (1 - np.exp(-after / slow_tau))
+    return t, final * (fast + slow) * np.sin(2 * np.pi * F0 * t)
+
+
+def drifting(drift, stop=160e-9, enable=10e-9, window=40e-9):
+    """Fast start-up on a line that changes by drift across the last window."""
+    t, v = growing(3e-9, 1e-3, 0.4, enable, stop)
+    return t, v * (1 + drift * (t - (stop - window / 2)) / window)
 
 
 def shaped(t, knots_ns, amplitudes):
@@ -124,6 +142,47 @@ def test_t90_rejects_short_run():
 def test_t90_rejects_running_oscillator():
     t, v = growing(2e-9, 0.4, 0.4, 10e-9, stop=100e-9)
     with pytest.raises(MeasurementError, match="no start-up"):
+        t90(t, v, 10e-9)
+
+
+def test_t90_rejects_slow_creep():
+    # 80% fast and 20% on 120 ns: t90 read 26 ns here against a true 83 ns
+    t, v = two_rate(160e-9)
+    with pytest.raises(MeasurementError, match="drifts by \\+2"):
+        t90(t, v, 10e-9)
+
+
+def test_t90_of_slow_creep_once_settled():
+    t, v = two_rate(700e-9)
+
+    # final is the mean over 650 to 690 ns after enable, where only the creep moves
+    slow_tau, first, last = 120.0, 650.0, 690.0
+    mean_decay = slow_tau / (last - first) * (math.exp(-first / slow_tau)
+                                              - math.exp(-last / slow_tau))
+    final = 1 - 0.2 * mean_decay
+    expected = -slow_tau * math.log(1 - (0.9 * final - 0.8) / 0.2)
+    assert expected == pytest.approx(82.4, abs=0.1)
+
+    result = start_up(t, v, 10e-9)
+    assert result.t90_ns == pytest.approx(expected, abs=0.15)
+    assert result.final == pytest.approx(0.8 * final, rel=1e-3)
+    assert result.threshold == pytest.approx(0.9 * result.final)
+    assert result.crossing == pytest.approx(10e-9 + result.t90_ns * 1e-9)
+
+
+@pytest.mark.parametrize("drift", [0.0095, -0.0095])
+def test_t90_accepts_drift_under_limit(drift):
+    t, v = drifting(drift)
+    result = start_up(t, v, 10e-9)
+    assert result.drift_pct == pytest.approx(drift * 100, abs=0.01)
+    assert result.t90_ns == pytest.approx(7.0, abs=1.0)
+
+
+@pytest.mark.parametrize("drift", [0.0105, -0.0105])
+def test_t90_rejects_drift_over_limit(drift):
+    t, v = drifting(drift)
+    message = re.escape(f"drifts by {drift * 100:+.2f}%")
+    with pytest.raises(MeasurementError, match=message):
         t90(t, v, 10e-9)
 
 
@@ -266,6 +325,18 @@ def test_cli_module_missing_file(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "cannot read" in result.stderr
+
+
+def test_cli_creeping_run_prints_nothing(tmp_path, capsys):
+    path = tmp_path / "startup.txt"
+    t, tank = two_rate(160e-9)
+    np.savetxt(path, np.column_stack([t, tank / 2, t, -tank / 2]), fmt="%.9e")
+    code = cli.main(["startup", str(path), "--vectors", "time,vp,vn",
+                     "--t-enable", "10e-9"])
+    output = capsys.readouterr()
+    assert code != 0
+    assert output.out == ""
+    assert "drifts" in output.err
 
 
 def test_cli_unsettled_run_prints_nothing(tmp_path, capsys):
