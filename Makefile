@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIG  := signoff/lasquen.toml
-SIMDIR  := build/signoff/lasquen.sim.startup_tx/spec/startup_tx/tt
+SIMDIR  := build/signoff/lasquen.sim.startup_tx/spec/startup_tx/tt_vdd_1.8
 
 .PHONY: setup sim test unit signoff results clean
 
@@ -25,7 +25,7 @@ $(VENV)/.done: requirements.txt
 # Oscillator from the enable edge at typical
 # ----------------------------------------------------------------------------
 sim: setup
-	signoff sim $(CONFIG) startup_tx --corner tt
+	signoff sim $(CONFIG) startup_tx --corner tt --at vdd=1.8 -j 1
 	$(PYTHON) -m lasquen.plot startup $(SIMDIR)/startup.txt doc/plots/startup_tx_tt.png \
 	    --title "startup_tx, tt, 1.80 V, 27 C, schematic"
 

@@ -11,9 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lasquen.cli import main
-from lasquen.waveform import read_wrdata
-
-VECTORS = ["vp", "vn", "outp", "outn", "vdd"]
+from lasquen.waveform import STARTUP_FILE, STARTUP_VECTORS, read_wrdata
 
 
 def run(argv):
@@ -21,10 +19,10 @@ def run(argv):
     parser.add_argument("edge", type=float, help="enable edge in s, as in the deck")
     arguments = parser.parse_args(argv)
 
-    path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.txt"
-    _, data = read_wrdata(path, VECTORS)
+    path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / STARTUP_FILE
+    _, data = read_wrdata(path, STARTUP_VECTORS)
     supply = float(data["vdd"].mean())
-    return main(["startup", str(path), "--vectors", "time," + ",".join(VECTORS),
+    return main(["startup", str(path), "--vectors", "time," + ",".join(STARTUP_VECTORS),
                  "--t-enable", str(arguments.edge), "--vdd", f"{supply:.4f}"])
 
 

@@ -10,18 +10,15 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lasquen.cli import main
-from lasquen.waveform import read_wrdata
-
-VECTORS = ["vp", "vn", "outp", "outn", "vdd"]
-T_ENABLE = 10e-9
+from lasquen.waveform import STARTUP_ENABLE, STARTUP_FILE, STARTUP_VECTORS, read_wrdata
 
 
 def run():
-    path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.txt"
-    _, data = read_wrdata(path, VECTORS)
+    path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / STARTUP_FILE
+    _, data = read_wrdata(path, STARTUP_VECTORS)
     supply = float(data["vdd"].mean())
-    return main(["startup", str(path), "--vectors", "time," + ",".join(VECTORS),
-                 "--t-enable", str(T_ENABLE), "--vdd", f"{supply:.4f}"])
+    return main(["startup", str(path), "--vectors", "time," + ",".join(STARTUP_VECTORS),
+                 "--t-enable", str(STARTUP_ENABLE), "--vdd", f"{supply:.4f}"])
 
 
 if __name__ == "__main__":

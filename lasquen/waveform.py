@@ -6,6 +6,17 @@ from pathlib import Path
 
 import numpy as np
 
+# ----------------------------------------------------------------------------
+# Start-up benches
+# ----------------------------------------------------------------------------
+# Names for the columns of the wrdata line in benches/startup.inc, in its
+# order. startup_reenable.sp and startup_supply.sp write the same line, and
+# the enable edge is the one in benches/oscillator.inc.
+
+STARTUP_FILE    = "startup.txt"
+STARTUP_VECTORS = ("vp", "vn", "outp", "outn", "vdd")
+STARTUP_ENABLE  = 10e-9
+
 
 class WaveformError(ValueError):
     """An ngspice data file that cannot be trusted."""
