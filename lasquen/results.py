@@ -1,64 +1,220 @@
 # ============================================================================
-# results.py   table of results by corner from a sign-off run's values.csv
+# results.py   table of results by corner from sign-off values
 # ============================================================================
-# python3 -m lasquen.results VALUES_CSV CONFIG_TOML
-#
-# Prints a Markdown table with one line for each [[spec]] row of the
-# configuration (its included limits first): the limit, the worst figure at
-# each corner, where the worst is the least for a row with a minimum and the
-# greatest for a row with a maximum, and whether every figure meets the
-# limit. The worst at a corner is taken over its supplies, temperatures and
-# samples. A row with no figure prints "no figure". A line of the file that
-# cannot be read, or a figure for a row the configuration does not name,
-# stops the script.
 
+import argparse
 import csv
+import itertools
+import math
 import sys
 import tomllib
+from collections import namedtuple
+from dataclasses import dataclass, field
 from pathlib import Path
 
-CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+HEADER = ["row", "where", "value"]
+
+Point = namedtuple("Point", "corner conditions sample")
 
 
-def read_rows(config):
-    """[[spec]] rows of a configuration and of the files it includes."""
-    config = Path(config)
-    data = tomllib.loads(config.read_text())
-    rows = []
+class ResultsError(ValueError):
+    """A configuration or values file that the table cannot be built from."""
+
+
+# ----------------------------------------------------------------------------
+# Configuration
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Config:
+    corners: list = field(default_factory=list)
+    rows: list = field(default_factory=list)
+
+    @property
+    def typical(self):
+        for corner in self.corners:
+            if corner.get("process") == "tt":
+                return corner
+        raise ResultsError("the configuration has no corner of process tt")
+
+    def corner_names(self):
+        return [corner["name"] for corner in self.corners]
+
+
+def read_config(path):
+    """[[corner]] and [[spec]] entries of a configuration, its includes first."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ResultsError(f"{path}: {error}") from None
+    config = Config()
     includes = data.get("include", [])
     if isinstance(includes, str):
         includes = [includes]
     for include in includes:
         # include paths are relative to the project's root, the config's grandparent
-        rows += read_rows(config.parent.parent / include)
+        included = read_config(path.parent.parent / include)
+        config.corners += included.corners
+        config.rows += included.rows
+    config.corners += data.get("corner", [])
     for spec in data.get("spec", []):
         if ("min" in spec) == ("max" in spec):
-            raise ValueError(f"row {spec.get('name')} needs exactly one of min and max")
-        rows.append(spec)
-    return rows
+            raise ResultsError(f"row {spec.get('name')} needs exactly one of min and max")
+        config.rows.append(spec)
+    return config
+
+
+def read_rows(path):
+    return read_config(path).rows
+
+
+def _condition(value):
+    try:
+        return float(value)
+    except ValueError:
+        return str(value)
+
+
+def expected_points(config, spec):
+    """Every point at which the sign-off run must give the row a figure.
+
+    A row runs at each corner, or at its own corners list, and at every
+    combination of its at values. A row with samples runs samples 1 to N at
+    the typical corner, or at its own corners list.
+    """
+    names = config.corner_names()
+    if "samples" in spec:
+        corners = spec.get("corners", [config.typical["name"]])
+        samples = range(1, int(spec["samples"]) + 1)
+    else:
+        corners = spec.get("corners", names)
+        samples = [None]
+    unknown = [corner for corner in corners if corner not in names]
+    if unknown:
+        raise ResultsError(f"row {spec['name']} names unknown corners {unknown}")
+
+    at = spec.get("at", {})
+    keys = sorted(at)
+    choices = [at[key] if isinstance(at[key], list) else [at[key]] for key in keys]
+    points = []
+    for corner in corners:
+        for combination in itertools.product(*choices):
+            conditions = tuple(zip(keys, (_condition(value) for value in combination)))
+            points += [Point(corner, conditions, sample) for sample in samples]
+    return points
+
+
+def is_typical(config, point):
+    typical = config.typical
+    own = {"vdd": _condition(typical["vdd"]), "temp": _condition(typical["temp"])}
+    return (point.corner == typical["name"] and point.sample is None
+            and all(key in own and value == own[key] for key, value in point.conditions))
+
+
+def typical_benches(config):
+    """Benches of the rows whose at list moves vdd, in order of first use."""
+    benches = []
+    for spec in config.rows:
+        if "vdd" in spec.get("at", {}):
+            bench = spec["figure"].split(".")[0]
+            if bench not in benches:
+                benches.append(bench)
+    return benches
+
+
+# ----------------------------------------------------------------------------
+# Values
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    path: Path
+    figures: dict = field(default_factory=dict)
+    netlists: dict = field(default_factory=dict)
+
+
+def parse_where(text):
+    """A point from signoff's where field, e.g. 'tt vdd=1.62' or 'tt sample 3'."""
+    tokens = text.split()
+    if not tokens or "=" in tokens[0]:
+        raise ValueError(f"no corner in {text!r}")
+    conditions, sample = {}, None
+    rest = iter(tokens[1:])
+    for token in rest:
+        if token == "sample":
+            number = next(rest, "")
+            if not number.isdigit() or sample is not None:
+                raise ValueError(f"bad sample in {text!r}")
+            sample = int(number)
+        elif token.count("=") == 1 and all(token.split("=")):
+            key, value = token.split("=")
+            if key in conditions:
+                raise ValueError(f"{key} twice in {text!r}")
+            conditions[key] = _condition(value)
+        else:
+            raise ValueError(f"cannot read {token!r} in {text!r}")
+    return Point(tokens[0], tuple(sorted(conditions.items())), sample)
+
+
+def point_label(point):
+    words = [point.corner] + [f"{key}={value:g}" if isinstance(value, float)
+                              else f"{key}={value}" for key, value in point.conditions]
+    if point.sample is not None:
+        words += ["sample", str(point.sample)]
+    return " ".join(words)
 
 
 def read_values(path):
-    """Figures as {row: {corner: [values]}}."""
-    values = {}
+    """Figures of a values.csv as a Run, {row: {Point: [values]}}."""
+    path = Path(path)
+    run = Run(path)
     with open(path, newline="") as handle:
         reader = csv.reader(handle)
         header = next(reader, None)
-        if header is None or header[:3] != ["row", "where", "value"]:
-            raise ValueError(f"{path}: header is {header}, not row,where,value,...")
+        if header is None or header[:3] != HEADER:
+            raise ResultsError(f"{path}: header is {header}, not row,where,value,...")
         for number, line in enumerate(reader, start=2):
-            if len(line) < 3 or not line[1].split():
-                raise ValueError(f"{path}:{number}: cannot read {line}")
-            corner = line[1].split()[0]
-            if corner not in CORNERS:
-                raise ValueError(f"{path}:{number}: unknown corner {corner}")
+            if len(line) < 3 or not line[0].strip():
+                raise ResultsError(f"{path}:{number}: cannot read {line}")
+            try:
+                point = parse_where(line[1])
+            except ValueError as error:
+                raise ResultsError(f"{path}:{number}: {error}") from None
             try:
                 value = float(line[2])
             except ValueError:
-                raise ValueError(f"{path}:{number}: value {line[2]!r} is not a number") from None
-            values.setdefault(line[0], {}).setdefault(corner, []).append(value)
-    return values
+                raise ResultsError(f"{path}:{number}: value {line[2]!r} is not a number") from None
+            if not math.isfinite(value):
+                raise ResultsError(f"{path}:{number}: value {line[2]!r} is not finite")
+            run.figures.setdefault(line[0], {}).setdefault(point, []).append(value)
+            if len(line) > 4 and line[4]:
+                run.netlists.setdefault(line[0], set()).add(line[4])
+    return run
 
+
+def gather(target, sources):
+    """Concatenate values.csv files under one header, for the typical run."""
+    lines = []
+    for source in sources:
+        source = Path(source)
+        if not source.is_file():
+            raise ResultsError(f"{source} does not exist, so its bench left no figures")
+        with open(source, newline="") as handle:
+            rows = list(csv.reader(handle))
+        if not rows or rows[0][:3] != HEADER:
+            raise ResultsError(f"{source}: header is {rows[0] if rows else None}")
+        if lines and rows[0] != lines[0]:
+            raise ResultsError(f"{source}: header {rows[0]} differs from {lines[0]}")
+        lines += rows if not lines else rows[1:]
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    with open(target, "w", newline="") as handle:
+        csv.writer(handle).writerows(lines)
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
 
 def worst(spec, figures):
     """The least figure for a row with a minimum, the greatest for a maximum."""
@@ -69,38 +225,155 @@ def meets(spec, figure):
     return figure >= spec["min"] if "min" in spec else figure <= spec["max"]
 
 
-def table(rows, values):
-    names = {spec["name"] for spec in rows}
-    unknown = sorted(set(values) - names)
+def typical_figure(config, spec, runs):
+    """Worst figure of the row's bench figure at the typical point, and the
+    name of the first run in runs that has one, or None and "none"."""
+    for name, run in runs:
+        if run is None:
+            continue
+        figures = [value
+                   for other in config.rows if other["figure"] == spec["figure"]
+                   for point, values in run.figures.get(other["name"], {}).items()
+                   if is_typical(config, point)
+                   for value in values]
+        if figures:
+            return worst(spec, figures), name
+    return None, "none"
+
+
+def _check(config, run, whole):
+    names = {spec["name"] for spec in config.rows}
+    unknown = sorted(set(run.figures) - names)
     if unknown:
-        raise ValueError(f"figures for rows the configuration does not name: {unknown}")
-    lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " | status |",
-             "|---" * (len(CORNERS) + 4) + "|"]
-    for spec in rows:
+        raise ResultsError(f"{run.path}: figures for rows the configuration does not name: "
+                           f"{unknown}")
+    if not whole:
+        return
+    for spec in config.rows:
+        expected = set(expected_points(config, spec))
+        extra = sorted(set(run.figures.get(spec["name"], {})) - expected, key=point_label)
+        if extra:
+            raise ResultsError(f"{run.path}: row {spec['name']} has figures at "
+                               f"{', '.join(map(point_label, extra))}, which the "
+                               f"configuration does not ask for")
+
+
+def _number(value):
+    return f"{value:.4g}"
+
+
+def table(config, signoff, typical=None):
+    """Markdown table with a line for each row, and a line above it naming
+    the runs."""
+    _check(config, signoff, whole=True)
+    if typical is not None:
+        _check(config, typical, whole=False)
+
+    corners = config.corner_names()
+    where = config.typical
+    lines = [
+        f"Corner columns hold the worst figure over supplies, temperatures and samples, "
+        f"from the sign-off run ({signoff.path}). Column typical is at {where['name']}, "
+        f"{where['vdd']:.2f} V and {where['temp']:g} C, from the run that column from names: "
+        f"sign-off, or typical ({typical.path if typical else 'not given'}), or none.",
+        "",
+        "| row | limit | unit | netlist | typical | from | " + " | ".join(corners) + " | status |",
+        "|---" * (len(corners) + 7) + "|",
+    ]
+    runs = [("sign-off", signoff), ("typical", typical)]
+    for spec in config.rows:
         limit = f"at least {spec['min']:g}" if "min" in spec else f"at most {spec['max']:g}"
         if spec.get("stretch"):
             limit += " (stretch)"
-        found = values.get(spec["name"], {})
+
+        found = signoff.figures.get(spec["name"], {})
+        expected = expected_points(config, spec)
+        missing = [point for point in expected if point not in found]
+        by_corner = {}
+        for point, values in found.items():
+            by_corner.setdefault(point.corner, []).extend(values)
+        asked = {point.corner for point in expected}
+
         cells = []
-        for corner in CORNERS:
-            cells.append(f"{worst(spec, found[corner]):.4g}" if corner in found else "")
+        for corner in corners:
+            if corner in by_corner:
+                cells.append(_number(worst(spec, by_corner[corner])))
+            elif corner in asked and found:
+                cells.append("missing")
+            else:
+                cells.append("")
+
+        value, source = typical_figure(config, spec, runs)
+        netlists = set(signoff.netlists.get(spec["name"], set()))
+        if source == "typical":
+            netlists |= typical.netlists.get(spec["name"], set())
+
         if not found:
             status = "no figure"
         else:
-            missed = [c for c in CORNERS if c in found and not meets(spec, worst(spec, found[c]))]
-            status = "missed at " + ", ".join(missed) if missed else "met"
+            words = []
+            missed = [corner for corner in corners
+                      if corner in by_corner and not meets(spec, worst(spec, by_corner[corner]))]
+            if missed:
+                words.append("missed at " + ", ".join(missed))
+            if missing:
+                words.append("missing " + ", ".join(map(point_label, missing)))
+            status = "; ".join(words) if words else "met"
+
         lines.append(f"| {spec['name']} | {limit} | {spec.get('unit', '')} | "
+                     f"{'/'.join(sorted(netlists))} | "
+                     f"{_number(value) if value is not None else ''} | {source} | "
                      + " | ".join(cells) + f" | {status} |")
     return "\n".join(lines)
 
 
-def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m lasquen.results VALUES_CSV CONFIG_TOML", file=sys.stderr)
-        return 2
-    print(table(read_rows(argv[2]), read_values(argv[1])))
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="python3 -m lasquen.results")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    show = commands.add_parser("table", help="worst figure of every row by corner")
+    show.add_argument("values", help="values.csv of the sign-off run")
+    show.add_argument("config", help="sign-off configuration")
+    show.add_argument("--typical", help="values.csv of the typical run (make typical)")
+
+    benches = commands.add_parser("typical-benches",
+                                  help="benches the typical run needs, one a line")
+    benches.add_argument("config")
+
+    merge = commands.add_parser("gather", help="join values.csv files of the typical run")
+    merge.add_argument("target")
+    merge.add_argument("sources", nargs="+")
+    return parser
+
+
+def main(argv=None):
+    arguments = _parser().parse_args(argv)
+    try:
+        if arguments.command == "typical-benches":
+            print("\n".join(typical_benches(read_config(arguments.config))))
+        elif arguments.command == "gather":
+            gather(arguments.target, arguments.sources)
+        else:
+            if not Path(arguments.values).is_file():
+                print(f"There is no sign-off run to tabulate, because {arguments.values} "
+                      f"does not exist.", file=sys.stderr)
+                return 1
+            if arguments.typical and not Path(arguments.typical).is_file():
+                print(f"There is no typical run to tabulate, because {arguments.typical} "
+                      f"does not exist.", file=sys.stderr)
+                return 1
+            config = read_config(arguments.config)
+            typical = read_values(arguments.typical) if arguments.typical else None
+            print(table(config, read_values(arguments.values), typical))
+    except (OSError, ValueError) as error:
+        print(f"lasquen.results: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())
