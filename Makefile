@@ -10,7 +10,7 @@ CONFIG         := signoff/lasquen.toml
 SIMDIR         := build/signoff/lasquen.sim.startup_tx/spec/startup_tx/tt_vdd_1.8
 SIGNOFF_VALUES := build/signoff/lasquen/spec/values.csv
 TYPICAL_DIR    := build/typical
-TYPICAL_VALUES := $(TYPICAL_DIR)/values.csv
+TYPICAL_VALUES := $(TYPICAL_DIR)/spec/values.csv
 
 .PHONY: setup sim test unit signoff results typical clean
 
@@ -52,22 +52,14 @@ results: setup
 
 # Benches of the rows with an at list on vdd, at tt and 1.80 V alone. signoff
 # sim exits 1 when a row is missed at that point, which is a figure for the
-# table and not a failed run, so its status is not used. A bench that leaves
-# no values.csv stops the gather. --samples 0 leaves out the mismatch
-# samples, which the typical column does not use.
+# table and not a failed run, so only a missing values.csv stops the target.
+# --samples 0 leaves out the mismatch samples, which the typical column does
+# not use.
 typical: setup
-	rm -rf $(TYPICAL_DIR)
-	mkdir -p $(TYPICAL_DIR)
 	@benches="$$($(PYTHON) -m lasquen.results typical-benches $(CONFIG))" || exit 1; \
-	for bench in $$benches; do \
-	    echo "typical: $$bench"; \
-	    rm -rf build/signoff/lasquen.sim.$$bench; \
-	    signoff sim $(CONFIG) $$bench --corner tt --at vdd=1.8 --samples 0 -j 1 \
-	        > $(TYPICAL_DIR)/$$bench.log 2>&1; \
-	    grep '^row ' $(TYPICAL_DIR)/$$bench.log; \
-	done; \
-	$(PYTHON) -m lasquen.results gather $(TYPICAL_VALUES) \
-	    $$(for bench in $$benches; do echo build/signoff/lasquen.sim.$$bench/spec/values.csv; done)
+	signoff sim $(CONFIG) $$benches --corner tt --at vdd=1.8 --samples 0 -j 1 \
+	    --out $(TYPICAL_DIR) | tee build/typical.log
+	@test -f $(TYPICAL_VALUES) || { echo "typical: the run left no $(TYPICAL_VALUES)" >&2; exit 1; }
 
 clean:
 	rm -rf build

@@ -65,10 +65,6 @@ def read_config(path):
     return config
 
 
-def read_rows(path):
-    return read_config(path).rows
-
-
 def _condition(value):
     try:
         return float(value)
@@ -191,25 +187,6 @@ def read_values(path):
             if len(line) > 4 and line[4]:
                 run.netlists.setdefault(line[0], set()).add(line[4])
     return run
-
-
-def gather(target, sources):
-    """Concatenate values.csv files under one header, for the typical run."""
-    lines = []
-    for source in sources:
-        source = Path(source)
-        if not source.is_file():
-            raise ResultsError(f"{source} does not exist, so its bench left no figures")
-        with open(source, newline="") as handle:
-            rows = list(csv.reader(handle))
-        if not rows or rows[0][:3] != HEADER:
-            raise ResultsError(f"{source}: header is {rows[0] if rows else None}")
-        if lines and rows[0] != lines[0]:
-            raise ResultsError(f"{source}: header {rows[0]} differs from {lines[0]}")
-        lines += rows if not lines else rows[1:]
-    Path(target).parent.mkdir(parents=True, exist_ok=True)
-    with open(target, "w", newline="") as handle:
-        csv.writer(handle).writerows(lines)
 
 
 # ----------------------------------------------------------------------------
@@ -343,10 +320,6 @@ def _parser():
     benches = commands.add_parser("typical-benches",
                                   help="benches the typical run needs, one a line")
     benches.add_argument("config")
-
-    merge = commands.add_parser("gather", help="join values.csv files of the typical run")
-    merge.add_argument("target")
-    merge.add_argument("sources", nargs="+")
     return parser
 
 
@@ -355,8 +328,6 @@ def main(argv=None):
     try:
         if arguments.command == "typical-benches":
             print("\n".join(typical_benches(read_config(arguments.config))))
-        elif arguments.command == "gather":
-            gather(arguments.target, arguments.sources)
         else:
             if not Path(arguments.values).is_file():
                 print(f"There is no sign-off run to tabulate, because {arguments.values} "

@@ -2,7 +2,6 @@
 # test_results.py   tests of the results table
 # ============================================================================
 
-import csv
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +13,6 @@ from lasquen.results import (
     Point,
     ResultsError,
     expected_points,
-    gather,
     parse_where,
     read_config,
     read_values,
@@ -249,33 +247,3 @@ def test_module_prints_the_table():
     assert result.returncode == 0, result.stderr
     assert "| delay | at most 100 | ns | schematic | 75 | typical | 80 | 120 | missing |" \
         in result.stdout
-
-
-# ----------------------------------------------------------------------------
-# Typical run gathering
-# ----------------------------------------------------------------------------
-
-def test_gather_joins_under_one_header(tmp_path):
-    first = write(tmp_path, HEADER + "gain,tt vdd=1.8,1.5,,schematic\n", "first.csv")
-    second = write(tmp_path, HEADER + "delay,tt vdd=1.8,70,ns,schematic\n", "second.csv")
-    target = tmp_path / "typical" / "values.csv"
-    gather(target, [first, second])
-    with open(target, newline="") as handle:
-        assert list(csv.reader(handle)) == [
-            ["row", "where", "value", "unit", "netlist"],
-            ["gain", "tt vdd=1.8", "1.5", "", "schematic"],
-            ["delay", "tt vdd=1.8", "70", "ns", "schematic"]]
-
-
-def test_gather_fails_on_a_missing_bench(tmp_path):
-    first = write(tmp_path, HEADER + "gain,tt vdd=1.8,1.5,,schematic\n", "first.csv")
-    with pytest.raises(ResultsError, match="does not exist"):
-        gather(tmp_path / "out.csv", [first, tmp_path / "absent.csv"])
-    assert not (tmp_path / "out.csv").exists()
-
-
-@pytest.mark.parametrize("text", ["", "name,value\ngain,1.5\n"])
-def test_gather_fails_on_a_bad_header(tmp_path, text):
-    bad = write(tmp_path, text)
-    with pytest.raises(ResultsError):
-        gather(tmp_path / "out.csv", [bad])
