@@ -154,20 +154,11 @@ def _drift_pct(times, amplitude, window):
 
 
 def start_up(t, v, t_enable, window_ns=40, centre=None):
-    """Start-up of an oscillation from the enable edge at t_enable.
+    """The measurement behind t90, with its intermediate values.
 
-    The final amplitude is the mean per-cycle peak-to-peak over the last
-    window. The crossing is the last rise of the envelope through 90% of it,
-    interpolated between cycles, so the envelope stays above from then on.
-
-    The drift is the change of a least-squares line through the per-cycle
-    peak-to-peak values of the last window, taken across the window's length
-    and divided by their mean, in percent. A run whose drift exceeds 1% in
-    either direction has not settled, and its final amplitude and t90 cannot
-    be trusted, so it raises MeasurementError.
-
-    Returns a StartUp with t90_ns (crossing minus t_enable, in ns), final and
-    threshold (in the units of v), crossing (in the units of t) and drift_pct.
+    Returns a StartUp with t90_ns, the final amplitude and the 90% threshold
+    (in the units of v), the crossing time (in the units of t) and the drift
+    in percent. It raises MeasurementError where t90 does.
     """
     t, v = _signal(t, v)
     window = window_ns * 1e-9
@@ -219,7 +210,15 @@ def start_up(t, v, t_enable, window_ns=40, centre=None):
 def t90(t, v, t_enable, window_ns=40, centre=None):
     """Start-up time in ns from t_enable to 90% of the final amplitude.
 
-    See start_up for the final amplitude, the crossing and the drift limit
-    of 1% across the last window, beyond which it raises MeasurementError.
+    The final amplitude is the mean per-cycle peak-to-peak over the last
+    window. The result is the last rise of the envelope through 90% of it,
+    interpolated between cycles, so the envelope stays above from then on.
+
+    The final window must be settled. Its drift is the change of the
+    least-squares line through the per-cycle peak-to-peak values (against
+    cycle mid-time) across the window length, divided by their mean. A drift
+    beyond 1% either way raises MeasurementError, because the mean of an
+    envelope still on the move is not its settled value, and the crossing
+    moves with it.
     """
     return start_up(t, v, t_enable, window_ns, centre).t90_ns
