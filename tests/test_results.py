@@ -113,8 +113,14 @@ def test_missing_sample_is_printed(tmp_path):
     assert line.endswith("| 3.5 |  |  | missing tt sample 2 |")
 
 
-def test_samples_take_the_worst():
-    assert cells()["offset_mismatch"]["tt"] == "4.5"
+@pytest.mark.parametrize("first, second", [("3.5", "4.5"), ("4.5", "3.5")])
+def test_samples_take_the_worst_in_either_order(tmp_path, first, second):
+    text = (CASE / "values.csv").read_text()
+    text = text.replace("tt sample 1,3.5", f"tt sample 1,{first}")
+    text = text.replace("tt sample 2,4.5", f"tt sample 2,{second}")
+    table_text = table(read_config(CONFIG), read_values(write(tmp_path, text)))
+    (line,) = [line for line in table_text.splitlines() if line.startswith("| offset_mismatch ")]
+    assert line.endswith("| 4.5 |  |  | met |")
 
 
 def test_row_without_figures_and_stretch_mark():
