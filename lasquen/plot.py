@@ -42,7 +42,7 @@ def startup_figure(time, data, t_enable, title=""):
     zoom = (crossing_ns - ZOOM_BEFORE_NS, crossing_ns + ZOOM_AFTER_NS)
     label = f"t90 = {result.t90_ns:.1f} ns"
 
-    figure = plt.figure(figsize=(7, 7.5))
+    figure = plt.figure(figsize=(9, 7.5))
     upper, middle, lower = figure.subplots(3, 1, gridspec_kw={"height_ratios": [3, 2, 2]})
     middle.sharex(upper)
 
@@ -66,8 +66,8 @@ def startup_figure(time, data, t_enable, title=""):
         axes.axvline(enable_ns, color="tab:green", linestyle=":", linewidth=1,
                      label="enable edge", gid="enable")
         axes.axvline(crossing_ns, color="tab:red", linewidth=0.8, label=label, gid="t90")
-    upper.legend(loc="lower right", fontsize="small")
-    middle.legend(loc="lower right", fontsize="small")
+    for axes in (upper, middle):
+        axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize="small")
 
     # outputs around the start
     inside = (ns >= zoom[0]) & (ns <= zoom[1])
@@ -77,7 +77,7 @@ def startup_figure(time, data, t_enable, title=""):
     lower.set_xlim(*zoom)
     lower.set_ylabel("buffer output, V")
     lower.set_xlabel("time, ns (around t90)")
-    lower.legend(loc="lower right", fontsize="small")
+    lower.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize="small")
 
     figure.tight_layout()
     return figure, result
@@ -87,7 +87,8 @@ def startup(source, target, title="", t_enable=STARTUP_ENABLE):
     time, data = read_wrdata(source, STARTUP_VECTORS)
     figure, result = startup_figure(time, data, t_enable, title)
     pathlib.Path(target).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target, dpi=110)
+    figure.savefig(target, dpi=110, metadata={
+        "Title": title, "Description": "written by python3 -m lasquen.plot startup"})
     _pyplot().close(figure)
     return result
 
