@@ -13,10 +13,6 @@ xcp  tankp inp      sky130_fd_pr__cap_mim_m3_1 w=6.62 l=6.62                   $
 xcn  tankn inn      sky130_fd_pr__cap_mim_m3_1 w=6.62 l=6.62                   $ 91.7 fF a side, 38 fF mean step
 xsw  inp gate inn vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8
 +    ad=5.22 as=6.525 pd=38.32 ps=47.9                                         $ about 22 Ohm on, unit Q above 60 at ff and 85 C
-
-* estimated wire load, strap and MIM bottom plate
-cwp  inp vss  1f
-cwn  inn vss  1f
 .ends lasquen_bank_unit
 
 * ----------------------------------------------------------------------------
