@@ -7,9 +7,10 @@ PYTHON  := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIG  := signoff/lasquen.toml
+CONFIGS := $(CONFIG) signoff/lasquen_bank.toml
 SIMDIR  := build/signoff/lasquen.sim.startup_tx/spec/startup_tx/tt
 
-.PHONY: setup sim test unit signoff results clean
+.PHONY: setup sim test unit layout layout-plot signoff results clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -30,6 +31,16 @@ sim: setup
 	    --title "startup_tx, tt, 1.80 V, 27 C, schematic"
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# Every GDS is rebuilt from its script, so sign-off never judges a stale one.
+layout:
+	python3 layout/lasquen_bank.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/lasquen_bank.gds doc/plots/lasquen_bank.png
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test: unit signoff
@@ -37,8 +48,8 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q
 
-signoff: setup
-	signoff run $(CONFIG)
+signoff: setup layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the worst figure of every row at every corner, from the last sign-off run
 results: setup
