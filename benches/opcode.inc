@@ -10,7 +10,7 @@
 .include benches/openloop.spice
 
 vddol  vddol 0 {vdd}
-iiol   0 irefol 50u
+biol   0 irefol i = 50u * (temper + 273.15) / 300.15
 riol   irefol 0 1meg
 ciol   irefol 0 0.2p
 venol  enol 0 {vdd}

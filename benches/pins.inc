@@ -6,7 +6,8 @@
 .param c0 = 0 c1 = 0 c2 = 0 c3 = 1
 
 vdd   vdd 0 {vdd}
-iiref 0 iref 50u
+vrefon refon 0 1
+biref  0 iref i = 50u * (temper + 273.15) / 300.15 * v(refon)
 riref iref 0 1meg
 ciref iref 0 0.2p
 

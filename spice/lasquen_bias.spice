@@ -116,34 +116,42 @@ xbgppu bgp settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 * ----------------------------------------------------------------------------
 * Cascode gates, 1/10 replicas of the folding legs
 * ----------------------------------------------------------------------------
+* The pair-current sink of each replica is a pair finger on a tail unit, so it
+* sits at the tail's own drain voltage and follows the pair current over the
+* corners and the supply. The cascode-current sinks cannot be stacked, because
+* vcasp leaves them too little drain voltage at ss and 85 C.
 * Each replica cascode drains through 0.4 V of resistor, so its drain sits at
 * the tank's level and drain-induced barrier lowering matches the main device.
 xrcp  vdd frp sky130_fd_pr__res_generic_po w=6 l=377                                             $ 10x the 307 leg, same width so the narrow-width term tracks
-xcps1 frp vtailn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 nf=1 ad=2.18 as=2.18 pd=15.6 ps=15.6    $ In/20, 75 uA
-xcpd  cpdd vcasp frp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4  $ 1/10 of the cascode
+xcps1c frp vgn sp1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87    $ pair finger over a tail unit, so the replica follows the real pair current
+xcps1 sp1 vtailn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 nf=1 ad=2.18 as=2.18 pd=15.6 ps=15.6    $ In/20, 69 uA at tt
+xcpd  cpdd vcasp frp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45    $ 1/10 of the cascode
 xcpl  cpdd vcasp vss sky130_fd_pr__res_high_po w=0.35 l=6.2                                         $ 7.2 k, drops 0.4 V so the replica sees the cascode's own Vds
-xcps2 vcasp vtailn vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 nf=1 ad=1.6 as=1.6 pd=11.6 ps=11.6    $ Ic/20, 55 uA
+xcps2 vcasp vtailn vss vss sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=1 ad=1.87 as=1.87 pd=13.48 ps=13.48    $ Ic/20, 63 uA at tt, sets the pmos cascode current
 xcppu vcasp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xrcn  frn vss sky130_fd_pr__res_generic_po w=6 l=377
-xcns1 frn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 nf=1 ad=4.35 as=4.35 pd=30.6 ps=30.6   $ Ip/20, 75 uA
-xcnd  cndd vcasn frn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xcns1c frn vgp sn1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45    $ pair fingers over a tail unit
+xcns1 sn1 vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 nf=1 ad=4.35 as=4.35 pd=30.6 ps=30.6    $ Ip/20, 60 uA at tt
+xcnd  cndd vcasn frn vss sky130_fd_pr__nfet_01v8 w=6 l=0.18 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6    $ 1/10 of the cascode
 xcnl  vcasn cndd vss sky130_fd_pr__res_high_po w=0.35 l=6.2
-xcns2 vcasn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.25 nf=1 ad=3.19 as=3.19 pd=22.6 ps=22.6  $ Ic/20, 55 uA
+xcns2 vcasn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=13.6 l=0.25 nf=1 ad=3.944 as=3.944 pd=27.78 ps=27.78    $ Ic/20, 58 uA at tt, sized against xcps2 to null the common-mode current
 xcnpd vcasn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xrcpt  vdd frpt sky130_fd_pr__res_generic_po w=2 l=387                                            $ 10x the 941 tx leg
-xcpts1 frpt vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 nf=1 ad=0.652 as=0.652 pd=5.08 ps=5.08  $ 22.5 uA
-xcptd  cptdd vcasp_tx frpt vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one finger of the tx cascode
-xcptl  cptdd vcasp_tx vss sky130_fd_pr__res_high_po w=0.35 l=19                                        $ 20 k at 20 uA
-xcpts2 vcasp_tx vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA
+xrcpt  vdd frpt sky130_fd_pr__res_generic_po w=3.33 l=387    $ 10x the 565 tx leg
+xcpts1c frpt vgn spt1 vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xcpts1 spt1 vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08    $ In_tx/20, 34 uA at tt
+xcptd  cptdd vcasp_tx frpt vdd sky130_fd_pr__pfet_01v8 w=4.17 l=0.15 nf=1 ad=1.209 as=1.209 pd=8.92 ps=8.92  $ one finger of the tx cascode
+xcptl  cptdd vcasp_tx vss sky130_fd_pr__res_high_po w=0.35 l=11.4    $ 12 k at 35 uA
+xcpts2 vcasp_tx vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38    $ Ic_tx/20, 33 uA at tt
 xcptpu vcasp_tx txen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xrcnt  frnt vss sky130_fd_pr__res_generic_po w=2 l=387
-xcnts1 frnt vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 nf=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xcntd  cntdd vcasn_tx frnt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ one finger of the tx cascode
-xcntl  vcasn_tx cntdd vss sky130_fd_pr__res_high_po w=0.35 l=19
-xcnts2 vcasn_tx vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrcnt  frnt vss sky130_fd_pr__res_generic_po w=3.33 l=387
+xcnts1c frnt vgp snt1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
+xcnts1 snt1 vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58    $ Ip_tx/20, 30 uA at tt
+xcntd  cntdd vcasn_tx frnt vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.18 nf=1 ad=0.484 as=0.484 pd=3.92 ps=3.92       $ one finger of the tx cascode
+xcntl  vcasn_tx cntdd vss sky130_fd_pr__res_high_po w=0.35 l=11.4
+xcnts2 vcasn_tx vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=8.25 l=0.25 nf=1 ad=2.392 as=2.392 pd=17.08 ps=17.08    $ Ic_tx/20, 36 uA at tt
 xcntpd vcasn_tx txenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
