@@ -84,13 +84,13 @@ xbpdpu bpd settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 * The replicas run at the tx pairs' density, 7.5 uA/um; the listen pairs run
 * at 9.4 uA/um, which takes a few millivolts from the listen tails' drain voltage.
 xgns  vgn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 nf=1 ad=2.18 as=2.18 pd=15.6 ps=15.6  $ 37.5 uA
-xgnd  vgn vgn gnr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6      $ one 5 um finger of the 80 um pair device
+xgnd  vgn vgn gnr vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58    $ 1/16 of the 120 um pair device
 xgnr  gnr gnrs vss sky130_fd_pr__res_high_po w=0.35 l=8.6                                          $ 9.6 k, 0.36 V
 xgnsw gnrs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ opens the stack in power-down
 xgnpu vgn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ parked high, the diode's strong direction
 
 xgps  vgp vtailn vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08   $ 37.5 uA
-xgpd  vgp vgp gpr vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.17 as=2.17 pd=15.9 ps=15.9      $ two 5 um fingers of the 160 um pair device
+xgpd  vgp vgp gpr vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16    $ three 5 um fingers, 1/16 of the 240 um pair device
 xgpr  gpr gprs vss sky130_fd_pr__res_high_po w=0.35 l=8.6
 xgpsw gprs enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6      $ opens the stack in power-down
 xgppd vgp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ parked low
@@ -123,7 +123,7 @@ xbgppu bgp settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 * Each replica cascode drains through 0.4 V of resistor, so its drain sits at
 * the tank's level and drain-induced barrier lowering matches the main device.
 xrcp  vdd frp sky130_fd_pr__res_generic_po w=6 l=377                                             $ 10x the 307 leg, same width so the narrow-width term tracks
-xcps1c frp vgn sp1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87    $ pair finger over a tail unit, so the replica follows the real pair current
+xcps1c frp vgn sp1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16    $ pair finger over a tail unit, so the replica follows the real pair current
 xcps1 sp1 vtailn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 nf=1 ad=2.18 as=2.18 pd=15.6 ps=15.6    $ In/20, 69 uA at tt
 xcpd  cpdd vcasp frp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45    $ 1/10 of the cascode
 xcpl  cpdd vcasp vss sky130_fd_pr__res_high_po w=0.35 l=6.2                                         $ 7.2 k, drops 0.4 V so the replica sees the cascode's own Vds
@@ -131,25 +131,25 @@ xcps2 vcasp vtailn vss vss sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=1 ad=1.87 as=
 xcppu vcasp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xrcn  frn vss sky130_fd_pr__res_generic_po w=6 l=377
-xcns1c frn vgp sn1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45    $ pair fingers over a tail unit
+xcns1c frn vgp sn1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=37.03 ps=37.03    $ pair fingers over a tail unit
 xcns1 sn1 vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 nf=1 ad=4.35 as=4.35 pd=30.6 ps=30.6    $ Ip/20, 60 uA at tt
-xcnd  cndd vcasn frn vss sky130_fd_pr__nfet_01v8 w=6 l=0.18 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6    $ 1/10 of the cascode
+xcnd  cndd vcasn frn vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87    $ 1/10 of the cascode
 xcnl  vcasn cndd vss sky130_fd_pr__res_high_po w=0.35 l=6.2
 xcns2 vcasn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=13.6 l=0.25 nf=1 ad=3.944 as=3.944 pd=27.78 ps=27.78    $ Ic/20, 58 uA at tt, sized against xcps2 to null the common-mode current
 xcnpd vcasn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xrcpt  vdd frpt sky130_fd_pr__res_generic_po w=3.33 l=387    $ 10x the 565 tx leg
-xcpts1c frpt vgn spt1 vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xcpts1c frpt vgn spt1 vss sky130_fd_pr__nfet_01v8 w=6.6 l=0.15 nf=2 ad=1.435 as=1.435 pd=10.77 ps=10.77
 xcpts1 spt1 vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08    $ In_tx/20, 34 uA at tt
-xcptd  cptdd vcasp_tx frpt vdd sky130_fd_pr__pfet_01v8 w=4.17 l=0.15 nf=1 ad=1.209 as=1.209 pd=8.92 ps=8.92  $ one finger of the tx cascode
+xcptd  cptdd vcasp_tx frpt vdd sky130_fd_pr__pfet_01v8 w=4.17 l=0.15 nf=1 ad=1.209 as=1.209 pd=8.92 ps=8.92  $ 1/10 of the tx cascode
 xcptl  cptdd vcasp_tx vss sky130_fd_pr__res_high_po w=0.35 l=11.4    $ 12 k at 35 uA
 xcpts2 vcasp_tx vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38    $ Ic_tx/20, 33 uA at tt
 xcptpu vcasp_tx txen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xrcnt  frnt vss sky130_fd_pr__res_generic_po w=3.33 l=387
-xcnts1c frnt vgp snt1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
+xcnts1c frnt vgp snt1 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xcnts1 snt1 vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58    $ Ip_tx/20, 30 uA at tt
-xcntd  cntdd vcasn_tx frnt vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.18 nf=1 ad=0.484 as=0.484 pd=3.92 ps=3.92       $ one finger of the tx cascode
+xcntd  cntdd vcasn_tx frnt vss sky130_fd_pr__nfet_01v8 w=3.34 l=0.18 nf=1 ad=0.9686 as=0.9686 pd=7.26 ps=7.26    $ 1/10 of the tx cascode
 xcntl  vcasn_tx cntdd vss sky130_fd_pr__res_high_po w=0.35 l=11.4
 xcnts2 vcasn_tx vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=8.25 l=0.25 nf=1 ad=2.392 as=2.392 pd=17.08 ps=17.08    $ Ic_tx/20, 36 uA at tt
 xcntpd vcasn_tx txenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -11,10 +11,10 @@
 * ----------------------------------------------------------------------------
 * Input coupling and gate bias
 * ----------------------------------------------------------------------------
-xccnp sensep gnp sky130_fd_pr__cap_mim_m3_1 w=27 l=27    $ 1.46 pF, kappa 0.94 against the nmos gates
-xccnn sensen gnn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xccpp sensep gpp sky130_fd_pr__cap_mim_m3_1 w=40 l=40    $ 3.2 pF, kappa 0.94 against the pmos gates
-xccpn sensen gpn sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xccnp sensep gnp sky130_fd_pr__cap_mim_m3_1 w=33 l=33    $ 2.2 pF, kappa near 0.94 against the nmos gates
+xccnn sensen gnn sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+xccpp sensep gpp sky130_fd_pr__cap_mim_m3_1 w=49 l=49    $ 4.8 pF, kappa near 0.94 against the pmos gates
+xccpn sensen gpn sky130_fd_pr__cap_mim_m3_1 w=49 l=49
 
 xrbnp vgn gnp vss sky130_fd_pr__res_high_po w=0.35 l=37  $ 40 k, loads the tank by 40 k differential
 xrbnn vgn gnn vss sky130_fd_pr__res_high_po w=0.35 l=37
@@ -36,28 +36,28 @@ xsbpnp vgp settleb gpn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.
 * ----------------------------------------------------------------------------
 * Listen slice, nmos pair folding into pmos cascodes
 * ----------------------------------------------------------------------------
-xmnlp fnlp gnp tnl vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.3 as=12.3 pd=89.9 ps=89.9    $ 0.69 mA at tt, gm/Id near 15
-xmnln fnln gnn tnl vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12.3 as=12.3 pd=89.9 ps=89.9
-xmtnl tnl vtailn vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=22.6 as=22.6 pd=165 ps=165    $ 30 mirror units, 1.37 mA at tt, drain at 0.33 V against 0.81 V on the diode
+xmnlp fnlp gnp tnl vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=18.12 as=18.12 pd=132.2 ps=132.2    $ 0.71 mA at tt, gm/Id near 15
+xmnln fnln gnn tnl vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=18.12 as=18.12 pd=132.2 ps=132.2
+xmtnl tnl vtailn vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=22.6 as=22.6 pd=165 ps=165    $ 30 mirror units, 1.42 mA at tt, drain at 0.33 V against 0.81 V on the diode
 
 xr2lp vdd fnlp sky130_fd_pr__res_generic_po w=6 l=44.1    $ 358, with DR code 8 gives 307 for 0.4 V at 1.3 mA
 xr2ln vdd fnln sky130_fd_pr__res_generic_po w=6 l=44.1
 
-xmcplp tankn vcasp fnlp vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.925 as=23.925 pd=174.57 ps=174.57    $ 0.63 mA at tt, l=0.15 keeps vcasp above the replica sink's saturation at ss and 85 C
+xmcplp tankn vcasp fnlp vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.925 as=23.925 pd=174.57 ps=174.57    $ 0.61 mA at tt, l=0.15 keeps vcasp above the replica sink's saturation at ss and 85 C
 xmcpln tankp vcasp fnln vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.925 as=23.925 pd=174.57 ps=174.57
 
 * ----------------------------------------------------------------------------
 * Listen slice, pmos pair folding into nmos cascodes
 * ----------------------------------------------------------------------------
-xmplp fplp gpp tpl vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.9 as=23.9 pd=175 ps=175    $ 0.60 mA at tt, gm/Id near 12
-xmpln fpln gpn tpl vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.9 as=23.9 pd=175 ps=175
-xmtpl tpl vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.25 nf=30 ad=45.2 as=45.2 pd=322 ps=322    $ 30 mirror units, 1.20 mA at tt, drain at 0.36 V against 1.07 V on the diode
+xmplp fplp gpp tpl vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=35.52 as=35.52 pd=259.2 ps=259.2    $ 0.60 mA at tt, gm/Id near 13
+xmpln fpln gpn tpl vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=35.52 as=35.52 pd=259.2 ps=259.2
+xmtpl tpl vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.25 nf=30 ad=45.2 as=45.2 pd=322 ps=322    $ 30 mirror units, 1.21 mA at tt, drain at 0.36 V against 1.07 V on the diode
 
 xr1lp fplp vss sky130_fd_pr__res_generic_po w=6 l=37.7    $ 307 for 0.4 V at 1.3 mA
 xr1ln fpln vss sky130_fd_pr__res_generic_po w=6 l=37.7
 
-xmcnlp tankn vcasn fplp vss sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=12 ad=9.42 as=9.42 pd=68.8 ps=68.8    $ 0.58 mA at tt, l=0.18 for output resistance, the largest tank loss
-xmcnln tankp vcasn fpln vss sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=12 ad=9.42 as=9.42 pd=68.8 ps=68.8
+xmcnlp tankn vcasn fplp vss sky130_fd_pr__nfet_01v8 w=120 l=0.18 nf=24 ad=18.12 as=18.12 pd=132.2 ps=132.2    $ 0.59 mA at tt, wide for gm/Id near 17, so the fold node keeps more of the pair current
+xmcnln tankp vcasn fpln vss sky130_fd_pr__nfet_01v8 w=120 l=0.18 nf=24 ad=18.12 as=18.12 pd=132.2 ps=132.2
 
 * ----------------------------------------------------------------------------
 * DR trim, parallel conductance on the listen R2 legs
@@ -85,25 +85,25 @@ xrd3n dd3n fnln vss sky130_fd_pr__res_high_po w=2.8  l=13.5
 * ----------------------------------------------------------------------------
 * Tx slice, half the listen pair current
 * ----------------------------------------------------------------------------
-xmntp fntp gnp tnt vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.975 as=7.975 pd=58.19 ps=58.19    $ 0.35 mA at tt
-xmntn fntn gnn tnt vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.975 as=7.975 pd=58.19 ps=58.19
+xmntp fntp gnp tnt vss sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64    $ 0.36 mA at tt
+xmntn fntn gnn tnt vss sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
 xmtnt tnt vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64    $ 15 units, 0.69 mA at tt
 
 xr2tp vdd fntp sky130_fd_pr__res_generic_po w=3.33 l=38.7    $ 565 for 0.4 V at 0.7 mA
 xr2tn vdd fntn sky130_fd_pr__res_generic_po w=3.33 l=38.7
 
-xmcptp tankn vcasp_tx fntp vdd sky130_fd_pr__pfet_01v8 w=41.7 l=0.15 nf=10 ad=6.651 as=6.651 pd=49.06 ps=49.06    $ 0.33 mA at tt
+xmcptp tankn vcasp_tx fntp vdd sky130_fd_pr__pfet_01v8 w=41.7 l=0.15 nf=10 ad=6.651 as=6.651 pd=49.06 ps=49.06    $ 0.32 mA at tt
 xmcptn tankp vcasp_tx fntn vdd sky130_fd_pr__pfet_01v8 w=41.7 l=0.15 nf=10 ad=6.651 as=6.651 pd=49.06 ps=49.06
 
-xmpttp fptp gpp tpt vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=15.225 as=15.225 pd=111.09 ps=111.09    $ 0.30 mA at tt
-xmpttn fptn gpn tpt vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=15.225 as=15.225 pd=111.09 ps=111.09
+xmpttp fptp gpp tpt vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=22.47 as=22.47 pd=164 ps=164    $ 0.30 mA at tt
+xmpttn fptn gpn tpt vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=22.47 as=22.47 pd=164 ps=164
 xmtpt tpt vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.25 nf=15 ad=23.2 as=23.2 pd=164.64 ps=164.64    $ 15 units, 0.60 mA at tt
 
 xr1tp fptp vss sky130_fd_pr__res_generic_po w=3.33 l=38.7
 xr1tn fptn vss sky130_fd_pr__res_generic_po w=3.33 l=38.7
 
-xmcntp tankn vcasn_tx fptp vss sky130_fd_pr__nfet_01v8 w=16.7 l=0.18 nf=10 ad=2.664 as=2.664 pd=21.56 ps=21.56    $ 0.36 mA at tt
-xmcntn tankp vcasn_tx fptn vss sky130_fd_pr__nfet_01v8 w=16.7 l=0.18 nf=10 ad=2.664 as=2.664 pd=21.56 ps=21.56
+xmcntp tankn vcasn_tx fptp vss sky130_fd_pr__nfet_01v8 w=33.4 l=0.18 nf=20 ad=5.085 as=5.085 pd=41.16 ps=41.16    $ 0.37 mA at tt
+xmcntn tankp vcasn_tx fptn vss sky130_fd_pr__nfet_01v8 w=33.4 l=0.18 nf=20 ad=5.085 as=5.085 pd=41.16 ps=41.16
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
