@@ -3,8 +3,9 @@
 * ============================================================================
 * The operating code is the bank code whose transmit zero-phase frequency lies
 * nearest the band centre. The opened loop runs from its own supply, so the
-* device under test's supply current stays clean. The search leaves the code
-* sources of pins.inc set to that code and $opcode, $vs set for later blocks.
+* device under test's supply current stays clean when both share a deck. The
+* search leaves the code sources of pins.inc set to that code and $opcode,
+* $vs and $tl set for later blocks.
 
 .include spice/lasquen_coil.spice
 .include benches/openloop.spice
@@ -57,6 +58,7 @@ while $code < 16
     set berr = $&err
     set opcode = $code
   end
+  destroy $curplot
   let next = $code + 1
   set code = $&next
 end

@@ -1,24 +1,94 @@
 * ============================================================================
 * oscillator.inc   macro, coil and loads for transient benches
 * ============================================================================
-* The enable edge is at 10 ns. A 1 mV differential offset is held at the
-* transconductor input (25 nA through the 40 k gate resistors), and the
-* coil's centre tap returns through vct so its current can be read.
+* The enable edge is at 10 ns. The coil's centre tap returns through vct so
+* that its current can be read.
 
 .include spice/lasquen.spice
+.include spice/lasquen_coil.spice
 .include benches/pins.inc
-.include benches/opcode.inc
+
+.param kick = 1m
+.param fine = 0
+.csparam fine = {fine}
 
 vena  enp ena 0
 venb  ena 0 pwl(0 0 10n 0 10.1n {vdd})
 vtx   txp 0 {txlevel}
 
-xdut vdd 0 iref en tx code0 code1 code2 code3 dr0 dr1 dr2 dr3 tankp tankn ctap outp outn lasquen
-xcoil tankp tankn ctcoil lasquen_coil
+xdut  vdd 0 iref en tx code0 code1 code2 code3 dr0 dr1 dr2 dr3 tankp tankn ctap outp outn lasquen
+xcoil coilp coiln ctcoil lasquen_coil
 vct   ctcoil ctap 0
 cop   outp 0 50f
 con   outn 0 50f
-iosn  0 xdut.xgm.gnp 25n
-iosp  0 xdut.xgm.gpp 25n
+
+* ----------------------------------------------------------------------------
+* Start-up imbalance
+* ----------------------------------------------------------------------------
+* Two series sources in the coil path, kick/2 at each end, step the tank's
+* differential by kick (1 mV) as the settle pulse falls, so the tank rings
+* with that amplitude at its own frequency just as the loop gets its gain.
+* The step follows the macro's own settle release at every corner. kickgate
+* opens 1 ns after the enable edge, when settle is high, because a term
+* open while en rises would pulse the tank before settle does. Split in two
+* halves, the step leaves the tank common mode alone. A held offset would
+* not serve: the coil shorts one on the tank, and the settle pulse shorts
+* one at the pair gates.
+vkick  kickgate 0 pwl(0 0 11n 0 11.1n 1)
+bkickp tankp coilp v = {kick / 2} * v(kickgate) * (1 - v(xdut.settle) / {vdd})
+bkickn coiln tankn v = {kick / 2} * v(kickgate) * (1 - v(xdut.settle) / {vdd})
 
 .options vntol=1e-9 abstol=1e-14
+
+.control
+
+* ----------------------------------------------------------------------------
+* Operating-code search
+* ----------------------------------------------------------------------------
+* The opened loop is a second circuit, built from this run's own model,
+* corner and parameter lines, so no transient simulates it. The deck's own
+* circuit is removed for the search and loaded again from a copy of run.sp
+* afterwards, because each loaded circuit holds its own copy of the kit's
+* models and the two together peaked at 563 MB. A deck that sets
+* $openloop_bench before this block gets that file's runs on the opened loop
+* after the search.
+shell sed -n -f $ROOT/benches/header.sed run.sp
+shell sed -n -f $ROOT/benches/circuit.sed run.sp
+echo "* operating-code search" > opsearch.cir
+echo ".include header.cir" >> opsearch.cir
+echo ".include benches/opsearch.inc" >> opsearch.cir
+if $?openloop_bench
+  echo ".include $openloop_bench" >> opsearch.cir
+end
+echo ".end" >> opsearch.cir
+set sourcepath = ( $ROOT )
+remcirc
+source opsearch.cir
+if $?opcode eq 0
+  echo "operating-code search did not run"
+  quit 1
+end
+remcirc
+source circuit.cir
+
+* code on the device under test
+let l0 = ($opcode % 2) * $vs
+let l1 = (floor($opcode / 2) % 2) * $vs
+let l2 = (floor($opcode / 4) % 2) * $vs
+let l3 = (floor($opcode / 8) % 2) * $vs
+alter vc0 = $&l0
+alter vc1 = $&l1
+alter vc2 = $&l2
+alter vc3 = $&l3
+
+* ----------------------------------------------------------------------------
+* Time step
+* ----------------------------------------------------------------------------
+* fine = 1 halves the step and divides reltol by 10, to show that t90 does
+* not depend on the solver.
+set tm = 4p
+if fine > 0.5
+  set tm = 2p
+  option reltol = 1e-4
+end
+.endc
