@@ -6,6 +6,9 @@
 * DR search by operating point in each range, then a transient at the chosen
 * code. The transient's shift from the operating point is added to every code
 * and the choice is made again, so the code is judged in steady oscillation.
+* The common mode is taken over the last 30 ns of a 160 ns run, after listen
+* has started at every corner, and the run fails if the envelope still moves
+* by more than 1% between the halves of that window.
 set worst = -1
 save v(ctap) v(tankp) v(tankn) vct#branch
 foreach range 1 0
@@ -71,10 +74,34 @@ foreach range 1 0
     alter vdr2 = $&k2
     alter vdr3 = $&k3
     alter vena = 0
-    tran 4p 90n 0 4p
-    meas tran cmp avg v(tankp) from=60n to=90n
-    meas tran cmn avg v(tankn) from=60n to=90n
-    meas tran icmt avg i(vct) from=60n to=90n
+    tran $tm 160n 0 $tm
+
+    * settled envelope
+    let vd = v(tankp) - v(tankn)
+    let early = 0
+    let late = 0
+    meas tran early pp vd from=130n to=145n
+    meas tran late pp vd from=145n to=160n
+    if late < 0.05
+      echo "range $range code $best: no oscillation in the window"
+      quit 1
+    end
+    let drift = 100 * abs(late - early) / late
+    if drift > 1
+      echo "range $range code $best: envelope moves $&drift % in the window"
+      quit 1
+    end
+    set driftpct = $&drift
+
+    let cmp = -1
+    let cmn = -1
+    meas tran cmp avg v(tankp) from=130n to=160n
+    meas tran cmn avg v(tankn) from=130n to=160n
+    meas tran icmt avg i(vct) from=130n to=160n
+    if cmp < 0 or cmn < 0
+      echo "range $range code $best: tank common mode was not measured"
+      quit 1
+    end
     let cmt = (cmp + cmn) / 2
     set cmtran = $&cmt
     set icmtrim = $&icmt
@@ -89,7 +116,7 @@ foreach range 1 0
   end
 
   let err = 1000 * abs($cmtran - $vs / 2)
-  echo range $range raw cm $cmraw raw current $icmraw code $tried cm in oscillation $cmtran
+  echo range $range raw cm $cmraw raw current $icmraw code $tried cm in oscillation $cmtran envelope drift $driftpct %
   if $&err > $worst
     set worst = $&err
     let rawmv = 1000 * abs($cmraw - $vs / 2)
