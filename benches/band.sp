@@ -29,7 +29,7 @@ while $code <= $last
   alter vc2 = $&l2
   alter vc3 = $&l3
   save v(tankp) v(tankn) v(vdd)
-  tran 4p 90n 0 4p
+  tran $tm 90n 0 $tm
   wrdata band_{$code}.txt v(tankp) v(tankn) v(vdd)
   let next = $code + 1
   set code = $&next

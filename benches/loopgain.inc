@@ -17,8 +17,14 @@ ac lin 1401 1.8g 3.2g
 let h = v(olp) - v(oln)
 let ph = 180 / pi * cph(h)
 let hm = mag(h)
+let f0 = 0
+let gain = 0
 meas ac f0 when ph=0
 meas ac gain find hm at=f0
+if f0 <= 0 or gain <= 0
+  echo "zero-phase frequency or loop gain was not measured"
+  quit 1
+end
 let fghz = f0 / 1e9
 echo "gain = $&gain"
 echo "f0_ghz = $&fghz"

@@ -12,8 +12,16 @@ cop outp 0 50f
 con outn 0 50f
 
 .control
+save vdd#branch
 tran 100p 200n
+
+* A failed meas keeps the value set before it.
+let iavg = 1
 meas tran iavg avg i(vdd) from=100n to=200n
+if iavg > 0
+  echo "power-down current was not measured"
+  quit 1
+end
 let ipd = -1e6 * iavg
 echo "ipd_ua = $&ipd"
 .endc

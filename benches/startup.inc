@@ -1,24 +1,21 @@
 * ============================================================================
 * startup.inc   start-up transient from the enable edge, shared body
 * ============================================================================
-* The including deck sets txlevel. fine = 1 halves the time step and divides
-* reltol by 10, to show that t90 does not depend on the solver.
+* The including deck sets txlevel.
 
-.param fine = 0
 .include benches/oscillator.inc
 
-vfine finenode 0 {fine}
-rfine finenode 0 1meg
-
 .control
-op
-set tm = 2p
-if $&v(finenode) > 0.5
-  set tm = 1p
-  option reltol = 1e-4
-end
+save v(tankp) v(tankn) v(outp) v(outn) v(vdd) vdd#branch
 tran $tm 160n 0 $tm
+
+* A failed meas keeps the value set before it.
+let iavg = 1
 meas tran iavg avg i(vdd) from=120n to=160n
+if iavg > 0
+  echo "supply current was not measured"
+  quit 1
+end
 let idd = -1000 * iavg
 echo "idd_ma = $&idd"
 wrdata startup.txt v(tankp) v(tankn) v(outp) v(outn) v(vdd)

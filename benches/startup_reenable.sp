@@ -3,23 +3,33 @@
 .include benches/oscillator.inc
 
 .control
-set num_threads=1
 
 * ----------------------------------------------------------------------------
 * Enable pattern
 * ----------------------------------------------------------------------------
 * en is high for 100 ns, the start-up limit, so the oscillation is settled at
 * every corner that meets it. It then falls for one 32 MHz clock period
-* (31.25 ns between the 50% points) and rises again at 141.25 ns.
+* (31.25 ns between the 50% points) and rises again at 141.25 ns. The kick
+* gate closes before en falls and opens 1 ns after it rises again, so the
+* second start also begins from the kick step at settle release.
 alter @venb[pwl] = [ 0 0 10n 0 10.1n $vs 110n $vs 110.1n 0 141.25n 0 141.35n $vs ]
+alter @vkick[pwl] = [ 0 0 11n 0 11.1n 1 109n 1 109.1n 0 142.25n 0 142.35n 1 ]
 
-tran 2p 291.25n 0 2p
+save v(tankp) v(tankn) v(outp) v(outn) v(vdd) vdd#branch
+tran $tm 291.25n 0 $tm
 
+* A failed meas keeps the value set before it.
 let tank = v(tankp) - v(tankn)
+let swing_before = -1
+let iavg = 1
 meas tran swing_before pp tank from=90n to=110n
+meas tran iavg avg i(vdd) from=251.25n to=291.25n
+if swing_before < 0 or iavg > 0
+  echo "swing before the low pulse or supply current was not measured"
+  quit 1
+end
 let before_mv = 1000 * swing_before
 echo "swing_before_mv = $&before_mv"
-meas tran iavg avg i(vdd) from=251.25n to=291.25n
 let idd = -1000 * iavg
 echo "idd_ma = $&idd"
 wrdata startup.txt v(tankp) v(tankn) v(outp) v(outn) v(vdd)

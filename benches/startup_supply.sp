@@ -6,12 +6,11 @@
 * Time marker
 * ----------------------------------------------------------------------------
 * The run ends on a stop at 5.15 us on this node, not at tstop. Near 5 us a
-* train of 2 ps steps drifts by attoseconds, and a breakpoint that is left
+* train of fixed steps drifts by attoseconds, and a breakpoint that is left
 * that close ahead takes a step too short to converge.
 vmark mark 0 pwl(0 0 10u 10u)
 
 .control
-set num_threads=1
 
 * ----------------------------------------------------------------------------
 * Supply ramp and enable edge
@@ -21,7 +20,7 @@ set num_threads=1
 * the settled supply at its operating point. en rises at 5 us, when the
 * keeper has not yet brought ctap to half the supply.
 alter @vdd[pwl]   = [ 0 0 1u $vs ]
-alter @iiref[pwl] = [ 0 0 1u 50u ]
+alter @vrefon[pwl] = [ 0 0 1u 1 ]
 alter @vtx[pwl]   = [ 0 0 1u $tl ]
 alter @vc0[pwl]   = [ 0 0 1u $&l0 ]
 alter @vc1[pwl]   = [ 0 0 1u $&l1 ]
@@ -29,27 +28,36 @@ alter @vc2[pwl]   = [ 0 0 1u $&l2 ]
 alter @vc3[pwl]   = [ 0 0 1u $&l3 ]
 alter @vdr3[pwl]  = [ 0 0 1u $vs ]
 alter @venb[pwl]  = [ 0 0 5u 0 5.0001u $vs ]
+alter @vkick[pwl] = [ 0 0 5.001u 0 5.0011u 1 ]
 
 * ----------------------------------------------------------------------------
 * Transient, coarse until just before the edge
 * ----------------------------------------------------------------------------
 * With nostepsizelimit set and no tmax given, the step is capped at a fiftieth
 * of the saved span (6 ns). The run pauses 5 ns before the edge, and on resume
-* the cap is recomputed without the flag, so it falls to tstep (2 ps). The
-* pause sits 1 ps off the 2 ps grid so that the edge is reached by a partial
-* step, for the reason given at the marker.
+* the cap is recomputed without the flag, so it falls to tstep. The pause
+* sits 1 ps off the step grid so that the edge is reached by a partial step,
+* for the reason given at the marker.
+save v(tankp) v(tankn) v(outp) v(outn) v(vdd) v(ctap) v(mark) vdd#branch
 set nostepsizelimit
 stop when time = 4.995001u
-tran 2p 5.2u 4.9u
+tran $tm 5.2u 4.9u
 delete all
 unset nostepsizelimit
 stop when v(mark) > 5.15u
 resume
 
+* A failed meas keeps the value set before it.
+let ctap_edge = -1
+let iavg = 1
 meas tran ctap_edge find v(ctap) at=5u
+meas tran iavg avg i(vdd) from=5.11u to=5.15u
+if ctap_edge < 0 or iavg > 0
+  echo "centre tap at the edge or supply current was not measured"
+  quit 1
+end
 let ctap_mv = 1000 * ctap_edge
 echo "ctap_edge_mv = $&ctap_mv"
-meas tran iavg avg i(vdd) from=5.11u to=5.15u
 let idd = -1000 * iavg
 echo "idd_ma = $&idd"
 wrdata startup.txt v(tankp) v(tankn) v(outp) v(outn) v(vdd)
