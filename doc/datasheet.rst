@@ -161,11 +161,16 @@ lasquen         top level, wiring only
 6. Verification
 ---------------
 
-Every bench starts from the settled power-down state with a 1 mV
-differential offset held at the transconductor input, drives the digital
-pins through 500 Ohm with 100 ps edges, and feeds iref from 50 uA with
-1 MOhm in parallel with 0.2 pF. Each bench finds the operating code itself
-by an .ac search on the opened loop. The benches are listed below.
+Every bench starts from the settled power-down state, drives the digital
+pins through 500 Ohm with 100 ps edges, and feeds iref from a current
+proportional to absolute temperature (50 uA at 27 C) with 1 MOhm in
+parallel with 0.2 pF. In every bench that enables the oscillator,
+two sources in series with the coil (0.5 mV at each end) step the tank's
+differential voltage by 1 mV as the settle pulse falls, so the loop starts
+from a 1 mV imbalance at the moment its gain is established. Each bench
+finds the operating code itself by an .ac search on the opened loop, which
+runs in a circuit of its own and is removed before any transient.
+The benches are listed below.
 
 ================  =============================================================
 bench             what it measures

@@ -45,11 +45,13 @@ The findings and their status are given in the following table.
      - A kick placed on the tank decays before the loop has gain, so t90
        depends on the solver.
      - breaks start-up verification
-     - A 1 mV offset is held at the transconductor input from power-down on
-       (25 nA into the p-side gate nodes through 40 k). vntol 1 nV, abstol
-       10 fA.
-     - startup benches; fine=1 rerun with half the step and reltol/10 in
-       runs.rst.
+     - The bench steps the tank's differential by 1 mV in series with the
+       coil as the settle pulse falls, when the loop gets its gain. An
+       offset held at the gates, the first fix, fell to 0.12 mV while the
+       settle pulse shorted the gate resistors (notes/startup-kick.rst).
+       vntol 1 nV, abstol 10 fA.
+     - startup benches; fine=1 reruns with half the step and reltol/10,
+       and t90 from 0.1 and 10 mV, in notes/startup-kick.rst.
    * - R4
      - With the divider open in power-down the tank common mode jumps at
        enable and cuts off the pmos pair.

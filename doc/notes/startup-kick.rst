@@ -1,0 +1,92 @@
+Start-up imbalance at settle release
+====================================
+
+1. Kick
+-------
+
+Every bench that enables the oscillator steps the tank's differential
+voltage by 1 mV as the settle pulse falls (oscillator.inc, parameter kick).
+Two B sources in series with the coil carry half the step each, so the tank
+common mode is left alone. Their value is kick/2 x kickgate x (1 - settle/vdd),
+and the gate (vkick) opens 1 ns after the enable edge, when settle is
+already high. The tank then rings at its own frequency with the kick's
+amplitude at the moment the loop gets its gain, at every corner.
+
+The first start-up benches held a 1 mV differential offset at the pair
+gates (25 nA into the 40 kOhm gate resistors). The settle pulse shorts those
+resistors for about 15 ns after the enable edge, so the loop saw only
+0.12 mV (nmos) and 0.02 mV (pmos) when it got its gain, and each start grew
+from whatever was left at settle release.
+
+The first form of the step, kick x en x (1 - settle), pulsed the tank at
+the enable edge, because settle rises about 0.18 ns after en. The tank rang
+with 2.6 mV peak to peak at the edge, and the loop already has some gain in
+the last 5 ns of the settle pulse, so that ring was still 0.04 mV peak to
+peak at settle release. With the delayed gate the tank carries less than
+0.03 mV peak to peak before the release, against the 2 mV peak to peak of
+the kick's own ring. These figures are from a copy of the startup_tx run
+deck at tt and 1.8 V that saved the tank, en, settle and the kick source for
+40 ns.
+
+2. Worst start-up point
+-----------------------
+
+Listen starts more slowly than transmit (23.4 ns against 33.2 ns at
+slow_hot and 1.62 V). The listen t90 at 1.62 V is given below for the
+corners that were run, with tt at 1.8 V for reference.
+
+=========  ======  ========
+corner     vdd     t90 (ns)
+=========  ======  ========
+tt         1.80    24.5
+fast_hot   1.62    26.8
+slow_cold  1.62    22.6
+slow_hot   1.62    33.2
+=========  ======  ========
+
+The other corners and 1.98 V were not run for this comparison.
+
+3. t90 against the kick
+-----------------------
+
+The kick was changed for these runs only, with ``--at kick=...`` on the
+command line, and the committed default stays at 1 mV. The figures below
+are from startup_listen at slow_hot and 1.62 V, the slowest point of
+section 2.
+
+========  ========
+kick      t90 (ns)
+========  ========
+0.1 mV    35.7
+1 mV      33.2
+10 mV     29.3
+========  ========
+
+t90 falls by 2.5 ns from 0.1 to 1 mV and by 3.9 ns from 1 to 10 mV, which is
+small against the 100 ns limit. The 0.1 mV start still meets it with 64 ns
+of margin.
+
+4. Time step
+------------
+
+fine = 1 halves the time step to 2 ps and divides reltol by 10. t90 with
+both settings is listed below. Every difference is well under the 1 ns that
+the architecture allows, so the default step stays at 4 ps.
+
+==============  =========  ======  ==========  ==========
+bench           corner     vdd     fine = 0    fine = 1
+==============  =========  ======  ==========  ==========
+startup_tx      tt         1.80    18.206 ns   18.200 ns
+startup_listen  tt         1.80    24.546 ns   24.534 ns
+startup_tx      slow_hot   1.62    23.442 ns   23.433 ns
+startup_listen  slow_hot   1.62    33.194 ns   33.168 ns
+==============  =========  ======  ==========  ==========
+
+5. Runs
+-------
+
+Every figure in sections 2 to 4 is from ``signoff sim signoff/lasquen.toml
+BENCH --corner CORNER --at vdd=VDD -j 1``, with ``--at kick=`` or
+``--at fine=1`` added where the table says so. The transconductor, bias,
+centre tap and buffer were simulated from their schematics and the bank
+from its extracted layout.

@@ -1,0 +1,63 @@
+Transient bench memory and time
+===============================
+
+1. Circuits of a transient bench
+--------------------------------
+
+A transient bench holds one circuit at a time. oscillator.inc copies the
+run's model, corner and parameter lines out of run.sp (benches/header.sed)
+and the whole circuit without its control blocks (benches/circuit.sed). It
+then removes the deck's own circuit, loads the opened loop from
+benches/opsearch.inc, runs the operating-code search there, removes it and
+loads the deck's circuit again from the copy. Every transient saves only
+the vectors that it measures, and opcode.inc destroys each .ac plot of the
+search once its zero-phase frequency has been read.
+
+Each loaded circuit carries its own copy of the kit's models. The deck's
+circuit alone takes 263 MB resident, and with the opened loop loaded beside
+it the run peaked at 563 MB. ngspice reuses the memory of a removed
+circuit, so loading one after the other peaks at 317 MB. The two extra
+loads cost about a second each.
+
+Before this, the start-up benches kept every node and carried the
+opened-loop copy of the macro through the whole transient. startup_tx at
+tt and 1.8 V then took 6 min 32 s and peaked at 1.87 GB resident, and eight
+such runs at once do not fit the CI machine.
+
+2. Figures
+----------
+
+Peak resident memory and wall time of each transient bench at one point are
+listed below, with the 4 ps default step unless the table says otherwise.
+
+================  =========  ======  ===========  ==========
+bench             corner     vdd     peak (MB)    wall time
+================  =========  ======  ===========  ==========
+startup_tx        tt         1.80    316          1 min 54 s
+startup_listen    tt         1.80    317          1 min 37 s
+startup_supply    tt         1.80    317          1 min 46 s
+startup_reenable  tt         1.80    317          3 min 4 s
+trim              fast_hot   1.62    317          4 min 52 s
+trim              tt         1.80    317          3 min 21 s
+band              tt         1.80    317          2 min 47 s
+pushing           tt         1.80    317          1 min 46 s
+noise             tt         1.80    403          1 min 2 s
+startup_tx        slow_hot   1.62    316          3 min 22 s
+(fine = 1)
+startup_listen    slow_hot   1.62    317          3 min 6 s
+(fine = 1)
+================  =========  ======  ===========  ==========
+
+The figures were taken with ``/usr/bin/time -v signoff sim
+signoff/lasquen.toml BENCH --corner CORNER --at vdd=VDD -j 1`` (without
+``--at`` for startup_supply, startup_reenable, pushing and noise, whose rows
+have no at list, and with ``--samples 0`` for trim). The noise bench also
+runs a 2001-point .ac and a .noise on the opened loop, and peaks higher
+than the others. Two such runs shared the machine with other engineers'
+runs, so the wall times are a guide only.
+The transconductor, bias, centre tap and buffer were simulated from their
+schematics and the bank from its extracted layout.
+
+The 563 MB and 263 MB figures of section 1 are from a copy of the
+startup_tx run deck at tt and 1.8 V that printed VmHWM and VmRSS from
+/proc before and after the search.
