@@ -77,21 +77,22 @@ xbpdsp bpd settleb vtailp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as
 xbpdpu bpd settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
-* Pair gate bias, diode replicas at 1/16 of one pair device
+* Pair gate bias, diode replicas at 1/32 of one pair device
 * ----------------------------------------------------------------------------
-* The 9.6 k under each diode stands for the tail's drain voltage (0.36 V), so
+* The 19 k under each diode stands for the tail's drain voltage (0.36 V), so
 * the tails stay in saturation at 85 C, where 0.24 V cost the listen tails 10%.
-* The replicas run at the tx pairs' density, 7.5 uA/um; the listen pairs run
-* at 9.4 uA/um, which takes a few millivolts from the listen tails' drain voltage.
-xgns  vgn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 nf=1 ad=2.18 as=2.18 pd=15.6 ps=15.6  $ 37.5 uA
-xgnd  vgn vgn gnr vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58    $ 1/16 of the 120 um pair device
-xgnr  gnr gnrs vss sky130_fd_pr__res_high_po w=0.35 l=8.6                                          $ 9.6 k, 0.36 V
+* The replicas run at the tx pairs' density (4.9 uA/um nmos, 2.1 uA/um pmos);
+* the listen pairs run about 15% denser, which takes a few millivolts from the
+* listen tails' drain voltage.
+xgns  vgn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.25 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08    $ 18.75 uA
+xgnd  vgn vgn gnr vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08    $ 1/32 of the 120 um pair device
+xgnr  gnr gnrs vss sky130_fd_pr__res_high_po w=0.35 l=17.2    $ 19 k, 0.36 V
 xgnsw gnrs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ opens the stack in power-down
 xgnpu vgn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ parked high, the diode's strong direction
 
-xgps  vgp vtailn vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08   $ 37.5 uA
-xgpd  vgp vgp gpr vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16    $ three 5 um fingers, 1/16 of the 240 um pair device
-xgpr  gpr gprs vss sky130_fd_pr__res_high_po w=0.35 l=8.6
+xgps  vgp vtailn vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.5437 as=0.5437 pd=4.33 ps=4.33    $ 18.75 uA
+xgpd  vgp vgp gpr vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58    $ 1/32 of the 240 um pair device
+xgpr  gpr gprs vss sky130_fd_pr__res_high_po w=0.35 l=17.2
 xgpsw gprs enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6      $ opens the stack in power-down
 xgppd vgp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ parked low
 
@@ -123,16 +124,16 @@ xbgppu bgp settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 * Each replica cascode drains through 0.4 V of resistor, so its drain sits at
 * the tank's level and drain-induced barrier lowering matches the main device.
 xrcp  vdd frp sky130_fd_pr__res_generic_po w=6 l=377                                             $ 10x the 307 leg, same width so the narrow-width term tracks
-xcps1c frp vgn sp1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16    $ pair finger over a tail unit, so the replica follows the real pair current
-xcps1 sp1 vtailn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 nf=1 ad=2.18 as=2.18 pd=15.6 ps=15.6    $ In/20, 69 uA at tt
+xcps1c frp vgn sp1 vss sky130_fd_pr__nfet_01v8 w=11.6 l=0.15 nf=3 ad=2.243 as=2.243 pd=16.63 ps=16.63    $ pair finger over a tail unit, so the replica follows the real pair current
+xcps1 sp1 vtailn vss vss sky130_fd_pr__nfet_01v8 w=7.25 l=0.5 nf=1 ad=2.103 as=2.103 pd=15.08 ps=15.08    $ In/20, 69 uA at tt
 xcpd  cpdd vcasp frp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45    $ 1/10 of the cascode
 xcpl  cpdd vcasp vss sky130_fd_pr__res_high_po w=0.35 l=6.2                                         $ 7.2 k, drops 0.4 V so the replica sees the cascode's own Vds
-xcps2 vcasp vtailn vss vss sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=1 ad=1.87 as=1.87 pd=13.48 ps=13.48    $ Ic/20, 63 uA at tt, sets the pmos cascode current
+xcps2 vcasp vtailn vss vss sky130_fd_pr__nfet_01v8 w=5.91 l=0.5 nf=1 ad=1.714 as=1.714 pd=12.4 ps=12.4    $ Ic/20, 57 uA at tt, 8% under the nominal ratio so the listen common mode sits at DR code 8
 xcppu vcasp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xrcn  frn vss sky130_fd_pr__res_generic_po w=6 l=377
-xcns1c frn vgp sn1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=5.075 as=5.075 pd=37.03 ps=37.03    $ pair fingers over a tail unit
-xcns1 sn1 vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 nf=1 ad=4.35 as=4.35 pd=30.6 ps=30.6    $ Ip/20, 60 uA at tt
+xcns1c frn vgp sn1 vdd sky130_fd_pr__pfet_01v8 w=29 l=0.15 nf=6 ad=4.906 as=4.906 pd=35.86 ps=35.86    $ pair fingers over a tail unit
+xcns1 sn1 vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.25 nf=1 ad=4.205 as=4.205 pd=29.58 ps=29.58    $ Ip/20, 57 uA at tt
 xcnd  cndd vcasn frn vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87    $ 1/10 of the cascode
 xcnl  vcasn cndd vss sky130_fd_pr__res_high_po w=0.35 l=6.2
 xcns2 vcasn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=13.6 l=0.25 nf=1 ad=3.944 as=3.944 pd=27.78 ps=27.78    $ Ic/20, 58 uA at tt, sized against xcps2 to null the common-mode current
@@ -151,7 +152,7 @@ xcnts1c frnt vgp snt1 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9
 xcnts1 snt1 vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58    $ Ip_tx/20, 30 uA at tt
 xcntd  cntdd vcasn_tx frnt vss sky130_fd_pr__nfet_01v8 w=3.34 l=0.18 nf=1 ad=0.9686 as=0.9686 pd=7.26 ps=7.26    $ 1/10 of the tx cascode
 xcntl  vcasn_tx cntdd vss sky130_fd_pr__res_high_po w=0.35 l=11.4
-xcnts2 vcasn_tx vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=8.25 l=0.25 nf=1 ad=2.392 as=2.392 pd=17.08 ps=17.08    $ Ic_tx/20, 36 uA at tt
+xcnts2 vcasn_tx vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58    $ Ic_tx/20, 9% under the nominal ratio so the transmit common mode sits at DR code 8
 xcntpd vcasn_tx txenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------

@@ -38,7 +38,7 @@ xsbpnp vgp settleb gpn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.
 * ----------------------------------------------------------------------------
 xmnlp fnlp gnp tnl vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=18.12 as=18.12 pd=132.2 ps=132.2    $ 0.71 mA at tt, gm/Id near 15
 xmnln fnln gnn tnl vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=18.12 as=18.12 pd=132.2 ps=132.2
-xmtnl tnl vtailn vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=22.6 as=22.6 pd=165 ps=165    $ 30 mirror units, 1.42 mA at tt, drain at 0.33 V against 0.81 V on the diode
+xmtnl tnl vtailn vss vss sky130_fd_pr__nfet_01v8 w=145 l=0.5 nf=29 ad=21.75 as=21.75 pd=158.7 ps=158.7    $ 29 mirror units, 1.39 mA at tt, drain at 0.35 V against 0.81 V on the diode
 
 xr2lp vdd fnlp sky130_fd_pr__res_generic_po w=6 l=44.1    $ 358, with DR code 8 gives 307 for 0.4 V at 1.3 mA
 xr2ln vdd fnln sky130_fd_pr__res_generic_po w=6 l=44.1
@@ -51,7 +51,7 @@ xmcpln tankp vcasp fnln vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.925
 * ----------------------------------------------------------------------------
 xmplp fplp gpp tpl vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=35.52 as=35.52 pd=259.2 ps=259.2    $ 0.60 mA at tt, gm/Id near 13
 xmpln fpln gpn tpl vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=35.52 as=35.52 pd=259.2 ps=259.2
-xmtpl tpl vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.25 nf=30 ad=45.2 as=45.2 pd=322 ps=322    $ 30 mirror units, 1.21 mA at tt, drain at 0.36 V against 1.07 V on the diode
+xmtpl tpl vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=290 l=0.25 nf=29 ad=43.5 as=43.5 pd=308.7 ps=308.7    $ 29 mirror units, 1.15 mA at tt, drain at 0.32 V against 1.07 V on the diode
 
 xr1lp fplp vss sky130_fd_pr__res_generic_po w=6 l=37.7    $ 307 for 0.4 V at 1.3 mA
 xr1ln fpln vss sky130_fd_pr__res_generic_po w=6 l=37.7
