@@ -49,8 +49,13 @@ xtgtn vtailn txen  vtailn_tx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58
 xtgtp vtailn txenb vtailn_tx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdt  vtailn_tx txenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xnpr  vtailp vtailn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ 50 uA into the pmos diode
-xdpr  vtailp vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6    $ pmos unit, short so the tail gates charge in time
+xnpr  vtailp vtailn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6    $ 50 uA into the pmos reference unit
+* The pmos reference unit runs with its drain where the tails' drains sit,
+* under a pair-finger stack on vgp, instead of as a plain diode. At l=0.25 the
+* unit's output conductance is high, and a diode at 1.07 V left the pmos tails
+* 20% short of their ratio at tt and 36% short at ss and -40 C.
+xdpr  dprs vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6    $ pmos unit, short so the tail gates charge in time
+xdprc vtailp vgp dprs vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45    $ pair fingers over the unit, so its drain sits where the tails' drains sit
 xpup  vtailp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xtgpn vtailp txen  vtailp_tx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -128,15 +133,15 @@ xcps1c frp vgn sp1 vss sky130_fd_pr__nfet_01v8 w=11.6 l=0.15 nf=3 ad=2.243 as=2.
 xcps1 sp1 vtailn vss vss sky130_fd_pr__nfet_01v8 w=7.25 l=0.5 nf=1 ad=2.103 as=2.103 pd=15.08 ps=15.08    $ In/20, 69 uA at tt
 xcpd  cpdd vcasp frp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45    $ 1/10 of the cascode
 xcpl  cpdd vcasp vss sky130_fd_pr__res_high_po w=0.35 l=6.2                                         $ 7.2 k, drops 0.4 V so the replica sees the cascode's own Vds
-xcps2 vcasp vtailn vss vss sky130_fd_pr__nfet_01v8 w=5.91 l=0.5 nf=1 ad=1.714 as=1.714 pd=12.4 ps=12.4    $ Ic/20, 57 uA at tt, 8% under the nominal ratio so the listen common mode sits at DR code 8
+xcps2 vcasp vtailn vss vss sky130_fd_pr__nfet_01v8 w=5.91 l=0.5 nf=1 ad=1.714 as=1.714 pd=12.4 ps=12.4    $ Ic/20, 57 uA at tt
 xcppu vcasp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xrcn  frn vss sky130_fd_pr__res_generic_po w=6 l=377
-xcns1c frn vgp sn1 vdd sky130_fd_pr__pfet_01v8 w=29 l=0.15 nf=6 ad=4.906 as=4.906 pd=35.86 ps=35.86    $ pair fingers over a tail unit
-xcns1 sn1 vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.25 nf=1 ad=4.205 as=4.205 pd=29.58 ps=29.58    $ Ip/20, 57 uA at tt
+xcns1c frn vgp sn1 vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74    $ pair fingers over a tail unit
+xcns1 sn1 vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.25 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58    $ Ip/20, 61 uA at tt
 xcnd  cndd vcasn frn vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87    $ 1/10 of the cascode
 xcnl  vcasn cndd vss sky130_fd_pr__res_high_po w=0.35 l=6.2
-xcns2 vcasn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=13.6 l=0.25 nf=1 ad=3.944 as=3.944 pd=27.78 ps=27.78    $ Ic/20, 58 uA at tt, sized against xcps2 to null the common-mode current
+xcns2 vcasn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=10.7 l=0.25 nf=1 ad=3.103 as=3.103 pd=21.98 ps=21.98    $ Ic/20, 58 uA at tt, sized so the listen common mode sits at DR code 8
 xcnpd vcasn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xrcpt  vdd frpt sky130_fd_pr__res_generic_po w=3.33 l=387    $ 10x the 565 tx leg
@@ -144,15 +149,15 @@ xcpts1c frpt vgn spt1 vss sky130_fd_pr__nfet_01v8 w=6.6 l=0.15 nf=2 ad=1.435 as=
 xcpts1 spt1 vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08    $ In_tx/20, 34 uA at tt
 xcptd  cptdd vcasp_tx frpt vdd sky130_fd_pr__pfet_01v8 w=4.17 l=0.15 nf=1 ad=1.209 as=1.209 pd=8.92 ps=8.92  $ 1/10 of the tx cascode
 xcptl  cptdd vcasp_tx vss sky130_fd_pr__res_high_po w=0.35 l=11.4    $ 12 k at 35 uA
-xcpts2 vcasp_tx vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38    $ Ic_tx/20, 33 uA at tt
+xcpts2 vcasp_tx vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38    $ Ic_tx/20, 35 uA at tt
 xcptpu vcasp_tx txen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xrcnt  frnt vss sky130_fd_pr__res_generic_po w=3.33 l=387
-xcnts1c frnt vgp snt1 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xcnts1 snt1 vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58    $ Ip_tx/20, 30 uA at tt
+xcnts1c frnt vgp snt1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xcnts1 snt1 vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ Ip_tx/20, 30 uA at tt
 xcntd  cntdd vcasn_tx frnt vss sky130_fd_pr__nfet_01v8 w=3.34 l=0.18 nf=1 ad=0.9686 as=0.9686 pd=7.26 ps=7.26    $ 1/10 of the tx cascode
 xcntl  vcasn_tx cntdd vss sky130_fd_pr__res_high_po w=0.35 l=11.4
-xcnts2 vcasn_tx vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58    $ Ic_tx/20, 9% under the nominal ratio so the transmit common mode sits at DR code 8
+xcnts2 vcasn_tx vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.25 nf=1 ad=1.827 as=1.827 pd=13.18 ps=13.18    $ Ic_tx/20, 34 uA at tt, sized so the transmit common mode sits at DR code 8
 xcntpd vcasn_tx txenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------

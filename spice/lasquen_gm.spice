@@ -38,7 +38,7 @@ xsbpnp vgp settleb gpn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.
 * ----------------------------------------------------------------------------
 xmnlp fnlp gnp tnl vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=18.12 as=18.12 pd=132.2 ps=132.2    $ 0.71 mA at tt, gm/Id near 15
 xmnln fnln gnn tnl vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=18.12 as=18.12 pd=132.2 ps=132.2
-xmtnl tnl vtailn vss vss sky130_fd_pr__nfet_01v8 w=145 l=0.5 nf=29 ad=21.75 as=21.75 pd=158.7 ps=158.7    $ 29 mirror units, 1.39 mA at tt, drain at 0.35 V against 0.81 V on the diode
+xmtnl tnl vtailn vss vss sky130_fd_pr__nfet_01v8 w=145 l=0.5 nf=29 ad=21.75 as=21.75 pd=158.7 ps=158.7    $ 29 mirror units, 1.41 mA at tt, drain at 0.43 V against 0.81 V on the diode
 
 xr2lp vdd fnlp sky130_fd_pr__res_generic_po w=6 l=44.1    $ 358, with DR code 8 gives 307 for 0.4 V at 1.3 mA
 xr2ln vdd fnln sky130_fd_pr__res_generic_po w=6 l=44.1
@@ -51,7 +51,7 @@ xmcpln tankp vcasp fnln vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.925
 * ----------------------------------------------------------------------------
 xmplp fplp gpp tpl vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=35.52 as=35.52 pd=259.2 ps=259.2    $ 0.60 mA at tt, gm/Id near 13
 xmpln fpln gpn tpl vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=35.52 as=35.52 pd=259.2 ps=259.2
-xmtpl tpl vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=290 l=0.25 nf=29 ad=43.5 as=43.5 pd=308.7 ps=308.7    $ 29 mirror units, 1.15 mA at tt, drain at 0.32 V against 1.07 V on the diode
+xmtpl tpl vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.25 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5    $ 25 mirror units, 1.23 mA at tt, drain at 0.32 V like the reference unit's
 
 xr1lp fplp vss sky130_fd_pr__res_generic_po w=6 l=37.7    $ 307 for 0.4 V at 1.3 mA
 xr1ln fpln vss sky130_fd_pr__res_generic_po w=6 l=37.7
@@ -87,7 +87,7 @@ xrd3n dd3n fnln vss sky130_fd_pr__res_high_po w=2.8  l=13.5
 * ----------------------------------------------------------------------------
 xmntp fntp gnp tnt vss sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64    $ 0.36 mA at tt
 xmntn fntn gnn tnt vss sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
-xmtnt tnt vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64    $ 15 units, 0.69 mA at tt
+xmtnt tnt vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64    $ 15 units, 0.73 mA at tt
 
 xr2tp vdd fntp sky130_fd_pr__res_generic_po w=3.33 l=38.7    $ 565 for 0.4 V at 0.7 mA
 xr2tn vdd fntn sky130_fd_pr__res_generic_po w=3.33 l=38.7
@@ -97,7 +97,7 @@ xmcptn tankp vcasp_tx fntn vdd sky130_fd_pr__pfet_01v8 w=41.7 l=0.15 nf=10 ad=6.
 
 xmpttp fptp gpp tpt vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=22.47 as=22.47 pd=164 ps=164    $ 0.30 mA at tt
 xmpttn fptn gpn tpt vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=22.47 as=22.47 pd=164 ps=164
-xmtpt tpt vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.25 nf=15 ad=23.2 as=23.2 pd=164.64 ps=164.64    $ 15 units, 0.60 mA at tt
+xmtpt tpt vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=12 ad=18.85 as=18.85 pd=133.8 ps=133.8    $ 12 units, 0.60 mA at tt
 
 xr1tp fptp vss sky130_fd_pr__res_generic_po w=3.33 l=38.7
 xr1tn fptn vss sky130_fd_pr__res_generic_po w=3.33 l=38.7
