@@ -157,7 +157,7 @@ xcnts1c frnt vgp snt1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.
 xcnts1 snt1 vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ Ip_tx/20, 30 uA at tt
 xcntd  cntdd vcasn_tx frnt vss sky130_fd_pr__nfet_01v8 w=3.34 l=0.18 nf=1 ad=0.9686 as=0.9686 pd=7.26 ps=7.26    $ 1/10 of the tx cascode
 xcntl  vcasn_tx cntdd vss sky130_fd_pr__res_high_po w=0.35 l=11.4
-xcnts2 vcasn_tx vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.25 nf=1 ad=1.827 as=1.827 pd=13.18 ps=13.18    $ Ic_tx/20, 34 uA at tt, sized so the transmit common mode sits at DR code 8
+xcnts2 vcasn_tx vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=0.25 nf=1 ad=1.682 as=1.682 pd=12.18 ps=12.18    $ Ic_tx/20, 32 uA at tt, sized so the transmit common mode sits at DR code 8
 xcntpd vcasn_tx txenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
