@@ -61,7 +61,8 @@ if $?openloop_bench
   echo ".include $openloop_bench" >> opsearch.cir
 end
 echo ".end" >> opsearch.cir
-set sourcepath = ( $ROOT )
+* setcs keeps the path's case, which set would fold to lower case
+setcs sourcepath = ( $ROOT )
 remcirc
 source opsearch.cir
 if $?opcode eq 0
