@@ -13,7 +13,7 @@ SIGNOFF_VALUES := build/signoff/lasquen/spec/values.csv
 TYPICAL_DIR    := build/typical
 TYPICAL_VALUES := $(TYPICAL_DIR)/spec/values.csv
 
-.PHONY: setup sim test unit layout layout-plot signoff results typical clean
+.PHONY: setup sim test unit layout layout-plot signoff results typical mismatch clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -71,6 +71,21 @@ typical: setup
 	signoff sim $(CONFIG) $$benches --corner tt --at vdd=1.8 --samples 0 -j 1 \
 	    --out $(TYPICAL_DIR) | tee build/typical.log
 	@test -f $(TYPICAL_VALUES) || { echo "typical: the run left no $(TYPICAL_VALUES)" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Mismatch, 30 samples at tt and slow_cold
+# ----------------------------------------------------------------------------
+# CI keeps the ten samples of tank_cm_mismatch. This target runs 30 at each
+# corner, with the trim bench's DR search in both ranges.
+MISMATCH_DIR := build/mismatch
+
+mismatch: setup layout
+	@mkdir -p $(MISMATCH_DIR); status=0; \
+	for corner in tt slow_cold; do \
+	    signoff sim $(CONFIG) trim --corner $$corner --samples 30 -j 8 \
+	        --out $(MISMATCH_DIR)/$$corner > $(MISMATCH_DIR)/$$corner.log 2>&1 || status=1; \
+	    tail -n 20 $(MISMATCH_DIR)/$$corner.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ current with the buffer held static.
 
 A complementary folded transconductor closes positive feedback around a tank
 of an external centre-tapped coil (2.42 nH, Q of 9.3 at 2.4 GHz), a fixed
-cap_mim_m3_1 capacitor of 1.0 pF and a four-bit bank. Resistor legs R1 and R2
+cap_mim_m3_1 capacitor of 0.72 pF and a four-bit bank. Resistor legs R1 and R2
 take the place of the folded current sources, which leaves headroom for the
 cascodes at 1.62 V, and the trim segments DR in the R2 legs null the tank's
 common-mode current. Each input pair is coupled to the tank through
@@ -31,7 +31,7 @@ The pins of the macro are listed below.
 pin             direction  function
 ==============  =========  ==========================================================
 vdd, vss        supply     1.62 to 1.98 V
-iref            input      50 uA reference current, sunk into a diode-connected nfet
+iref            input      reference current into a diode-connected nfet, PTAT
 en              input      high runs the oscillator, low powers it down
 tx              input      high selects transmit, low selects listen
 code0..code3    input      bank code, 0 gives the highest frequency
@@ -40,6 +40,12 @@ tankp, tankn    analog     coil ends
 ctap            analog     coil centre tap, held at half the supply
 outp, outn      output     full-swing carrier in transmit, low otherwise
 ==============  =========  ==========================================================
+
+The iref pin must carry 50 uA x T / 300.15 K, with T the junction
+temperature in kelvin (41.4 uA at -40 C, 50 uA at 27 C, 59.7 uA at 85 C).
+Every current in the macro scales with it, which holds the pairs' gm nearly
+constant over temperature. The pin sits one nfet gate-source voltage above
+vss (0.81 V at tt).
 
 3. Operation
 ------------
@@ -53,6 +59,12 @@ centre tap from a 260 Ohm divider. The bias lines, the coupling capacitors
 and the centre-tap bypass are then settled when the oscillation grows, so
 start-up does not depend on how long the macro was powered down.
 
+outp and outn are not valid until the tank has started. Both sit high from
+the enable edge until the settle pulse ends (about 11 ns at tt), then low,
+and they follow the tank once its swing has grown, about 13 ns after that
+at tt. A user should take the carrier after t90 of section 4 or after the
+control's ready.
+
 The listen slice of the transconductor runs whenever en is high. In
 transmit the tx slice adds its tails, legs and cascodes, and the buffer is
 enabled. The slices have their own fold nodes and nearly the same pair
@@ -62,21 +74,28 @@ between ranges.
 3.2 Frequency
 ~~~~~~~~~~~~~
 
-Each step of the bank code lowers the frequency by about 30 MHz. The
+Each step of the bank code lowers the frequency by about 25 MHz at tt. The
 operating code is the one whose transmit frequency lies nearest the band
-centre, 2.44175 GHz. It is 8 at the typical corner, 3 at the slow corners and
-13 at fast_hot.
+centre, 2.44175 GHz. It is 7 at the typical corner, 3 at the slow corners and
+12 at fast_hot.
 
 3.3 Common-mode trim
 ~~~~~~~~~~~~~~~~~~~~
 
-The cascode gates come from a 1/10 replica of the folding legs, so the
-systematic common-mode current of the transconductor is nulled whatever the
-sheet resistance. DR trims the rest. Each step of DR adds or removes a
+The cascode gates come from a 1/10 replica of the folding legs, which sets
+each leg's current from the mirrors whatever the sheet resistance. On the
+nominal circuit the tank common mode at DR code 8 lies within -97 and
++89 mV of half the supply over the four corners and both supplies
+(runs.rst, section 8). DR trims the rest. Each step of DR adds or removes a
 res_high_po segment in parallel with the listen R2 legs, which carry current
-in both ranges. The best code is found in steady oscillation, because the
-nmos and pmos cascodes shift their average currents differently once they
-swing into triode.
+in both ranges, and moves the common mode by about 23 mV in transmit and
+29 mV in listen at tt. The two ranges need their own codes, because their
+common-mode currents come from different devices. The best code is found in
+steady oscillation, because the nmos and pmos cascodes shift their average
+currents differently once they swing into triode.
+
+The range of 7.5 steps on either side of code 8 covers the corners and
+2.5 to 3.5 sigma of mismatch, not four (runs.rst, section 8).
 
 3.4 Power-down
 ~~~~~~~~~~~~~~
@@ -151,7 +170,7 @@ lasquen_bias    nmos and pmos mirrors from iref, a diode replica for each
                 enable and range gating, and the settle pulse
 lasquen_ctap    7.2 kOhm divider, 1.2 kOhm settle divider, 7.6 pF bypass and
                 the power-down keeper
-lasquen_bank    fixed 1.0 pF capacitor and four binary units switched by
+lasquen_bank    fixed 0.72 pF capacitor and four binary units switched by
                 nfet_01v8
 lasquen_buf     current-biased nfet pair, then AC-coupled self-biased
                 inverters, driving 50 fF per side in transmit

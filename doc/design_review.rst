@@ -31,7 +31,7 @@ The findings and their status are given in the following table.
        tail headroom raised and listen tails at 1.5 mA. The rows are still
        missed: see runs.rst, loop gain attempts.
      - loopgain_tx and loopgain_listen at every corner. slow_hot: tx
-       |Gm| 5.96 mS at -21.8 degrees, gain 1.71; listen 4.68 mS at -22.8
+       \|Gm\| 5.96 mS at -21.8 degrees, gain 1.71; listen 4.68 mS at -22.8
        degrees, gain 1.39 (runs.rst, section 1). Pending.
    * - R2
      - Tank loading by gate bias resistors and cascode outputs was left out
@@ -127,3 +127,116 @@ The findings and their status are given in the following table.
      - startup_supply and startup_reenable benches, rows
        startup_after_supply (worst 30.5 ns) and startup_reenable (worst
        31.6 ns), both at fast_hot, sign-off run on 20b0532.
+
+Review of the first circuit
+---------------------------
+
+The whole oscillator, once it worked at typical, was reviewed against the
+specification in the same way. The findings F1 to F12 are given in the
+following table. Figures name their run; section numbers refer to runs.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, measured figure
+   * - F1
+     - The loop-gain, band and common-mode rows were judged only at each
+       corner's own supply, and loop gain is lowest at fast_hot and 1.62 V.
+     - hides a miss
+     - The locked limits now hold loop_gain_tx, loop_gain_listen, band,
+       band_step and tank_cm at 1.62 and 1.98 V at every corner.
+     - Every CI run; the worst loop gain is at fast_hot, 1.62 V (runs.rst,
+       section 5).
+   * - F2
+     - Loop gain was short by design (transmit 1.40 and listen 1.14 at
+       fast_hot, 1.62 V) while 0.93 mA of the transmit budget was unused.
+     - blocks loop_gain_tx, loop_gain_listen
+     - A PTAT reference, larger coupling caps, a tx slice sized to the
+       budget, wider pairs and nmos cascodes, and a smaller fixed capacitor
+       to re-centre the band. Five attempts are recorded.
+     - loopgain benches at every corner and supply: worst 2.18 transmit and
+       1.59 listen at fast_hot, 1.62 V, schematic with the bank extracted
+       (runs.rst, section 5).
+   * - F3
+     - The 1 mV held at the pair gates fell to 0.12 mV (nmos) and 0.017 mV
+       (pmos) while settle shorted the gate resistors.
+     - breaks start-up verification
+     - Series sources in the coil path step the tank's differential by
+       1 mV as settle falls (benches/oscillator.inc).
+     - startup benches; t90 from 0.1, 1 and 10 mV in
+       notes/startup-kick.rst.
+   * - F4
+     - An envelope 80% fast and 20% rising with a 120 ns time constant gave
+       t90 26.6 ns on a 160 ns run, against 83 ns.
+     - hides a miss
+     - t90 fails when the envelope drifts by more than 1% across its final
+       window (lasquen/measure.py).
+     - tests/test_measure.py, the creep case and its neighbours.
+   * - F5
+     - Start-up benches kept every node and the opened-loop copy, 1.7 to
+       2.8 GB per ngspice run, and CI was killed for memory.
+     - breaks CI
+     - Every bench saves only the vectors it measures; the code search runs
+       in a circuit of its own that is removed before the transient.
+     - Peak 317 MB for a start-up bench and 403 MB for noise
+       (notes/transient-memory.rst).
+   * - F6
+     - ``make sim`` ran three supplies and failed with one; its plot had no
+       marks.
+     - costs review time
+     - ``make sim`` runs tt at 1.80 V alone; the plot marks the enable
+       edge, the 90% level and t90, with a zoom on the outputs.
+     - tests/test_plot.py; doc/plots/startup_tx_tt.png.
+   * - F7
+     - The trim window (60 to 90 ns) lay inside the listen start-up at
+       fast_hot, 1.62 V, where t90 reached 95 ns.
+     - hides a miss
+     - The window is 130 to 160 ns, and the run fails when the envelope
+       moves by more than 1% between the window's halves.
+     - trim bench at every corner and supply.
+   * - F8
+     - The results table said nothing of missing points and had no typical
+       1.80 V figures.
+     - hides a miss
+     - ``make results`` fails plainly without a run and lists every missing
+       point; ``make typical`` adds the 1.80 V column.
+     - tests/test_results.py.
+   * - F9
+     - The coil has no temperature coefficient, so the hot figures assume a
+       coil at 27 C.
+     - hides a risk
+     - None in the circuit. One sensitivity run is recorded and the
+       datasheet states the assumption.
+     - runs.rst, section 9: listen loop gain 1.40 at fast_hot, 1.62 V with
+       3.3e-3 per K on the windings.
+   * - F10
+     - The tails delivered less than their comments said (pmos listen tail
+       1.20 of 1.5 mA), because their drains sit at 0.32 to 0.36 V and the
+       diodes at 0.8 to 1.1 V.
+     - costs margin
+     - The pmos reference unit runs at the tails' drain voltage under a
+       pair-finger stack; comments give the measured currents.
+     - loopgain op at tt: pmos tails at 49.4 uA a unit against 48.7 uA in
+       the reference (runs.rst, section 5).
+   * - F11
+     - The systematic common-mode current used up the DR range at
+       slow_cold (code 0 on the nominal circuit), and one sample in ten
+       needed code 2 at tt.
+     - blocks tank_cm_mismatch at the range's end
+     - Both ranges are centred at DR code 8 (nominal -97 to +89 mV over the
+       corners). Four sigma of mismatch is not covered; a fifth DR bit or a
+       common-mode loop would be needed. Pending.
+     - trim bench and ``make mismatch``; runs.rst, sections 8 and 10.
+   * - F12
+     - Both buffer outputs sit high after the enable edge, before the tank
+       has started.
+     - misleads the user
+     - None in the circuit. The datasheet says the outputs are valid once
+       the tank has started.
+     - startup_tx at tt, 1.80 V: both outputs high from 10.1 to about
+       21 ns, toggling from about 23 ns (datasheet, section 3.1).

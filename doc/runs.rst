@@ -1,8 +1,10 @@
 Lasquen run records
 ===================
 
-These runs were made outside CI with the commands given. Every figure is from
-the schematic (kit models, junction areas, estimated wire loads).
+These runs were made outside CI with the commands given. Sections 1 to 4 are
+from the schematic of commit 20b0532 (kit models, junction areas, estimated
+wire loads). From section 5 on, the bank is its extracted layout and the
+other blocks are schematic, unless a section says otherwise.
 
 1. Opened loop at slow_hot
 --------------------------
@@ -11,14 +13,14 @@ Made by ``signoff sim signoff/lasquen.toml loopgain_tx --corner slow_hot`` and
 the same for loopgain_listen. The bench opens the loop at the coupling caps,
 loads the tank with a replica of the coupling networks, and finds the
 operating code (3 at this corner). The run was made on the design with 30
-listen tail units (commit 20b0532). |Gm| is the loop gain over the tank
+listen tail units (commit 20b0532). \|Gm\| is the loop gain over the tank
 impedance at the zero-phase frequency, and its phase is the negative of the
 tank's phase there.
 
 The results are listed below.
 
 ========  =======  =========  =========  =======  =======  ==========
-range     f0 GHz   gain       |Gm| mS    phase    Rp ohm   |Z| ohm
+range     f0 GHz   gain       Gm, mS     phase    Rp ohm   Z, ohm
 ========  =======  =========  =========  =======  =======  ==========
 transmit  2.447    1.71       5.96       -21.8    310      288
 listen    2.464    1.39       4.68       -22.8    323      298
@@ -105,7 +107,7 @@ commit e2383d9; attempt 2's scratch bench was not kept.
    loop_gain_listen is met at tt and slow_cold and missed at slow_hot and
    fast_hot; loop_gain_tx is met at slow_cold only.
 
-The measured |Gm| in listen is 5.12 mS at tt and 4.48 mS at fast_hot, from
+The measured \|Gm\| in listen is 5.12 mS at tt and 4.48 mS at fast_hot, from
 1.5 mA in each of the nmos and pmos pair tails, and the opened-loop phase
 lag is 18 to 23 degrees. At fast_hot the tank is 287 ohm at the zero-phase
 frequency, so a listen gain of 1.5 there needs about 5.2 mS, some 17% more
@@ -113,3 +115,212 @@ than measured, and with it about 17% more pair current. The listen supply
 current at tt is 4.45 mA against the specification's 4.5 mA limit, so that
 current is not there to move. The rows stay in signoff/pending with the best
 figures above.
+
+5. Loop gain, second design step
+--------------------------------
+
+This step changed the reference and the transconductor's sizing together.
+Every attempt was judged at the four corners and both supplies by
+``signoff sim signoff/lasquen.toml loopgain_tx loopgain_listen -j 4``, with
+the bank drawn and extracted. The aim on the schematic is 2.2 in transmit and
+1.65 in listen at every point, so that the extracted transconductor keeps
+the specification's 2.0 and 1.5. The worst point of each attempt is listed
+below.
+
+========  ======================================================  ==============  ==============
+attempt   change                                                  transmit        listen
+========  ======================================================  ==============  ==============
+A         PTAT iref (50 uA x T / 300.15 K), coupling caps 27 and  2.06, fast_hot  1.51, fast_hot
+          40 um square, tx slice at 5/3 of its first size,        1.62 V          1.62 V
+          pair-current replica sinks stacked on tail units
+          (commit 3769e26)
+B         A with the pairs 1.5 times wider (120 and 240 um), the  2.15, fast_hot  1.58, fast_hot
+          caps at 33 and 49 um to keep kappa, and the fixed       1.62 V          1.62 V
+          capacitor cut from 22.4 to 19.0 um square (scratch)
+C         B with the nmos cascodes twice as wide (120 um,         2.22, fast_hot  1.62, fast_hot
+          tx 33.4 um) (commit ac8c8e9)                            1.62 V          1.62 V
+D         C with 29 listen tail units, gate-bias replicas at      2.17, fast_hot  1.57, slow_cold
+          half current, a six-unit buffer tail and the cascode-   1.62 V          1.62 V
+          current replicas re-centred, to bring the supply
+          current under its limits (commit 9258a9b)
+E         D with the pmos reference unit run at the tails' drain  2.18, fast_hot  1.59, fast_hot
+          voltage under a pair-finger stack, 25 listen and 12     1.62 V          1.62 V
+          transmit pmos tail units, and the transmit common
+          mode re-centred (commits cb63d8a and 9761b6b)
+========  ======================================================  ==============  ==============
+
+Attempt A left the slow corners at bank code 0 with the transmit frequency
+at 2.398 GHz, below the band, because the larger coupling caps and the drawn
+bank added tank capacitance. B re-centres the band with a smaller fixed
+capacitor: code 7 is the operating code at tt, 3 at the slow corners and 12
+at fast_hot. Variants of C were measured and dropped: nmos cascodes 1.5
+times wider gave 1.61 in listen, pmos cascodes 1.5 times wider gave 1.57 and
+pmos cascodes at 0.75 gave 1.59.
+
+In D the pmos tails carried 80% of their mirror ratio at tt and 64% at ss,
+-40 C, because the pmos reference was a plain diode at 1.07 V and the tails'
+drains sit at 0.32 V, and the l=0.25 unit's output conductance is high. E runs
+the reference unit at the tails' drain voltage, so the tails carry their full
+ratio at every corner, and takes back the current in fewer units.
+
+Design E is the one in the repository. Its loop gains at every point are
+listed below.
+
+==========  ==============  ==============  ==============  ==============
+corner      transmit 1.62   transmit 1.98   listen 1.62     listen 1.98
+==========  ==============  ==============  ==============  ==============
+tt          2.34            2.58            1.69            1.86
+slow_cold   2.34            2.58            1.68            1.85
+slow_hot    2.47            2.75            1.79            1.99
+fast_hot    2.18            2.44            1.59            1.78
+==========  ==============  ==============  ==============  ==============
+
+Both rows are met on the schematic at every point. The aims are missed at
+fast_hot and 1.62 V alone, by 1% in transmit and 3.5% in listen. The remaining losses at fast_hot and
+1.62 V are the pmos cascodes' drain voltage (0.28 V against a saturation
+voltage of 0.18 V, because the tank common mode there sits 65 to 69 mV high
+at DR code 8) and the fold fraction of about 0.65 on both sides. More pair
+or cascode width adds fold-node and tank capacitance and gave less than it
+cost in attempts B and C. More current is not available, as section 6
+shows.
+
+6. Supply current at typical
+----------------------------
+
+Made by ``signoff sim signoff/lasquen.toml startup_tx --corner tt --at
+vdd=1.8 -j 1`` and the same for startup_listen, as the average supply
+current from 120 to 160 ns in steady oscillation. The iref source is not
+included.
+
+=========  ==============  ==============  ==========
+design     transmit, mA    listen, mA      notes
+=========  ==============  ==============  ==========
+C          8.17            4.58            both over the specification's limits
+D          7.90            4.43            limits 8.0 and 4.5 mA
+E          7.89            4.43            limits 8.0 and 4.5 mA
+=========  ==============  ==============  ==========
+
+The wider pairs of B and C raised the current by about 0.1 mA because the
+tails' drains sit higher and the tails' output conductance passes more
+current. A version of D with every cascode replica at 1/40 instead of 1/20
+drew 7.83 and 4.37 mA but moved the tank common mode by up to -300 mV at the
+slow corners, because its sink devices fell below the 5 um mirror unit's
+width. It was dropped.
+
+7. Crossings
+------------
+
+Each block's shortest bench was run once at four crossings of the corners
+that the sign-off does not hold: ss at -40 C and 1.62 V with res and cap low,
+ff at 85 C and 1.62 V with res and cap high, and sf and fs at 27 C and
+1.80 V. The runs were made on commit cb63d8a with a scratch copy of the
+configuration whose corners were these four, by ``signoff sim`` on
+loopgain_tx, loopgain_listen, startup_tx (the buffer), trim (the centre tap
+and the common mode) and powerdown, and on bank_step for the bank. Every
+figure is from the schematic with the bank extracted.
+
+=================  =============  =============  =============  =============
+figure             ss, -40 C,     ff, 85 C,      sf, 27 C,      fs, 27 C,
+                   1.62 V, low    1.62 V, high   1.80 V         1.80 V
+=================  =============  =============  =============  =============
+loop gain, tx      2.14           2.25           2.49           2.45
+loop gain, listen  1.53           1.65           1.79           1.76
+t90, tx            25.4 ns        23.9 ns        19.1 ns        15.6 ns
+tank swing, tx     728 mV         1078 mV        1104 mV        1106 mV
+output swing       92 %           105 %          105 %          105 %
+supply current tx  5.82 mA        8.55 mA        7.83 mA        7.92 mA
+tank_cm, trimmed   5.1 mV         12.3 mV        16.0 mV        26.7 mV
+tank_cm, raw       102 mV         71 mV          20 mV          6 mV
+power-down         0.5 nA         1.26 uA        4.5 nA         52 nA
+bank step          34.0 fF        47.4 fF        41.2 fF        39.9 fF
+=================  =============  =============  =============  =============
+
+Every block works at every crossing and every row of the specification is
+met there, with two exceptions that are not rows at these points. The
+transmit supply current is 8.55 mA at ff, 85 C, because the PTAT reference
+gives 19% more current at 85 C; the specification states supply current at
+the typical corner. Power-down current is 1.26 uA at ff, 85 C, which is the
+stretch row already missed at fast_hot. The buffer's output swing at ss,
+-40 C with res and cap low is the closest to its limit (92% against 90%).
+No case was added to the configuration.
+
+8. Common mode and the DR range
+-------------------------------
+
+The tank common mode before trim and the DR codes that bring it back were
+measured by a scratch copy of the trim bench that stops after its
+operating-point sweep of the 16 DR codes in each range, at every corner and
+supply and with 30 mismatch samples at tt and slow_cold (``signoff sim
+signoff/lasquen.toml trim --samples 30``). The DR LSB is 23 mV (transmit)
+and 29 mV (listen) at tt.
+
+The nominal common mode at DR code 8 on commit 9761b6b is listed below, in
+mV from half the supply.
+
+==========  ============  ============  ============  ============
+corner      tx, 1.62 V    tx, 1.98 V    listen 1.62   listen 1.98
+==========  ============  ============  ============  ============
+tt          6             0             -10           -16
+slow_cold   -65           -80           -61           -73
+slow_hot    -97           80            -56           46
+fast_hot    89            89            69            68
+==========  ============  ============  ============  ============
+
+The 30-sample runs on the designs D (commit 9258a9b) and E (commit
+cb63d8a) gave the spread below, in mV at DR code 8.
+
+======  =========  =======  ======  =======  =========  ===============
+design  corner     range    mean    sigma    range      codes used
+======  =========  =======  ======  =======  =========  ===============
+D       tt         tx       -27     49       -110, 91   3 to 12
+D       tt         listen   -35     47       -115, 54   4 to 10
+D       slow_cold  tx       -49     57       -150, 90   1 to 12
+D       slow_cold  listen   -40     52       -124, 55   3 to 10
+E       tt         tx       -35     66       -153, 117  1 to 13
+E       tt         listen   -22     62       -134, 144  4 to 12
+E       slow_cold  tx       -113    75       -241, 73   0 to 11
+E       slow_cold  listen   -77     69       -208, 116  0 to 12
+======  =========  =======  ======  =======  =========  ===============
+
+The transmit common mode of E was re-centred by 30 mV after these runs
+(commit 9761b6b), which moves its slow_cold mean to about -83 mV.
+
+The DR range covers the systematic spread of the corners but not four sigma
+of mismatch. Four sigma is 190 to 300 mV, and the range on either side of
+code 8 is 7.5 LSB, about 170 mV in transmit and 215 mV in listen. Two
+experiments on scratch copies located the dominant term. Making the nmos
+unit that feeds the pmos mirror and the pmos reference unit four units each
+cut sigma at tt from 62 to 45 mV (ten samples), because a ratio error
+between the nmos and pmos mirrors moves every nmos cascode current against
+every pmos cascode current. It costs 150 uA, which the listen supply
+current does not have. Legs of four times the area and replica cascodes of
+four times the width moved no sample by more than 10 mV. Covering four sigma
+needs a fifth DR bit, with its pin, or a common-mode loop on the cascode
+currents; neither is built, and the item stays in signoff/pending. The
+``make mismatch`` target runs the trim bench itself with 30 samples at tt
+and slow_cold; its result is recorded in section 10.
+
+9. Coil temperature
+-------------------
+
+The specification's coil has no temperature coefficient. One run at
+fast_hot and 1.62 V gave the coil's winding resistance a coefficient of
+3.3e-3 per K from 27 C (a copy of spice/lasquen_coil.spice with tc1 on
+rhalfa and rhalfb, so the windings carry 19% more resistance at 85 C), on
+commit 9761b6b, by ``signoff sim signoff/lasquen.toml loopgain_tx
+loopgain_listen startup_tx startup_listen --corner fast_hot --at vdd=1.62``.
+
+=====================  ==============  ==============
+figure                 coil at 27 C    coil at 85 C
+=====================  ==============  ==============
+loop gain, transmit    2.18            1.92
+loop gain, listen      1.59            1.40
+t90, transmit          17.7 ns         18.7 ns
+t90, listen            23.5 ns         26.7 ns
+tank swing, transmit   see README      920 mV
+tank swing, listen     see README      553 mV
+=====================  ==============  ==============
+
+With a hot coil the oscillator still starts and settles, but both loop-gain
+rows would be missed at this point. Every hot figure in the datasheet and
+README assumes a coil at 27 C.
