@@ -315,10 +315,10 @@ figure                 coil at 27 C    coil at 85 C
 =====================  ==============  ==============
 loop gain, transmit    2.18            1.92
 loop gain, listen      1.59            1.40
-t90, transmit          17.7 ns         18.7 ns
-t90, listen            23.5 ns         26.7 ns
-tank swing, transmit   see README      920 mV
-tank swing, listen     see README      553 mV
+t90, transmit          18.5 ns         18.7 ns
+t90, listen            24.3 ns         26.7 ns
+tank swing, transmit   1081 mV         920 mV
+tank swing, listen     694 mV          553 mV
 =====================  ==============  ==============
 
 With a hot coil the oscillator still starts and settles, but both loop-gain
