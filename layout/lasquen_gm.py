@@ -226,7 +226,8 @@ class Mos:
         bottom = [m for m in pad_m1 if m[3] < 0]
         strip_m1 = [m for m in rects["metal1"] if not any(touches(m, p) for p in pads)]
         self.strip_m1 = bbox(strip_m1)
-        self.jumper = (self.strip_m1[0] - 28 - 58, self.strip_m1[0] - 28)
+        # clear of the via pads, which are 3 units wider than a strip
+        self.jumper = (self.strip_m1[0] - 34 - 58, self.strip_m1[0] - 34)
         right = max(m[2] for m in pad_m1)
         self.bars = {}
         if top:
@@ -238,8 +239,8 @@ class Mos:
         self.width = self.ring[2] - self.ring[0]
 
     def sd_range(self):
-        low = self.strip_m1[1] + 26
-        high = self.strip_m1[3] - 26
+        low = self.strip_m1[1] + 36
+        high = self.strip_m1[3] - 36
         if "top" in self.bars:
             high = min(high, self.bars["top"][1] - 28 - TRACK // 2)
         if "bottom" in self.bars:
@@ -286,7 +287,7 @@ class Drawing:
         xm = (x1 + x2) // 2
         self.paint(diff, x1, y1, x2, y2)
         self.paint(cont, xm - 17, y1 + 30, xm + 17, y2 - 30)
-        self.paint("locali", xm - 40, y1, xm + 40, y2)
+        self.paint("locali", x1, y1, x2, y2)
         self.paint("mcon", xm - 17, y1 + 60, xm + 17, y2 - 60)
         self.paint("metal1", xm - 40, y1, xm + 40, y2)
 
@@ -347,6 +348,7 @@ def place_x(rows, geo):
     for row in rows:
         xs = []
         extent = (lambda g: g.ring) if row.kind == "mos" else (lambda g: g.outline)
+        joints = []
         if "at" in row.options:
             xs = [round(x * UNIT) for x in row.options["at"]]
             shift = 0
@@ -357,8 +359,12 @@ def place_x(rows, geo):
                     xs.append(-extent(g)[0])
                     continue
                 pg = geo[row.cells[index - 1]["variant"]]
-                if row.kind == "mos":
+                if row.kind == "mos" and (pg.ring[1], pg.ring[3]) == (g.ring[1], g.ring[3]):
                     xs.append(xs[-1] + pg.ring[2] - pg.band - g.ring[0])
+                elif row.kind == "mos":
+                    # rings of two heights would overlap their contact arrays out of step
+                    joints.append(xs[-1] + pg.ring[2])
+                    xs.append(xs[-1] + pg.ring[2] + TAP_WIDTH - g.ring[0])
                 else:
                     xs.append(xs[-1] + pg.outline[2] - g.outline[0] + 300)
             left = xs[0] + extent(geo[row.cells[0]["variant"]])[0]
@@ -380,6 +386,7 @@ def place_x(rows, geo):
                     row.taps.append((cell["x"] + ring[2], cell["x"] + ring[2] + TAP_WIDTH))
             else:
                 row.taps = [(row.left - TAP_WIDTH, row.left), (row.right, row.right + TAP_WIDTH)]
+                row.taps += [(x - shift, x - shift + TAP_WIDTH) for x in joints]
             row.left -= TAP_WIDTH
             row.right += TAP_WIDTH
 
@@ -595,7 +602,9 @@ def draw_mos_row(d, row, geo, names):
             x1 = cell["x"] + bar[0]
             d.paint("metal1", min(edge, x1), y + bar[1], max(edge, cell["x"] + bar[2]), y + bar[3])
     if kind == "p":
-        d.paint("nwell", left - 60, low - 60, right + 60, high + 60)
+        # reach half the row gap, so neighbouring pmos rows share one well
+        reach = int(ROW_GAP * UNIT) // 2 + 20
+        d.paint("nwell", left - 60, low - reach, right + 60, high + reach)
 
 
 def draw_res_row(d, row, geo, names):
@@ -613,7 +622,8 @@ def draw_tracks(d, rows, geo, spans_by_row):
             d.paint("metal2", x1, y - TRACK // 2, x2, y + TRACK // 2)
             for x, kind, index in span["points"]:
                 if kind == "sd":
-                    d.paint("metal1", x - 26, y - 26, x + 26, y + 26)
+                    # Magic wants the pad itself past the via in one direction
+                    d.paint("metal1", x - 26, y - 40, x + 26, y + 40)
                     d.contact("via1", x, y, 26)
                 elif kind == "gate":
                     cell = row.cells[index]
@@ -627,7 +637,7 @@ def draw_tracks(d, rows, geo, spans_by_row):
                     cell = row.cells[index]
                     g = geo[cell["variant"]]
                     pad = g.top if kind == "top" else g.bottom
-                    half = min(50, (pad[2] - pad[0]) // 2)
+                    half = max(36, min(50, (pad[2] - pad[0]) // 2))
                     edge = row.y + (pad[3] if kind == "top" else pad[1])
                     d.paint("metal1", x - half, edge, x + half, y + (40 if kind == "top" else -40))
                     d.contact("via1", x, y, 26)
@@ -682,9 +692,12 @@ def draw_caps(d, rows, devices, cap_geo, names, spans_by_row, stack):
         # the bottom plate's strip faces the stack
         orient = "0" if side < 0 else "h"
         cx = edge + side * int(CAP_CLEAR * UNIT) + (-m3[2] if side < 0 else m3[2])
+        # both caps of a pair sit at the same height, whichever gate level their net took
         reach = int(CAP_OVERLAP * UNIT)
-        is_gate_n = row_name == "npair"
-        cy = (y + reach - m3[3]) if is_gate_n else (y - reach - m3[1])
+        if row_name == "npair":
+            cy = row.y + row.levels["top"] + reach - m3[3]
+        else:
+            cy = row.y + row.levels["bottom"] - reach - m3[1]
         d.place(names[variant], cx, cy, orient)
 
         # via stack from the gate track up to the plate's metal4 strip
@@ -693,7 +706,7 @@ def draw_caps(d, rows, devices, cap_geo, names, spans_by_row, stack):
         d.contact("via2", sx, y, 28)
         d.contact("via3", sx, y, 32)
         strip_x = cx + strip[0] if side < 0 else cx - strip[0]
-        d.paint("metal4", sx, y - 80, strip_x, y + 80)
+        d.paint("metal4", sx - side * 80, y - 80, strip_x, y + 80)
         top = bbox(rects["mimcapcontact"])
         if side < 0:
             plate = (cx + top[0], cy + top[1], cx + top[2], cy + top[3])
