@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIG         := signoff/lasquen.toml
-CONFIGS        := $(CONFIG) signoff/lasquen_bank.toml
+CONFIGS        := $(CONFIG) signoff/lasquen_bank.toml signoff/lasquen_gm.toml
 SIMDIR         := build/signoff/lasquen.sim.startup_tx/spec/startup_tx/tt_vdd_1.8
 SIGNOFF_VALUES := build/signoff/lasquen/spec/values.csv
 TYPICAL_DIR    := build/typical
@@ -39,9 +39,11 @@ sim: setup
 # Every GDS is rebuilt from its script, so sign-off never judges a stale one.
 layout:
 	python3 layout/lasquen_bank.py
+	python3 layout/lasquen_gm.py
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/lasquen_bank.gds doc/plots/lasquen_bank.png
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/lasquen_gm.gds doc/plots/lasquen_gm.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

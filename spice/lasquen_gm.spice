@@ -105,14 +105,4 @@ xr1tn fptn vss sky130_fd_pr__res_generic_po w=3.33 l=38.7
 xmcntp tankn vcasn_tx fptp vss sky130_fd_pr__nfet_01v8 w=33.4 l=0.18 nf=20 ad=5.085 as=5.085 pd=41.16 ps=41.16    $ 0.37 mA at tt
 xmcntn tankp vcasn_tx fptn vss sky130_fd_pr__nfet_01v8 w=33.4 l=0.18 nf=20 ad=5.085 as=5.085 pd=41.16 ps=41.16
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-cwtp tankp vss 20f    $ cascode drains to the tank pads
-cwtn tankn vss 20f
-cwfa fnlp  vss 10f
-cwfb fnln  vss 10f
-cwfc fplp  vss 10f
-cwfd fpln  vss 10f
-
 .ends lasquen_gm
