@@ -15,7 +15,7 @@ fixed. None of them needed a change to the schematic.
    keeps 0.17 um from the strip.
 3. m4.3 (KLayout 12, Magic 20). The metal4 stub from a coupling cap's bottom
    plate began at the centre of the via3 in its stack. It now starts 0.4 um
-   beyond the via.
+   beyond that centre.
 4. nwell.2a (KLayout 5, Magic 8) and hvi.5 (Magic 15). Every pmos row had
    its own well, and neighbouring rows stood 1.2 um apart, which left 0.6 um
    between wells. Each well now reaches half the row gap, so neighbouring
@@ -25,8 +25,9 @@ fixed. None of them needed a change to the schematic.
    the contact arrays of the two side bands out of step. Rings of unequal
    height are no longer overlapped; a tap column joins them.
 6. via.5a (Magic 4736, KLayout none). The metal1 pads under the via1 stacks
-   were exactly as large as the via, and Magic did not count the strip in the
-   device cell as overlap. The pads on the strips are now 0.4 um tall. The
+   were exactly as large as the via, and the markers sat at the via corners,
+   although the strips of the device cells run on past them. The pads on the
+   strips are now 0.4 um tall. The
    96 markers that were left sat on the resistor stubs of the 0.35 um legs,
    which were 0.26 um wide; they are now at least 0.36 um wide.
 
