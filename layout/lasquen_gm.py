@@ -26,7 +26,9 @@ UNIT = 200                                  # Magic internal units to the micron
 SWITCH_X = [-15.0, -12.6, 12.6, 15.0]
 
 # A name with /0 or /1 is one half of a device split for common centroid, and
-# D is a dummy shorted to its row's rail. A local row joins each terminal to
+# D is a dummy shorted to its row's rail. The p and n halves swap between the
+# outer and inner places from row to row, so every tank and fold net has its
+# outer devices in exactly one row and the wiring of the two sides matches. A local row joins each terminal to
 # its nearest spine only, because its fingers leave room for two tracks.
 ROWS = [
     ("drsw",  "mos", ["xsd0p", "xsd0n", "xsd1p", "xsd1n", "xsd2p", "xsd2n", "xsd3p", "xsd3n"], {}),
@@ -39,10 +41,10 @@ ROWS = [
                       "xmnln/1", "xmnlp/1", "xmntn/1", "xmntp/1", "D"], {}),
     ("ncasl", "mos", ["D", "xmcnlp/0", "xmcnln/0", "xmcnln/1", "xmcnlp/1", "D"], {}),
     ("ncast", "mos", ["D", "xmcntp/0", "xmcntn/0", "xmcntn/1", "xmcntp/1", "D"], {"local": True}),
-    ("pcast", "mos", ["D", "xmcptp/0", "xmcptn/0", "xmcptn/1", "xmcptp/1", "D"], {}),
-    ("pcasl", "mos", ["D", "xmcplp/0", "xmcpln/0", "xmcpln/1", "xmcplp/1", "D"], {}),
-    ("ppair", "mos", ["D", "xmpttp/0", "xmpttn/0", "xmplp/0", "xmpln/0",
-                      "xmpln/1", "xmplp/1", "xmpttn/1", "xmpttp/1", "D"], {}),
+    ("pcast", "mos", ["D", "xmcptn/0", "xmcptp/0", "xmcptp/1", "xmcptn/1", "D"], {}),
+    ("pcasl", "mos", ["D", "xmcpln/0", "xmcplp/0", "xmcplp/1", "xmcpln/1", "D"], {}),
+    ("ppair", "mos", ["D", "xmpttn/0", "xmpttp/0", "xmpln/0", "xmplp/0",
+                      "xmplp/1", "xmpln/1", "xmpttp/1", "xmpttn/1", "D"], {}),
     ("ptail", "mos", ["xmtpt/0", "xmtpl/0", "xmtpl/1", "xmtpt/1"], {}),
     ("setp",  "mos", ["xsbppp", "xsbnpp", "xsbnnp", "xsbpnp"], {"at": SWITCH_X, "local": True}),
     ("invp",  "mos", ["xsinvp"], {}),
@@ -79,6 +81,7 @@ SPINES = {
     "settleb":  [0.4],
 }
 SPINE_MIN_PITCH = 0.7
+RAILS = ("vss", "vdd")                      # each tap joins its nearer rail spine only
 
 # coupling caps: which gate track each bottom plate joins, left and right of the stack
 COUPLING = [("xccnp", "gnp", "npair", -1), ("xccnn", "gnn", "npair", 1),
@@ -445,7 +448,7 @@ def intervals(row, extra):
     points = row.points + extra
     for net, x, kind, index in points:
         spines = spine_xs(net)
-        if row.options.get("local") and spines:
+        if (row.options.get("local") or net in RAILS) and spines:
             spines = [min(spines, key=lambda s: abs(s - x))]
         side = kind if row.kind == "res" else "row"
         key = (net, side, tuple(spines))
