@@ -8,7 +8,6 @@ Usage: python3 layout/lasquen_gm.py [--out build]
 """
 
 import argparse
-import math
 import os
 import pathlib
 import re
@@ -207,19 +206,13 @@ def touches(a, b):
     return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
 
 
-def overlaps(a, b):
-    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
-
-
 # ----------------------------------------------------------------------------
 # Cell geometry
 # ----------------------------------------------------------------------------
 class Mos:
     def __init__(self, rects, kind):
-        self.kind = kind
         diffc = rects["ndiffc" if kind == "n" else "pdiffc"]
         self.strips = sorted((r[0] + r[2]) // 2 for r in diffc)
-        self.strip_y = (min(r[1] for r in diffc), max(r[3] for r in diffc))
         tapc = rects["psubdiffcont" if kind == "n" else "nsubdiffcont"]
         self.ring = bbox(tapc)
         self.band = min(r[2] - r[0] for r in tapc if r[3] - r[1] > r[2] - r[0])
@@ -239,7 +232,6 @@ class Mos:
         if bottom:
             y = max(m[3] for m in bottom)
             self.bars["bottom"] = (self.jumper[0], y - TRACK, right, y)
-        self.width = self.ring[2] - self.ring[0]
 
     def sd_range(self):
         low = self.strip_m1[1] + 36
@@ -256,8 +248,6 @@ class Res:
         pads = rects["metal1"]
         self.top = bbox([r for r in pads if r[1] > 0])
         self.bottom = bbox([r for r in pads if r[3] < 0])
-        body = rects.get("npolyres") or rects.get("ppolyres")
-        self.width = bbox(body)[2] - bbox(body)[0]
         self.outline = bbox(rects.get("xpolycontact", []) + pads)
 
 
@@ -501,7 +491,7 @@ def assign_mos_levels(row, geo, spans):
             span["level"] = key
             break
         else:
-            sys.exit(f"{row.name}: no level left for {span['net']} {span['span']} levels {levels} used {used}")
+            sys.exit(f"{row.name}: no level left for {span['net']}")
 
 
 def fits(row, geo, span, key):
@@ -610,9 +600,8 @@ def draw_mos_row(d, row, geo, names):
         d.paint("nwell", left - 60, low - reach, right + 60, high + reach)
 
 
-def draw_res_row(d, row, geo, names):
+def draw_res_row(d, row, names):
     for cell in row.cells:
-        g = geo[cell["variant"]]
         d.place(names[cell["variant"]], cell["x"], row.y)
 
 
@@ -669,7 +658,7 @@ def draw_spines(d, spine_hits):
 # ----------------------------------------------------------------------------
 # Coupling caps
 # ----------------------------------------------------------------------------
-def cap_points(rows, devices, geo_caps, stack):
+def cap_points(stack):
     extra = {}
     for name, net, row_name, side in COUPLING:
         edge = stack[1] if side > 0 else stack[0]
@@ -794,9 +783,6 @@ def main():
     collect_points(rows, geo)
     half = max(max(-r.left, r.right) for r in rows) + int(RAIL_MARGIN * UNIT) + 600
     stack = (-half, half)
-    for row in rows:
-        print(f"{row.name:6s} " + " ".join(f"{c['name']}:{(c['x'] + (geo[c['variant']].ring[0] if row.kind == 'mos' else 0)) / UNIT:.1f}"
-                                          for c in row.cells))
     rail_x = {"vss": stack[1] - 600, "vdd": stack[1] - 300}
     SPINES["vss"] = [-rail_x["vss"] / UNIT, rail_x["vss"] / UNIT]
     SPINES["vdd"] = [-rail_x["vdd"] / UNIT, rail_x["vdd"] / UNIT]
@@ -808,7 +794,7 @@ def main():
                 node = next(cell["nets"][k] for k in ("d", "s") if cell["nets"][k] != "vdd")
                 SPINES[node] = [cell["x"] / UNIT]
 
-    extra = cap_points(rows, devices, cap_geo, stack)
+    extra = cap_points(stack)
     spans_by_row = {}
     for row in rows:
         spans = intervals(row, extra.get(row.name, []))
@@ -825,7 +811,7 @@ def main():
         if row.kind == "mos":
             draw_mos_row(d, row, geo, names)
         else:
-            draw_res_row(d, row, geo, names)
+            draw_res_row(d, row, names)
     hits = draw_tracks(d, rows, geo, spans_by_row)
     drawn = draw_spines(d, hits)
     plates = draw_caps(d, rows, devices, cap_geo, names, spans_by_row, stack)
