@@ -22,13 +22,15 @@ UNIT = 200                                  # Magic internal units to the micron
 # ----------------------------------------------------------------------------
 # Floorplan, bottom row first
 # ----------------------------------------------------------------------------
+# settle switches and bias resistors, each over the spines of its own nets
 SWITCH_X = [-15.0, -12.6, 12.6, 15.0]
 
 # A name with /0 or /1 is one half of a device split for common centroid, and
 # D is a dummy shorted to its row's rail. The p and n halves swap between the
-# outer and inner places from row to row, so every tank and fold net has its
-# outer devices in exactly one row and the wiring of the two sides matches. A local row joins each terminal to
-# its nearest spine only, because its fingers leave room for two tracks.
+# outer and inner places from row to row, so that each tank and fold net has
+# its outer devices in one row only and the two sides carry equal wiring.
+# A local row joins each terminal to its nearest spine only, because its
+# 1.67 um fingers leave room for two tracks.
 ROWS = [
     ("drsw",  "mos", ["xsd0p", "xsd0n", "xsd1p", "xsd1n", "xsd2p", "xsd2n", "xsd3p", "xsd3n"], {}),
     ("rdres", "res", ["xrd0p", "xrd0n", "xrd1p", "xrd1n", "xrd2p", "xrd2n", "xrd3p", "xrd3n"],
@@ -54,7 +56,7 @@ ROWS = [
 ROW_GAP = 1.2
 WELL_GAP = 2.4                              # between nmos and pmos rows
 
-# vertical metal3 spines in um; a pair at +-x unless a sign is given
+# metal3 spines, x in um; the rails and trim nodes are added from the placement
 SPINES = {
     "tankn":    [-9.6, 9.6],
     "tankp":    [-4.2, 4.2],
@@ -291,10 +293,9 @@ class Drawing:
 class Row:
     def __init__(self, name, kind, entries, options):
         self.name, self.kind, self.entries, self.options = name, kind, entries, options
-        self.cells = []                     # dicts: name, variant, x, y, nets, geometry
-        self.points = []                    # (net, x, kind, cell index)
-        self.levels = {}                    # level key -> y
-        self.tracks = []                    # (net, x1, x2, level key)
+        self.cells = []                     # name, variant, nets, x, dy
+        self.points = []                    # net, x, kind, cell index
+        self.levels = {}                    # level key to y
 
 
 def device_nets(device):
