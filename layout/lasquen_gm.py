@@ -30,7 +30,8 @@ SWITCH_X = [-15.0, -12.6, 12.6, 15.0]
 # outer and inner places from row to row, so that each tank and fold net has
 # its outer devices in one row only and the two sides carry equal wiring.
 # A local row joins each terminal to its nearest spine only, because its
-# 1.67 um fingers leave room for two tracks.
+# 1.67 um fingers leave room for two tracks. Track levels are fixed, from the
+# bottom of the fingers, where the p and n nets must see the same neighbours.
 ROWS = [
     ("drsw",  "mos", ["xsd0p", "xsd0n", "xsd1p", "xsd1n", "xsd2p", "xsd2n", "xsd3p", "xsd3n"], {}),
     ("rdres", "res", ["xrd0p", "xrd0n", "xrd1p", "xrd1n", "xrd2p", "xrd2n", "xrd3p", "xrd3n"],
@@ -39,13 +40,18 @@ ROWS = [
      {"top": ("fn", "fp")}),
     ("ntail", "mos", ["xmtnt/0", "xmtnl/0", "xmtnl/1", "xmtnt/1"], {}),
     ("npair", "mos", ["D", "xmntp/0", "xmntn/0", "xmnlp/0", "xmnln/0",
-                      "xmnln/1", "xmnlp/1", "xmntn/1", "xmntp/1", "D"], {}),
-    ("ncasl", "mos", ["D", "xmcnlp/0", "xmcnln/0", "xmcnln/1", "xmcnlp/1", "D"], {}),
+                      "xmnln/1", "xmnlp/1", "xmntn/1", "xmntp/1", "D"],
+     {"levels": {"fntp": 1, "fnlp": 2, "tnl": 3, "fnln": 4, "fntn": 5, "tnt": 7}}),
+    ("ncasl", "mos", ["D", "xmcnlp/0", "xmcnln/0", "xmcnln/1", "xmcnlp/1", "D"],
+     {"levels": {"fplp": 1, "tankn": 2, "tankp": 4, "fpln": 5}}),
     ("ncast", "mos", ["D", "xmcntp/0", "xmcntn/0", "xmcntn/1", "xmcntp/1", "D"], {"local": True}),
-    ("pcast", "mos", ["D", "xmcptn/0", "xmcptp/0", "xmcptp/1", "xmcptn/1", "D"], {}),
-    ("pcasl", "mos", ["D", "xmcpln/0", "xmcplp/0", "xmcplp/1", "xmcpln/1", "D"], {}),
+    ("pcast", "mos", ["D", "xmcptn/0", "xmcptp/0", "xmcptp/1", "xmcptn/1", "D"],
+     {"levels": {"fntp": 1, "tankn": 2, "tankp": 4, "fntn": 5}}),
+    ("pcasl", "mos", ["D", "xmcpln/0", "xmcplp/0", "xmcplp/1", "xmcpln/1", "D"],
+     {"levels": {"fnlp": 1, "tankn": 2, "tankp": 4, "fnln": 5}}),
     ("ppair", "mos", ["D", "xmpttn/0", "xmpttp/0", "xmpln/0", "xmplp/0",
-                      "xmplp/1", "xmpln/1", "xmpttp/1", "xmpttn/1", "D"], {}),
+                      "xmplp/1", "xmpln/1", "xmpttp/1", "xmpttn/1", "D"],
+     {"levels": {"fptp": 1, "fplp": 2, "tpl": 3, "fpln": 4, "fptn": 5, "tpt": 7}}),
     ("ptail", "mos", ["xmtpt/0", "xmtpl/0", "xmtpl/1", "xmtpt/1"], {}),
     ("setp",  "mos", ["xsbppp", "xsbnpp", "xsbnnp", "xsbpnp"], {"at": SWITCH_X, "local": True}),
     ("invp",  "mos", ["xsinvp"], {}),
@@ -473,10 +479,12 @@ def assign_mos_levels(row, geo, spans):
     row.levels = levels
 
     used = {key: [] for key in levels}
-    order = sorted(spans, key=lambda s: (s["span"][1] - s["span"][0]), reverse=True)
+    fixed = row.options.get("levels", {})
+    order = sorted(spans, key=lambda s: (s["net"] not in fixed, s["span"][0] - s["span"][1]))
     for span in order:
         kinds = {p[1] for p in span["points"]}
-        for key in levels:
+        keys = [fixed[span["net"]]] if span["net"] in fixed else list(levels)
+        for key in keys:
             if kinds == {"gate"} or kinds == {"gate", "any"}:
                 if key not in ("top", "bottom"):
                     continue
