@@ -9,8 +9,8 @@ The start-up deck holds three copies of the transconductor: the oscillator's
 own, and the working and load copies of the opened loop that the
 operating-code search uses. Magic extracts every finger as a transistor of
 its own, so each copy carries 572 MOSFETs and 359 wiring capacitors where the
-schematic has 59 MOSFETs. The transient of 160 ns at a 2 ps step then runs
-about ten times longer than on the schematic.
+schematic has 38. The 160 ns transient at a 2 ps step on extracted blocks
+took ten times as long as on schematic blocks.
 
 The runs are compared below, all at tt and 1.8 V and timed with
 /usr/bin/time -v. The last one was made in a scratch copy of the project with
