@@ -13,7 +13,8 @@ schematic has 38. The 160 ns transient at a 2 ps step on extracted blocks
 took ten times as long as on schematic blocks.
 
 The runs are compared below, all at tt and 1.8 V and timed with
-/usr/bin/time -v. The last one was made in a scratch copy of the project with
+/usr/bin/time -v. The second ran on the first drawing (commit c481262), the
+third on the present one, in a scratch copy of the project with
 `patience = 3` added to its signoff/lasquen.toml.
 
 =================================  =========  ===========  =========  ========
