@@ -17,8 +17,8 @@ vmark mark 0 pwl(0 0 10u 10u)
 * ----------------------------------------------------------------------------
 * The supply, reference and logic levels ramp from 0 V together. The sources
 * are switched to PWL only after the code search, because that search reads
-* the settled supply at its operating point. en rises at 5 us, when the
-* keeper has not yet brought ctap to half the supply.
+* the settled supply at its operating point. en rises at 5 us, 4 us after the
+* ramp ends.
 alter @vdd[pwl]   = [ 0 0 1u $vs ]
 alter @vrefon[pwl] = [ 0 0 1u 1 ]
 alter @vtx[pwl]   = [ 0 0 1u $tl ]
