@@ -51,7 +51,7 @@ VDD_Y = -8200
 
 DEVICES = {
     "unit": ("sky130_fd_pr__cap_mim_m3_1", "w 6.62 l 6.62"),
-    "fixed": ("sky130_fd_pr__cap_mim_m3_1", "w 19.0 l 19.0"),
+    "fixed": ("sky130_fd_pr__cap_mim_m3_1", "w 17.6 l 17.6"),
     "switch": ("sky130_fd_pr__nfet_01v8",
                "w 4.5 l 0.15 nf 8 guard 1 viagl 100 viagr 100 viagt 0 viagb 0"),
     "nfet": ("sky130_fd_pr__nfet_01v8", "w 1 l 0.15 nf 1 guard 0"),
