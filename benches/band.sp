@@ -29,7 +29,7 @@ while $code <= $last
   alter vc2 = $&l2
   alter vc3 = $&l3
   save v(tankp) v(tankn) v(vdd)
-  tran $tm 90n 0 $tm
+  tran $tmf 90.003n 0 $tmf
   wrdata band_{$code}.txt v(tankp) v(tankn) v(vdd)
   let next = $code + 1
   set code = $&next

@@ -14,7 +14,7 @@ set openloop_bench = benches/noise_openloop.inc
 
 * signal power from the steady differential swing
 save v(tankp) v(tankn)
-tran $tm 90n 0 $tm
+tran $tmf 90.003n 0 $tmf
 let vd = v(tankp) - v(tankn)
 let vmax = 0
 let vmin = 0

@@ -86,10 +86,16 @@ alter vc3 = $&l3
 * Time step
 * ----------------------------------------------------------------------------
 * fine = 1 halves the step and divides reltol by 10, to show that t90 does
-* not depend on the solver.
-set tm = 4p
+* not depend on the solver. The benches that measure frequency (band,
+* pushing, noise) take the finer tmf, because an 8 ps step lowers the
+* frequency by about 2.4 MHz. Every run stops a fraction of a step off the
+* step grid, because a stop that the fixed steps reach only through rounding
+* leaves a last step too short to converge.
+set tm = 8p
+set tmf = 4p
 if fine > 0.5
-  set tm = 2p
+  set tm = 4p
+  set tmf = 2p
   option reltol = 1e-4
 end
 .endc

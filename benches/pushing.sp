@@ -21,7 +21,7 @@ foreach supply 1.62 1.98
   alter vc2 = $&l2
   alter vc3 = $&l3
   save v(tankp) v(tankn) v(vdd)
-  tran $tm 90n 0 $tm
+  tran $tmf 90.003n 0 $tmf
   wrdata push_{$supply}.txt v(tankp) v(tankn) v(vdd)
 end
 .endc

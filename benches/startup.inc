@@ -7,7 +7,7 @@
 
 .control
 save v(tankp) v(tankn) v(outp) v(outn) v(vdd) vdd#branch
-tran $tm 160n 0 $tm
+tran $tm 160.003n 0 $tm
 
 * A failed meas keeps the value set before it.
 let iavg = 1

@@ -6,9 +6,9 @@
 * DR search by operating point in each range, then a transient at the chosen
 * code. The transient's shift from the operating point is added to every code
 * and the choice is made again, so the code is judged in steady oscillation.
-* The common mode is taken over the last 30 ns of a 160 ns run, after listen
-* has started at every corner, and the run fails if the envelope still moves
-* by more than 1% between the halves of that window.
+* The common mode is taken over the last 30 ns of a 100 ns run, after listen
+* has started at every corner (t90 at most 40 ns), and the run fails if the
+* envelope still moves by more than 1% between the halves of that window.
 set worst = -1
 save v(ctap) v(tankp) v(tankn) vct#branch
 foreach range 1 0
@@ -74,14 +74,14 @@ foreach range 1 0
     alter vdr2 = $&k2
     alter vdr3 = $&k3
     alter vena = 0
-    tran $tm 160n 0 $tm
+    tran $tm 100.003n 0 $tm
 
     * settled envelope
     let vd = v(tankp) - v(tankn)
     let early = 0
     let late = 0
-    meas tran early pp vd from=130n to=145n
-    meas tran late pp vd from=145n to=160n
+    meas tran early pp vd from=70n to=85n
+    meas tran late pp vd from=85n to=100n
     if late < 0.05
       echo "range $range code $best: no oscillation in the window"
       quit 1
@@ -95,9 +95,9 @@ foreach range 1 0
 
     let cmp = -1
     let cmn = -1
-    meas tran cmp avg v(tankp) from=130n to=160n
-    meas tran cmn avg v(tankn) from=130n to=160n
-    meas tran icmt avg i(vct) from=130n to=160n
+    meas tran cmp avg v(tankp) from=70n to=100n
+    meas tran cmn avg v(tankn) from=70n to=100n
+    meas tran icmt avg i(vct) from=70n to=100n
     if cmp < 0 or cmn < 0
       echo "range $range code $best: tank common mode was not measured"
       quit 1
