@@ -18,9 +18,10 @@ cascodes at 1.62 V, and the trim segments DR in the R2 legs null the tank's
 common-mode current. Each input pair is coupled to the tank through
 cap_mim_m3_1 and biased through res_high_po from its own mirror.
 
-Every figure in this datasheet is from the schematic (kit models, junction
-areas and estimated wire loads) and names the run that made it. No layout
-has been drawn yet.
+The transconductor and the bank are drawn in Magic and signed off clean in
+DRC and LVS. Unless a figure says otherwise, it is from the oscillator with
+those two blocks extracted (capacitance only) and the bias, centre-tap and
+buffer blocks at schematic level, and it names the run that made it.
 
 2. Pins
 -------
@@ -177,6 +178,27 @@ lasquen_buf     current-biased nfet pair, then AC-coupled self-biased
 lasquen         top level, wiring only
 ==============  ============================================================
 
+The transconductor and the bank are drawn by layout/lasquen_gm.py and
+layout/lasquen_bank.py, which place the kit's devices through Magic and wire
+them. The pairs and cascodes are split into halves placed A-B-B-A with
+shorted dummies at the row ends, the R1 and R2 legs are interleaved in one
+array with a dummy at each end, and the coupling caps are mirrored about the
+differential axis. The bank's units are one MIM unit arrayed with a dummy
+column. The drawings are shown below (``make layout-plot``).
+
+==============  ==================  =============================================
+block           size                check
+==============  ==================  =============================================
+lasquen_gm      213.3 x 215.0 um    ``signoff run signoff/lasquen_gm.toml``
+lasquen_bank    60.5 x 222.0 um     ``signoff run signoff/lasquen_bank.toml``
+==============  ==================  =============================================
+
+.. image:: plots/lasquen_gm.png
+   :width: 45%
+
+.. image:: plots/lasquen_bank.png
+   :width: 15%
+
 6. Verification
 ---------------
 
@@ -223,7 +245,13 @@ The start-up transient at the typical corner is shown below
 -------------
 
 signoff/pending lists every row that is not met and every part that is not
-built yet. The loop-gain rows are missed at slow_hot and fast_hot, and
-the records of four attempts are in runs.rst. The power-down stretch row
-is missed at fast_hot, 85 C. The Verilog-A model, the control logic,
-the layouts and their planted faults are not built yet.
+built yet. The DR range covers the corners but not four sigma of mismatch
+(runs.rst, section 8). The power-down stretch row is missed at fast_hot,
+85 C. The Verilog-A model, the control logic and their planted faults are
+not built yet.
+
+The coil model has no temperature coefficient, and every hot figure assumes
+a coil at 27 C. With a winding coefficient of 3.3e-3 per K, the listen loop
+gain at fast_hot and 1.62 V falls from 1.59 to 1.40 on the schematic
+transconductor, and the oscillator still starts in 26.7 ns (runs.rst,
+section 9).

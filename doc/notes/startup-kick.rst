@@ -69,9 +69,23 @@ of margin.
 4. Time step
 ------------
 
-fine = 1 halves the time step to 2 ps and divides reltol by 10. t90 with
-both settings is listed below. Every difference is well under the 1 ns that
-the architecture allows, so the default step stays at 4 ps.
+fine = 1 halves the time step and divides reltol by 10. With the drawn
+transconductor the start-up and trim benches take an 8 ps step, so fine = 1
+runs them at 4 ps; the frequency benches (band, pushing, noise) keep 4 ps.
+t90 with both settings is listed below, on commit 7c73b9a with the
+transconductor and the bank extracted. Every difference is well under the
+1 ns that the architecture allows.
+
+==============  =========  ======  ==========  ==========
+bench           corner     vdd     8 ps        fine = 1
+==============  =========  ======  ==========  ==========
+startup_tx      tt         1.80    16.951 ns   16.930 ns
+startup_tx      slow_cold  1.62    35.772 ns   35.724 ns
+startup_listen  slow_hot   1.62    32.308 ns   32.019 ns
+==============  =========  ======  ==========  ==========
+
+The first comparison, on the schematic transconductor at 4 ps against 2 ps,
+is kept below.
 
 ==============  =========  ======  ==========  ==========
 bench           corner     vdd     fine = 0    fine = 1
@@ -81,6 +95,9 @@ startup_listen  tt         1.80    24.546 ns   24.534 ns
 startup_tx      slow_hot   1.62    23.442 ns   23.433 ns
 startup_listen  slow_hot   1.62    33.194 ns   33.168 ns
 ==============  =========  ======  ==========  ==========
+
+An 8 ps step moved the transmit frequency at tt and 1.80 V from 2.4697 to
+2.4673 GHz, which is why the frequency benches keep the finer step.
 
 5. Runs
 -------

@@ -61,3 +61,22 @@ schematics and the bank from its extracted layout.
 The 563 MB and 263 MB figures of section 1 are from a copy of the
 startup_tx run deck at tt and 1.8 V that printed VmHWM and VmRSS from
 /proc before and after the search.
+
+3. The drawn transconductor
+---------------------------
+
+Magic extracts every finger as a transistor of its own, so the extracted
+transconductor carries 572 MOSFETs where the schematic has 38, and the
+opened loop of the code search carries two copies. In the first sign-off run
+on the extracted blocks (commit 2026491 with a 4 ps step, eight runs at once
+beside eight trim runs of ``make mismatch``) every start-up run held about
+1.08 GB resident, and startup_tx at tt and 1.8 V alone on a loaded machine
+took 8 min 57 s with a peak of 1.17 GB. That is over the 500 MB aim, and it
+is stated in README.md. Eight such runs take about 9 GB of the machine's
+23 GB.
+
+To bring CI time down the start-up and trim benches now take an 8 ps step
+(section 4 of notes/startup-kick.rst) and the trim transient ends at 100 ns
+instead of 160 ns, its window at 70 to 100 ns. Listen t90 is at most 32 ns
+and transmit t90 at most 36 ns at every corner and supply on the extracted
+blocks, and the window's drift check still fails a run that has not settled.
