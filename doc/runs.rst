@@ -324,3 +324,27 @@ tank swing, listen     694 mV          553 mV
 With a hot coil the oscillator still starts and settles, but both loop-gain
 rows would be missed at this point. Every hot figure in the datasheet and
 README assumes a coil at 27 C.
+
+10. Mismatch, 30 samples
+------------------------
+
+``make mismatch`` ran the trim bench with 30 mismatch samples at tt and at
+slow_cold on commit f4fb3c5, with the transconductor at schematic level and
+the bank extracted. The bench searched DR in both ranges and judged the
+common mode in oscillation. The run took 85 minutes on the machine, shared
+with other work. The results are listed below, in mV from half the supply.
+
+==========  ===========  ===========  ==========  ==========  ==========
+corner      worst after  mean after   raw, mean   raw, sigma  raw, worst
+            trim         trim
+==========  ===========  ===========  ==========  ==========  ==========
+tt          34.6         15.2         50.4        44.5        146.1
+slow_cold   33.8         12.4         93.1        58.0        210.0
+==========  ===========  ===========  ==========  ==========  ==========
+
+Raw is the worse range's common mode at DR code 8 before trim, as a
+magnitude. Every sample is trimmed within the specification's 60 mV. The
+transmit codes used run from 4 to 15 at tt and from 0 to 14 at slow_cold,
+and the listen codes from 5 to 14 and from 2 to 14, so one sample at each
+corner already needs an end of the range. That agrees with section 8: the
+range covers about three sigma.
