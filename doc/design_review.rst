@@ -5,11 +5,11 @@ The faults found in the plan before design work are listed below as R1 to
 R11, with the fix that was built and the test or run that now covers each.
 Cases C1 and C2 came from a second reading of the plan and the
 specification; each was checked here by the simulation named in its row.
-Figures are from the schematic (transistor level, kit models, estimated
-wire loads) and name the run that made them; records are in runs.rst.
-Figures without a named run are from the sign-off run ``signoff run
-signoff/lasquen.toml -j 6`` on commit 20b0532, whose worst figure at each
-corner README.md lists.
+Figures in this first table are from the schematic of the time
+(transistor level, kit models, estimated wire loads) and name the run that
+made them; records are in runs.rst. Figures without a named run are from
+the sign-off run ``signoff run signoff/lasquen.toml -j 6`` on commit
+20b0532. README.md lists the present worst figure of every row.
 
 The findings and their status are given in the following table.
 
@@ -28,11 +28,11 @@ The findings and their status are given in the following table.
      - blocks loop_gain_listen
      - Two slices of equal current density, each with its own fold nodes.
        Legs at 0.4 V instead of 0.3 V, which raised alpha by about 6%;
-       tail headroom raised and listen tails at 1.5 mA. The rows are still
-       missed: see runs.rst, loop gain attempts.
-     - loopgain_tx and loopgain_listen at every corner. slow_hot: tx
-       \|Gm\| 5.96 mS at -21.8 degrees, gain 1.71; listen 4.68 mS at -22.8
-       degrees, gain 1.39 (runs.rst, section 1). Pending.
+       tail headroom raised. The second design step (F2) meets both rows at
+       every corner and supply on the drawn transconductor.
+     - loopgain_tx and loopgain_listen at every corner and supply. Worst
+       on the extracted transconductor and bank: 2.05 transmit and 1.51
+       listen at fast_hot, 1.62 V (README.md).
    * - R2
      - Tank loading by gate bias resistors and cascode outputs was left out
        of the 300 ohm budget.
