@@ -28,10 +28,10 @@ $(VENV)/.done: requirements.txt
 # ----------------------------------------------------------------------------
 # Oscillator from the enable edge at typical
 # ----------------------------------------------------------------------------
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) startup_tx --corner tt --at vdd=1.8 -j 1
 	$(PYTHON) -m lasquen.plot startup $(SIMDIR)/startup.txt doc/plots/startup_tx_tt.png \
-	    --title "startup_tx, tt, 1.80 V, 27 C, schematic"
+	    --title "startup_tx, tt, 1.80 V, 27 C, transconductor and bank extracted"
 
 # ----------------------------------------------------------------------------
 # Layout
