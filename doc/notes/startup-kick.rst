@@ -52,7 +52,9 @@ The other corners and 1.98 V were not run for this comparison.
 The kick was changed for these runs only, with ``--at kick=...`` on the
 command line, and the committed default stays at 1 mV. The figures below
 are from startup_listen at slow_hot and 1.62 V, the slowest point of
-section 2.
+section 2, on the transconductor of commit 3769e26 at schematic level. They
+were not repeated on the drawn transconductor, where the slowest point is
+startup_tx at slow_cold and 1.62 V (35.7 ns at 1 mV).
 
 ========  ========
 kick      t90 (ns)
