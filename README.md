@@ -6,7 +6,9 @@ low-current listen range. The core is a complementary folded transconductor
 whose folding current sources are resistor legs (R1, R2, with trim segments
 DR), closed in positive feedback around an external centre-tapped coil, a
 fixed MIM capacitor and a four-bit capacitor bank. A differential buffer
-delivers the carrier to the modulator driver in transmit.
+delivers the carrier to the modulator driver in transmit. The
+transconductor and the bank are drawn in Magic and signed off clean in DRC
+and LVS; the other blocks are schematics.
 
 ## Block diagram
 
@@ -22,78 +24,126 @@ delivers the carrier to the modulator driver in transmit.
 
 ## Results
 
-Figures are from the schematic (transistor level, kit models, junction
-areas and estimated wire loads; no layout is drawn yet), from the sign-off
-run `signoff run signoff/lasquen.toml -j 6` on commit 20b0532, which CI
-repeats. Each cell is the worst figure at that corner over its supplies (1.62
-and 1.98 V where the row names them), temperatures and mismatch samples; the
-table was typed out by `make results` (lasquen/results.py). Rows with no
-figure belong to parts not built yet. Every row not met stands in
-signoff/pending with its reason: the two loop-gain rows are missed after four
-recorded attempts (doc/runs.rst), and the power-down stretch row is missed at
-fast_hot.
+The table below is from the CI run of commit 892e4cc on a clean clone
+(`.ci/run`). It was typed out by `python3 -m lasquen.results table` from the
+figures in that run's folders while its last benches (startup_reenable and
+the planted faults) were still running, so startup_reenable has no figure
+here. The transconductor and the bank are their extracted layouts
+(capacitance only); the bias, centre-tap and buffer blocks are schematics.
+Each corner cell is the worst figure at that corner over its supplies (1.62
+and 1.98 V where the row names them), temperatures and mismatch samples.
+Rows with no figure belong to parts not built yet. The pushing row is missed
+at slow_hot and fast_hot and the power-down stretch row at fast_hot; both
+stand in signoff/pending, with every other open item. The pushing row was
+not in signoff/pending at commit 892e4cc, so that run's verdict is not
+OPEN.
 
-| row | limit | unit | tt | slow_cold | slow_hot | fast_hot | status |
-|---|---|---|---|---|---|---|---|
-| function_typical | at least 90 | % of vdd | 105.2 |  |  |  | met |
-| function_tx | at least 90 | % of vdd | 104.7 | 104.3 | 104.4 | 103.8 | met |
-| startup_tx | at most 100 | ns | 23.72 | 24.8 | 27.61 | 41.77 | met |
-| startup_listen | at most 100 | ns | 32.49 | 26.9 | 45.07 | 94.84 | met |
-| swing_tx | at least 600 | mV pp diff | 820.9 | 905.3 | 853.5 | 682.4 | met |
-| swing_listen | at least 250 | mV pp diff | 580.4 | 692.3 | 587.4 | 393.1 | met |
-| envelope_tx | at most 5 | % | 0.1823 | 0.4637 | 0.1608 | 0.5578 | met |
-| envelope_listen | at most 5 | % | 0.2325 | 0.1202 | 0.2773 | 0.8342 | met |
-| loop_gain_tx | at least 2 |  | 1.85 | 2.238 | 1.714 | 1.564 | missed at tt, slow_hot, fast_hot |
-| loop_gain_listen | at least 1.5 |  | 1.512 | 1.84 | 1.392 | 1.284 | missed at slow_hot, fast_hot |
-| band | at least 0 | MHz | 37.53 | 31.89 | 29.95 | 32.9 | met |
-| band_step | at most 40 | MHz | 30.15 | 34.08 | 33.71 | 24.04 | met |
-| band_model | at least 0 | MHz |  |  |  |  | no figure |
-| band_step_model | at most 40 | MHz |  |  |  |  | no figure |
-| tank_cm | at most 60 | mV | 11.41 | 12.23 | 8.817 | 10.47 | met |
-| tank_cm_mismatch | at most 60 | mV | 16.24 |  |  |  | met |
-| pushing | at most 80 | MHz/V | 38.67 | 61.54 | 49.65 | 33.49 | met |
-| supply_current_tx | at most 8 | mA | 7.072 |  |  |  | met |
-| supply_current_listen | at most 4.5 | mA | 4.452 |  |  |  | met |
-| model_agreement | at most 1 | % |  |  |  |  | no figure |
-| phase_noise_tx | at most -110 (stretch) | dBc/Hz | -116 | -116.6 | -114.7 | -114.8 | met |
-| powerdown_current | at most 1 (stretch) | uA | 0.2859 | 0.0323 | 0.0323 | 2.457 | missed at fast_hot |
-| logic_bench | at most 0 |  |  |  |  |  | no figure |
-| logic_reset | at most 0 |  |  |  |  |  | no figure |
-| flow_setup_slow | at least 0 | ns |  |  |  |  | no figure |
-| flow_hold_slow | at least 0 | ns |  |  |  |  | no figure |
-| flow_setup_fast | at least 0 | ns |  |  |  |  | no figure |
-| flow_hold_fast | at least 0 | ns |  |  |  |  | no figure |
-| flow_route | at most 0 |  |  |  |  |  | no figure |
-| oscillation_tx | at least 1 |  | 1.85 | 2.238 | 1.714 | 1.564 | met |
-| oscillation_listen | at least 1 |  | 1.512 | 1.84 | 1.392 | 1.284 | met |
-| startup_after_supply | at most 100 | ns | 26.13 | 24.18 | 28 | 30.46 | met |
-| startup_reenable | at most 100 | ns | 24.66 | 23.31 | 25.25 | 31.58 | met |
+| row | limit | unit | netlist | typical | from | tt | slow_cold | slow_hot | fast_hot | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| function_typical | at least 90 | % of vdd | extracted | 104.8 | sign-off | 104.8 |  |  |  | met |
+| function_tx | at least 90 | % of vdd | extracted | 104.8 | sign-off | 104.3 | 102.3 | 104.3 | 103.5 | met |
+| startup_tx | at most 100 | ns | extracted |  | none | 16.69 | 35.77 | 22.05 | 18.35 | met |
+| startup_listen | at most 100 | ns | extracted |  | none | 24.85 | 20.87 | 32.31 | 26.85 | met |
+| swing_tx | at least 600 | mV pp diff | extracted |  | none | 1011 | 751.8 | 1071 | 1073 | met |
+| swing_listen | at least 250 | mV pp diff | extracted |  | none | 621.4 | 465.9 | 699.3 | 677.8 | met |
+| envelope_tx | at most 5 | % | extracted |  | none | 0.1657 | 0.7169 | 0.2385 | 0.5428 | met |
+| envelope_listen | at most 5 | % | extracted |  | none | 0.2121 | 0.2188 | 0.2199 | 0.4529 | met |
+| loop_gain_tx | at least 2 |  | extracted | 2.283 | sign-off | 2.181 | 2.121 | 2.239 | 2.047 | met |
+| loop_gain_listen | at least 1.5 |  | extracted | 1.662 | sign-off | 1.591 | 1.545 | 1.643 | 1.51 | met |
+| band | at least 0 | MHz | extracted |  | none | 26.41 | 28.22 | 38.53 | 31.18 | met |
+| band_step | at most 40 | MHz | extracted |  | none | 28.53 | 36.14 | 36.13 | 22.32 | met |
+| band_model | at least 0 | MHz |  |  | none |  |  |  |  | no figure |
+| band_step_model | at most 40 | MHz |  |  | none |  |  |  |  | no figure |
+| tank_cm | at most 60 | mV | extracted |  | none | 19.39 | 26.31 | 23.84 | 35.95 | met |
+| tank_cm_mismatch | at most 60 | mV | extracted |  | none | 21.82 |  |  |  | met |
+| pushing | at most 80 | MHz/V | extracted | 63.13 | sign-off | 63.13 | 74.71 | 96.35 | 80.76 | missed at slow_hot, fast_hot |
+| supply_current_tx | at most 8 | mA | extracted | 7.845 | sign-off | 7.845 |  |  |  | met |
+| supply_current_listen | at most 4.5 | mA | extracted | 4.431 | sign-off | 4.431 |  |  |  | met |
+| model_agreement | at most 1 | % |  |  | none |  |  |  |  | no figure |
+| phase_noise_tx | at most -110 (stretch) | dBc/Hz | extracted | -116.2 | sign-off | -116.2 | -114 | -114.8 | -116.9 | met |
+| powerdown_current | at most 1 (stretch) | uA | extracted |  | none | 0.2899 | 0.03335 | 0.03335 | 2.477 | missed at fast_hot |
+| logic_bench | at most 0 |  |  |  | none |  |  |  |  | no figure |
+| logic_reset | at most 0 |  |  |  | none |  |  |  |  | no figure |
+| flow_setup_slow | at least 0 | ns |  |  | none |  |  |  |  | no figure |
+| flow_hold_slow | at least 0 | ns |  |  | none |  |  |  |  | no figure |
+| flow_setup_fast | at least 0 | ns |  |  | none |  |  |  |  | no figure |
+| flow_hold_fast | at least 0 | ns |  |  | none |  |  |  |  | no figure |
+| flow_route | at most 0 |  |  |  | none |  |  |  |  | no figure |
+| oscillation_tx | at least 1 |  | extracted | 2.283 | sign-off | 2.283 | 2.121 | 2.239 | 2.285 | met |
+| oscillation_listen | at least 1 |  | extracted | 1.662 | sign-off | 1.662 | 1.545 | 1.643 | 1.676 | met |
+| startup_after_supply | at most 100 | ns | extracted | 16.86 | sign-off | 16.86 | 36.11 | 21.89 | 17 | met |
+| startup_reenable | at most 100 | ns |  |  | none |  |  |  |  | no figure |
+
+## Supply current and the reference
+
+The iref pin must carry 50 uA x T / 300.15 K (41.4 uA at -40 C, 50 uA at
+27 C, 59.7 uA at 85 C), sunk into a diode-connected nfet whose gate is one
+gate-source voltage above vss. Every bench drives it that way through 1 MOhm
+in parallel with 0.2 pF. Supply current is the current of the vdd pin in
+steady oscillation, from 120 to 160 ns after the enable edge; it does not
+include iref. The specification holds it at the typical corner, and it
+follows the reference at the others. The sign-off run of the results table
+gave the figures below, in mA, on the extracted transconductor and bank.
+
+| point | transmit | listen |
+|---|---|---|
+| tt, 1.80 V | 7.85 | 4.43 |
+| tt, 1.62 V | 7.47 | 4.26 |
+| tt, 1.98 V | 8.19 | 4.58 |
+| slow_cold, 1.62 V | 5.77 | 3.29 |
+| slow_cold, 1.98 V | 6.51 | 3.55 |
+| slow_hot, 1.62 V | 8.36 | 4.87 |
+| slow_hot, 1.98 V | 9.29 | 5.26 |
+| fast_hot, 1.62 V | 8.82 | 5.10 |
+| fast_hot, 1.98 V | 9.72 | 5.50 |
 
 ## Set-up and use
 
-The project needs ngspice, Python 3.11 and the sign-off command `signoff`,
-which judges every row of the specification. Its last line is the verdict,
-and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
-that failed is listed in signoff/pending.
+The project needs ngspice, Magic, Python 3.11 and the sign-off command
+`signoff`, which judges every row of the specification. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in signoff/pending.
 
 Two commands do all the set-up on a fresh machine of this kind:
 
 | command | what it does |
 |---|---|
-| `make sim` | runs the oscillator from the enable edge at the typical corner, prints its figures and writes doc/plots/startup_tx_tt.png |
-| `make test` | runs the unit tests and `signoff run signoff/lasquen.toml`; .ci/run calls it |
+| `make sim` | builds the layouts, runs the oscillator from the enable edge at tt and 1.80 V, and writes doc/plots/startup_tx_tt.png |
+| `make test` | builds every layout from its script, runs the unit tests and `signoff run` on every configuration in signoff/; .ci/run calls it |
 
-`signoff sim signoff/lasquen.toml BENCH --corner tt` runs one bench at one
-corner while designing, and `make results` prints the table above from the
-last sign-off run.
+Other targets:
+
+| command | what it does |
+|---|---|
+| `make results` | prints the table above from the last sign-off run, and fails plainly when there is none |
+| `make typical` | runs the rows with a supply list at tt and 1.80 V alone, for the typical column |
+| `make mismatch` | the trim bench with 30 mismatch samples at tt and slow_cold (doc/runs.rst, section 10) |
+| `make layout`, `make layout-plot` | build build/gds/lasquen_gm.gds and lasquen_bank.gds, and draw their PNGs |
+
+`signoff sim signoff/lasquen.toml BENCH --corner tt --at vdd=1.8 -j 1` runs
+one bench at one point while designing.
+
+## CI time and memory
+
+The CI run of commit 892e4cc on a clean clone, with an empty HOME, had taken
+70 minutes on the machine's 8 cores when its planted-fault runs were still
+going, against the aim of 30 minutes. The aim is missed because every
+transistor row now runs on the extracted transconductor, whose 572
+extracted transistors (38 in the schematic) make each transient several
+times slower; the trim bench with its ten mismatch samples is the largest
+share. One `make sim` run shared the machine for about five minutes of it.
+Each start-up run on the extracted blocks holds about 1.1 GB resident
+(measured with ps during the run), against an aim of 500 MB; eight at once
+take about 9 GB of the machine's 23 GB (doc/notes/transient-memory.rst).
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written block a file, the top level and the coil model |
+| layout/ | the Magic scripts of the transconductor and the bank, and the plot script |
 | benches/ | ngspice decks, shared includes and the post-processing scripts |
 | lasquen/ | Python measurements (envelope, t90, swing, ripple, frequency, band, Leeson) and plots |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| signoff/ | the configurations, the copy of the locked limits and the pending list |
 | tests/ | unit tests, cases/, fixtures/ and faults/ |
 | doc/ | datasheet, design review, run records, design failure notes and plots |
