@@ -109,50 +109,45 @@ coupling capacitors need not move at the enable edge.
 4. Electrical characteristics
 -----------------------------
 
-The figures below are from the schematic, from the sign-off run
-``signoff run signoff/lasquen.toml -j 6`` on commit 20b0532. Typical is tt,
+The figures below are from the CI run of commit 892e4cc on a clean clone,
+with the transconductor and the bank extracted and the other blocks at
+schematic level; README.md gives every row at every corner. Typical is tt,
 1.80 V, 27 C; worst is the worst over the four corners (tt, slow_cold,
-slow_hot, fast_hot) and, where the row names them, supplies of 1.62 and
-1.98 V. The limit is the specification's. README.md gives every row at
-every corner.
+slow_hot, fast_hot), the supplies of 1.62 and 1.98 V where the row names
+them, and the mismatch samples. The limit is the specification's, and st.
+marks a stretch row. Supply current is that of the vdd pin and excludes
+iref.
 
-=====================================  ========  =================  ==========  =======
-parameter                              typical   worst, where       limit       status
-=====================================  ========  =================  ==========  =======
-t90 from enable, transmit              25.9 ns   41.8 ns, fast_hot  <= 100 ns   met
-                                                 1.62 V
-t90 from enable, listen                34.3 ns   94.8 ns, fast_hot  <= 100 ns   met
-                                                 1.62 V
-t90, enable 5 us after supply ramp     26.1 ns   30.5 ns, fast_hot  <= 100 ns   met
-t90 after one clock off                24.7 ns   31.6 ns, fast_hot  <= 100 ns   met
-tank swing, transmit (mV pp diff)      888       682, fast_hot      >= 600      met
-                                                 1.62 V
-tank swing, listen (mV pp diff)        639       393, fast_hot      >= 250      met
-                                                 1.62 V
-envelope ripple, transmit              0.13 %    0.56 %, fast_hot   <= 5 %      met
-envelope ripple, listen                0.15 %    0.83 %, fast_hot   <= 5 %      met
-buffer output swing (% of vdd)         105       104, fast_hot      >= 90       met
-transmit frequency at the code, GHz    2.447     29.9 MHz inside    in band     met
-                                                 band, slow_hot
-bank step at the band edges            30 MHz    34 MHz, slow_cold  <= 40 MHz   met
-supply pushing                         39 MHz/V  62 MHz/V,          <= 80       met
-                                                 slow_cold
-tank common mode from vdd/2            11.4 mV   16.2 mV, tt        <= 60 mV    met
-                                                 mismatch sample
-opened-loop gain, transmit             1.85      1.56, fast_hot     >= 2.0      missed
-opened-loop gain, listen               1.51      1.28, fast_hot     >= 1.5      missed
-supply current, transmit               7.07 mA   (tt only)          <= 8.0 mA   met
-supply current, listen                 4.45 mA   (tt only)          <= 4.5 mA   met
-phase noise at 1 MHz, dBc/Hz, Leeson   -116.0    -114.7, slow_hot   <= -110     met
-                                                                    (stretch)
-power-down current at 85 C             0.29 uA   2.46 uA, fast_hot  <= 1 uA     missed
-                                                                    (stretch)
-=====================================  ========  =================  ==========  =======
+========================================  =========  ==========================  ==============  ========
+parameter                                 typical    worst, where                limit           status
+========================================  =========  ==========================  ==============  ========
+t90 from enable, transmit (ns)            16.95      35.8, slow_cold, 1.62       <= 100          met
+t90 from enable, listen (ns)              28.12      32.3, slow_hot, 1.62        <= 100          met
+t90, enable 5 us after supply ramp (ns)   16.9       36.1, slow_cold             <= 100          met
+tank swing, transmit (mV pp)              1084       752, slow_cold, 1.62        >= 600          met
+tank swing, listen (mV pp)                670        466, slow_cold, 1.62        >= 250          met
+envelope ripple, transmit (%)             0.095      0.717, slow_cold, 1.62      <= 5            met
+envelope ripple, listen (%)               0.169      0.453, fast_hot, 1.62       <= 5            met
+buffer output swing (% vdd)               105        102, slow_cold, 1.62        >= 90           met
+opened-loop gain, transmit                2.28       2.05, fast_hot, 1.62        >= 2.0          met
+opened-loop gain, listen                  1.66       1.51, fast_hot, 1.62        >= 1.5          met
+band margin at the code (MHz)             (1)        26.4, tt, 1.62              >= 0            met
+bank step at the band (MHz)               (1)        36.1, slow_cold, 1.98       <= 40           met
+supply pushing (MHz/V)                    63.1       96.3, slow_hot              <= 80           missed
+tank common mode, trimmed (mV)            (1)        36, fast_hot, 1.98          <= 60           met
+same, mismatch samples (mV)               (1)        21.8, tt s9                 <= 60           met
+supply current, transmit (mA)             7.85       7.85, tt                    <= 8.0          met
+supply current, listen (mA)               4.43       4.43, tt                    <= 4.5          met
+phase noise at 1 MHz, Leeson (dBc/Hz)     -116       -114, slow_cold             <= -110 st.     met
+power-down current (uA)                   (1)        2.48, fast_hot temp=85      <= 1 st.        missed
+========================================  =========  ==========================  ==============  ========
 
-The loop-gain rows are missed at slow_hot and fast_hot in both ranges and
-at tt in transmit, though the oscillator starts and settles at every corner
-and supply; runs.rst records four attempts and why the listen row cannot be
-met within the listen current limit with this transconductor.
+(1) The row is judged at 1.62 and 1.98 V, and no run at 1.80 V was made on
+this design.
+
+Every row is met at every point except supply pushing, missed at slow_hot
+and fast_hot, and the power-down stretch row, missed at fast_hot and 85 C.
+Both stand in signoff/pending.
 
 5. Circuit
 ----------
@@ -237,7 +232,7 @@ ngspice has no periodic noise analysis, so the phase-noise figure is an
 estimate and not a simulation of the running oscillator.
 
 The start-up transient at the typical corner is shown below
-(``make sim``, schematic).
+(``make sim``, transconductor and bank extracted).
 
 .. image:: plots/startup_tx_tt.png
 
@@ -245,7 +240,8 @@ The start-up transient at the typical corner is shown below
 -------------
 
 signoff/pending lists every row that is not met and every part that is not
-built yet. The DR range covers the corners but not four sigma of mismatch
+built yet. Supply pushing is missed at slow_hot and fast_hot. The DR range
+covers the corners but not four sigma of mismatch
 (runs.rst, section 8). The power-down stretch row is missed at fast_hot,
 85 C. The Verilog-A model, the control logic and their planted faults are
 not built yet.
