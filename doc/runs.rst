@@ -348,3 +348,27 @@ transmit codes used run from 4 to 15 at tt and from 0 to 14 at slow_cold,
 and the listen codes from 5 to 14 and from 2 to 14, so one sample at each
 corner already needs an end of the range. That agrees with section 8: the
 range covers about three sigma.
+
+11. Loop gain on the drawn core
+-------------------------------
+
+With the transconductor drawn (commit 9504cf9 onwards), the band moved down
+by about 3%, because the extracted fold and tank nodes carry 48 to 104 fF
+and 92 to 96 fF of wiring against 10 and 20 fF estimated. The fixed
+capacitor was cut again, from 19.0 to 17.6 um square (0.62 pF), to re-centre
+it. The CI run of commit 892e4cc then gave the worst loop gains below, on
+the extracted transconductor and bank, over both supplies at each corner.
+
+==========  ==========  ==========
+corner      transmit    listen
+==========  ==========  ==========
+tt          2.18        1.59
+slow_cold   2.12        1.55
+slow_hot    2.24        1.64
+fast_hot    2.05        1.51
+==========  ==========  ==========
+
+Both rows are met at every point, with 2.4% margin in transmit and 0.7% in
+listen at fast_hot and 1.62 V. Most of the extracted fold-node capacitance
+is coupling between neighbouring fingers inside the devices, and it costs
+about 4 degrees of extra lag at the operating frequency.
