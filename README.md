@@ -26,17 +26,19 @@ and LVS; the other blocks are schematics.
 
 The table below is from the CI run of commit 892e4cc on a clean clone
 (`.ci/run`). It was typed out by `python3 -m lasquen.results table` from the
-figures in that run's folders while its last benches (startup_reenable and
-the planted faults) were still running, so startup_reenable has no figure
-here. The transconductor and the bank are their extracted layouts
-(capacitance only); the bias, centre-tap and buffer blocks are schematics.
-Each corner cell is the worst figure at that corner over its supplies (1.62
-and 1.98 V where the row names them), temperatures and mismatch samples.
-Rows with no figure belong to parts not built yet. The pushing row is missed
-at slow_hot and fast_hot and the power-down stretch row at fast_hot; both
-stand in signoff/pending, with every other open item. The pushing row was
-not in signoff/pending at commit 892e4cc, so that run's verdict is not
-OPEN.
+figures in that run's folders. The transconductor and the bank are their
+extracted layouts (capacitance only); the bias, centre-tap and buffer blocks
+are schematics. Each corner cell is the worst figure at that corner over its
+supplies (1.62 and 1.98 V where the row names them), temperatures and
+mismatch samples. Rows with no figure belong to parts not built yet. That
+run ended `SIGNOFF FAIL` for signoff/lasquen.toml and `SIGNOFF PASS` for
+signoff/lasquen_gm.toml and signoff/lasquen_bank.toml. It failed on three
+items that were not yet in signoff/pending and now are: the pushing row,
+missed at slow_hot and fast_hot; startup_reenable, whose every run stopped
+with a time-step error at 109 ns; and the planted circuit fault
+pair_own_node, which the fault check did not count as caught. The
+power-down stretch row is missed at fast_hot. No run has yet confirmed that
+the present main ends `SIGNOFF OPEN`.
 
 | row | limit | unit | netlist | typical | from | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -125,16 +127,16 @@ one bench at one point while designing.
 
 ## CI time and memory
 
-The CI run of commit 892e4cc on a clean clone, with an empty HOME, had taken
-70 minutes on the machine's 8 cores when its planted-fault runs were still
-going, against the aim of 30 minutes. The aim is missed because every
-transistor row now runs on the extracted transconductor, whose 572
-extracted transistors (38 in the schematic) make each transient several
-times slower; the trim bench with its ten mismatch samples is the largest
-share. One `make sim` run shared the machine for about five minutes of it.
-Each start-up run on the extracted blocks holds about 1.1 GB resident
-(measured with ps during the run), against an aim of 500 MB; eight at once
-take about 9 GB of the machine's 23 GB (doc/notes/transient-memory.rst).
+The CI run of commit 892e4cc on a clean clone, with an empty HOME, took 74
+minutes on the machine's 8 cores (538 CPU minutes), against the aim of 30
+minutes. The aim is missed because every transistor row now runs on the
+extracted transconductor, whose 572 extracted transistors (38 in the
+schematic) make each transient several times slower; the trim bench with its
+ten mismatch samples is the largest share. One `make sim` run shared the
+machine for about five minutes of it. Each start-up run on the extracted
+blocks holds about 1.1 GB resident (measured with ps during the run),
+against an aim of 500 MB; eight at once take about 9 GB of the machine's
+23 GB (doc/notes/transient-memory.rst).
 
 ## Repository
 
