@@ -12,8 +12,8 @@
 * (31.25 ns between the 50% points) and rises again at 141.25 ns. The kick
 * gate closes before en falls and opens 1 ns after it rises again, so the
 * second start also begins from the kick step at settle release.
-alter @venb[pwl] = [ 0 0 10n 0 10.1n $vs 110n $vs 110.1n 0 141.25n 0 141.35n $vs ]
-alter @vkick[pwl] = [ 0 0 11n 0 11.1n 1 109n 1 109.1n 0 142.25n 0 142.35n 1 ]
+alter @venb[pwl] = [ 0 0 10n 0 10.1n $vs 110.002n $vs 110.102n 0 141.25n 0 141.35n $vs ]
+alter @vkick[pwl] = [ 0 0 11n 0 11.1n 1 109.002n 1 109.102n 0 142.25n 0 142.35n 1 ]
 
 save v(tankp) v(tankn) v(outp) v(outn) v(vdd) vdd#branch
 tran $tm 291.25n 0 $tm
