@@ -13,7 +13,7 @@ SIGNOFF_VALUES := build/signoff/lasquen/spec/values.csv
 TYPICAL_DIR    := build/typical
 TYPICAL_VALUES := $(TYPICAL_DIR)/spec/values.csv
 
-.PHONY: setup sim test unit layout layout-plot signoff results typical mismatch clean
+.PHONY: setup sim test unit layout extracted layout-plot signoff results typical mismatch clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -28,7 +28,7 @@ $(VENV)/.done: requirements.txt
 # ----------------------------------------------------------------------------
 # Oscillator from the enable edge at typical
 # ----------------------------------------------------------------------------
-sim: setup layout
+sim: setup extracted
 	signoff sim $(CONFIG) startup_tx --corner tt --at vdd=1.8 -j 1
 	$(PYTHON) -m lasquen.plot startup $(SIMDIR)/startup.txt doc/plots/startup_tx_tt.png \
 	    --title "startup_tx, tt, 1.80 V, 27 C, transconductor and bank extracted"
@@ -40,6 +40,18 @@ sim: setup layout
 layout:
 	python3 layout/lasquen_bank.py
 	python3 layout/lasquen_gm.py
+
+# The oscillator's benches simulate Magic's extraction with each device's
+# fingers merged into one nf device, as the schematic writes it, which runs
+# about five times faster than one model per finger.
+MERGED := build/merged
+
+extracted: setup layout
+	@mkdir -p $(MERGED)
+	for cell in lasquen_bank lasquen_gm; do \
+	    signoff extract signoff/$$cell.toml $$cell && \
+	    $(PYTHON) -m lasquen.fingers build/extracted/$$cell.spice $(MERGED)/$$cell.spice || exit 1; \
+	done
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/lasquen_bank.gds doc/plots/lasquen_bank.png
@@ -53,7 +65,7 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q
 
-signoff: setup layout
+signoff: setup extracted
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # ----------------------------------------------------------------------------
@@ -68,7 +80,7 @@ results: setup
 # table and not a failed run, so only a missing values.csv stops the target.
 # --samples 0 leaves out the mismatch samples, which the typical column does
 # not use.
-typical: setup
+typical: setup extracted
 	@benches="$$($(PYTHON) -m lasquen.results typical-benches $(CONFIG))" || exit 1; \
 	signoff sim $(CONFIG) $$benches --corner tt --at vdd=1.8 --samples 0 -j 1 \
 	    --out $(TYPICAL_DIR) | tee build/typical.log
@@ -81,7 +93,7 @@ typical: setup
 # corner, with the trim bench's DR search in both ranges.
 MISMATCH_DIR := build/mismatch
 
-mismatch: setup layout
+mismatch: setup extracted
 	@mkdir -p $(MISMATCH_DIR); status=0; \
 	for corner in tt slow_cold; do \
 	    signoff sim $(CONFIG) trim --corner $$corner --samples 30 -j 8 \

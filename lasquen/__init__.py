@@ -13,6 +13,7 @@ from lasquen.measure import (
     start_up,
     swing_pp,
     t90,
+    window_pp,
 )
 from lasquen.waveform import WaveformError, read_wrdata
 
@@ -29,4 +30,5 @@ __all__ = [
     "start_up",
     "swing_pp",
     "t90",
+    "window_pp",
 ]

@@ -7,10 +7,11 @@ import math
 import sys
 
 from lasquen.leeson import leeson
-from lasquen.measure import frequency, out_swing_pct, ripple_pct, swing_pp, t90
+from lasquen.measure import frequency, out_swing_pct, ripple_pct, swing_pp, t90, window_pp
 from lasquen.waveform import read_wrdata
 
 TANK = ("vp", "vn")
+DEAD_TANK_V = 0.01
 OUTPUTS = ("outp", "outn")
 
 
@@ -32,12 +33,21 @@ def _startup(arguments):
     tank = data["vp"] - data["vn"]
     window = arguments.window
 
-    figures = [
-        ("t90_ns", t90(time, tank, arguments.t_enable, window)),
-        ("swing_mv", swing_pp(time, tank, window) * 1e3),
-        ("ripple_pct", ripple_pct(time, tank, window)),
-        ("freq_ghz", frequency(time, tank, window) * 1e-9),
-    ]
+    # A tank that never started has a swing and no start-up, ripple or
+    # frequency, so only its swing is printed.
+    rest = window_pp(time, tank, window)
+    if rest < DEAD_TANK_V:
+        print(f"lasquen: startup: no oscillation, {rest * 1e3:.3g} mV pp in the last "
+              f"{window:g} ns, so t90_ns, ripple_pct and freq_ghz are not given",
+              file=sys.stderr)
+        figures = [("swing_mv", rest * 1e3)]
+    else:
+        figures = [
+            ("t90_ns", t90(time, tank, arguments.t_enable, window)),
+            ("swing_mv", swing_pp(time, tank, window) * 1e3),
+            ("ripple_pct", ripple_pct(time, tank, window)),
+            ("freq_ghz", frequency(time, tank, window) * 1e-9),
+        ]
     if outputs:
         figures.append(("out_swing_pct", out_swing_pct(
             time, data["outp"], data["outn"], arguments.vdd, window)))

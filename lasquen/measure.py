@@ -96,6 +96,11 @@ def swing_pp(t, v, window_ns=40):
     return float(np.mean(_window_envelope(t, v, window_ns)[1]))
 
 
+def window_pp(t, v, window_ns=40):
+    """Maximum minus minimum over the last window, in the units of v."""
+    return float(np.ptp(_last_window(t, v, window_ns)[1]))
+
+
 def ripple_pct(t, v, window_ns=40):
     """Envelope ripple over the last window, (max - min) / mean in percent."""
     amplitude = _window_envelope(t, v, window_ns)[1]

@@ -20,6 +20,7 @@ from lasquen.measure import (
     ripple_pct,
     start_up,
     swing_pp,
+    window_pp,
     t90,
 )
 
@@ -246,6 +247,13 @@ def test_window_longer_than_run(measure):
         measure(t, np.sin(2 * np.pi * F0 * t))
 
 
+def test_window_pp():
+    t = timebase(60e-9)
+    v = 0.3 * np.sin(2 * np.pi * F0 * t) + 0.1 * (t > 30e-9)
+    assert window_pp(t, v) == pytest.approx(0.7, rel=1e-3)
+    assert window_pp(t, v, window_ns=20) == pytest.approx(0.6, rel=1e-3)
+
+
 def test_garbled_signal():
     t = timebase(60e-9)
     v = np.sin(2 * np.pi * F0 * t)
@@ -348,3 +356,37 @@ def test_cli_unsettled_run_prints_nothing(tmp_path, capsys):
     output = capsys.readouterr()
     assert code != 0
     assert output.out == ""
+
+
+def test_cli_dead_tank_prints_swing_alone(tmp_path, capsys):
+    # a 1 mV kick that decays, with the outputs held high
+    t = timebase(160e-9)
+    tank = 1e-3 * np.exp(-(t - 10e-9) / 5e-9) * (t > 10e-9) * np.sin(2 * np.pi * F0 * t)
+    held = np.full(t.size, 1.79)
+    columns = [0.9 + tank / 2, 0.9 - tank / 2, held, held]
+    table = np.column_stack([x for column in columns for x in (t, column)])
+    path = tmp_path / "startup.txt"
+    np.savetxt(path, table, fmt="%.9e")
+    code = cli.main(["startup", str(path), "--vectors", VECTORS,
+                     "--t-enable", "10e-9", "--vdd", "1.8"])
+    output = capsys.readouterr()
+    assert code == 0, output.err
+    result = figures(output.out)
+    assert list(result) == ["swing_mv", "out_swing_pct"]
+    assert result["swing_mv"] < 1e-6
+    assert result["out_swing_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert "no oscillation" in output.err
+
+
+def test_cli_small_tank_still_judged(tmp_path, capsys):
+    # 20 mV pp is above the dead-tank bound, so t90 must be measured
+    path = tmp_path / "startup.txt"
+    t, tank = growing(3e-9, 1e-3, 0.02, 10e-9, stop=100e-9, step=5e-12)
+    np.savetxt(path, np.column_stack([t, tank / 2, t, -tank / 2]), fmt="%.9e")
+    code = cli.main(["startup", str(path), "--vectors", "time,vp,vn",
+                     "--t-enable", "10e-9"])
+    output = capsys.readouterr()
+    assert code == 0, output.err
+    result = figures(output.out)
+    assert "t90_ns" in result
+    assert result["swing_mv"] == pytest.approx(40, rel=5e-3)

@@ -80,3 +80,38 @@ To bring CI time down the start-up and trim benches now take an 8 ps step
 instead of 160 ns, its window at 70 to 100 ns. Listen t90 is at most 32 ns
 and transmit t90 at most 36 ns at every corner and supply on the extracted
 blocks, and the window's drift check still fails a run that has not settled.
+
+4. Fingers merged
+-----------------
+
+``make extracted`` now writes the netlists that the oscillator's benches
+simulate. It extracts each drawn block with ``signoff extract`` and merges
+the fingers of each device (same model, gate, bulk, length, finger width and
+pair of diffusion nets) into one transistor with w and nf summed, as the
+schematic writes it (lasquen/fingers.py). Drain and source areas follow each
+finger's orientation, and the wiring capacitors and resistors are kept as
+extracted. The transconductor goes from 537 transistors to 43 and the bank
+from 136 to 20. signoff/lasquen.toml names the merged files in its
+``extracted`` keys, so every sign-off run matches them against the
+schematics again.
+
+The kit's models use a fixed body network (rbodymod 1, 50 ohm per instance)
+that does not scale with nf. A netlist of single fingers therefore puts
+1/nf of the schematic's body resistance behind each drain junction, and the
+merged netlist has the schematic's. It loads the tank slightly more, so the
+merged figures are the lower ones. startup_tx and loopgain_tx at tt and
+1.80 V alone on the machine, each with ``/usr/bin/time -v signoff sim
+signoff/lasquen.toml BENCH --corner tt --at vdd=1.8 -j 1``:
+
+================  ===============  ===============
+figure            single fingers   merged
+================  ===============  ===============
+t90               16.95 ns         16.93 ns
+swing             1083.5 mV        1063.9 mV
+frequency         2467.3 MHz       2465.5 MHz
+supply current    7.845 mA         7.840 mA
+loop gain         2.283            2.258
+tank resistance   266.3 ohm        263.8 ohm
+startup wall      4 min 42 s       54 s
+startup peak      1171 MB          231 MB
+================  ===============  ===============
