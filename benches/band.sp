@@ -16,18 +16,7 @@ set last = $&high
 
 * transient at each code
 while $code <= $last
-  let b0 = $code % 2
-  let b1 = floor($code / 2) % 2
-  let b2 = floor($code / 4) % 2
-  let b3 = floor($code / 8) % 2
-  let l0 = b0 * $vs
-  let l1 = b1 * $vs
-  let l2 = b2 * $vs
-  let l3 = b3 * $vs
-  alter vc0 = $&l0
-  alter vc1 = $&l1
-  alter vc2 = $&l2
-  alter vc3 = $&l3
+  alter vcode = $code
   save v(tankp) v(tankn) v(vdd)
   tran $tmf 90.003n 0 $tmf
   wrdata band_{$code}.txt v(tankp) v(tankn) v(vdd)

@@ -6,17 +6,13 @@
 * the differential capacitance that the coil sees (C_pn plus a quarter of the
 * grounded parts). Code pins see 500 ohm from their sources.
 
-.param c0 = 0 c1 = 0 c2 = 0 c3 = 0
-
 vdd   vdd 0 {vdd}
 vcm   cm 0 {vdd / 2}
 vp    tankp cm dc 0 ac 0.5
 vn    tankn cm dc 0 ac -0.5
 
-vc0   c0p 0 0
-vc1   c1p 0 0
-vc2   c2p 0 0
-vc3   c3p 0 0
+.include benches/codes.inc
+
 rc0   c0p code0 500
 rc1   c1p code1 500
 rc2   c2p code2 500
@@ -31,18 +27,7 @@ set vs = $&v(vdd)
 echo "# code cdiff_ff" > bank_c.txt
 set code = 0
 while $code < 16
-  let b0 = $code % 2
-  let b1 = floor($code / 2) % 2
-  let b2 = floor($code / 4) % 2
-  let b3 = floor($code / 8) % 2
-  let l0 = b0 * $vs
-  let l1 = b1 * $vs
-  let l2 = b2 * $vs
-  let l3 = b3 * $vs
-  alter vc0 = $&l0
-  alter vc1 = $&l1
-  alter vc2 = $&l2
-  alter vc3 = $&l3
+  alter vcode = $code
   ac lin 1 2.44g 2.44g
   let idiff = (i(vn) - i(vp)) / 2
   let cff = 1e15 * imag(idiff) / (2 * pi * 2.44e9)

@@ -4,7 +4,7 @@
 * The operating code is the bank code whose transmit zero-phase frequency lies
 * nearest the band centre. The opened loop runs from its own supply, so the
 * device under test's supply current stays clean when both share a deck. The
-* search leaves the code sources of pins.inc set to that code and $opcode,
+* search leaves the code word of codes.inc set to that code and $opcode,
 * $vs and $tl set for later blocks.
 
 .include spice/lasquen_coil.spice
@@ -36,18 +36,7 @@ set opcode = 0
 set berr = 1e12
 set code = 0
 while $code < 16
-  let b0 = $code % 2
-  let b1 = floor($code / 2) % 2
-  let b2 = floor($code / 4) % 2
-  let b3 = floor($code / 8) % 2
-  let l0 = b0 * $vs
-  let l1 = b1 * $vs
-  let l2 = b2 * $vs
-  let l3 = b3 * $vs
-  alter vc0 = $&l0
-  alter vc1 = $&l1
-  alter vc2 = $&l2
-  alter vc3 = $&l3
+  alter vcode = $code
   ac lin 201 1.8g 3.2g
   let h = v(olp) - v(oln)
   let ph = 180 / pi * cph(h)
@@ -68,16 +57,5 @@ if $berr > 1e11
   quit 1
 end
 
-let n0 = $opcode % 2
-let n1 = floor($opcode / 2) % 2
-let n2 = floor($opcode / 4) % 2
-let n3 = floor($opcode / 8) % 2
-let l0 = n0 * $vs
-let l1 = n1 * $vs
-let l2 = n2 * $vs
-let l3 = n3 * $vs
-alter vc0 = $&l0
-alter vc1 = $&l1
-alter vc2 = $&l2
-alter vc3 = $&l3
+alter vcode = $opcode
 .endc

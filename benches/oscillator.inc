@@ -73,14 +73,7 @@ remcirc
 source circuit.cir
 
 * code on the device under test
-let l0 = ($opcode % 2) * $vs
-let l1 = (floor($opcode / 2) % 2) * $vs
-let l2 = (floor($opcode / 4) % 2) * $vs
-let l3 = (floor($opcode / 8) % 2) * $vs
-alter vc0 = $&l0
-alter vc1 = $&l1
-alter vc2 = $&l2
-alter vc3 = $&l3
+alter vcode = $opcode
 
 * ----------------------------------------------------------------------------
 * Time step

@@ -32,7 +32,7 @@ def first_control_span(lines):
     return start, end
 
 
-def deck(lines, drop, f0, code, vdd):
+def deck(lines, drop, f0, code):
     start, end = first_control_span(lines)
     out = []
     for i, line in enumerate(lines):
@@ -44,7 +44,7 @@ def deck(lines, drop, f0, code, vdd):
         out.append(line)
     text = "\n".join(out) + "\n"
     # the second block measures the loop first; keep only the impedance part
-    levels = "".join(f"alter vc{b} = {vdd if code >> b & 1 else 0}\n" for b in range(4))
+    levels = f"alter vcode = {code}\n"
     text, n = re.subn(r"(?s)\.control\n(alter vtxol = \$tl\n)?ac lin .*?set gains = \$&gain\n",
                       lambda m: ".control\nop\n" + levels
                       + ("set tl = $&v(txlevel)\nalter vtxol = $tl\n" if m.group(1) else ""),
@@ -83,16 +83,15 @@ def main(argv):
         raise SystemExit("tankloss: run.log holds no single f0_ghz")
     f0 = float(f0[0]) * 1e9
     code = re.findall(r"^opcode = (\d+)", log, re.M)
-    vdd = re.findall(r"^\.param vdd=([0-9.]+)", "\n".join(lines), re.M)
-    if len(code) != 1 or not vdd:
-        raise SystemExit("tankloss: no single operating code or supply in the run")
-    code, vdd = int(code[0]), float(vdd[0])
+    if len(code) != 1:
+        raise SystemExit("tankloss: no single operating code in the run")
+    code = int(code[0])
     init = folder / ".spiceinit"
     if not init.exists():
         init.write_text("set ngbehavior=hsa\nset num_threads=1\n")
     print(f"tank parallel resistance at {f0 / 1e9:.4f} GHz, code {code}")
     for i, (name, drop) in enumerate(VARIANTS):
-        print(f"{name:40s} {rp(folder, str(i), deck(lines, drop, f0, code, vdd)):7.1f} ohm")
+        print(f"{name:40s} {rp(folder, str(i), deck(lines, drop, f0, code)):7.1f} ohm")
 
 
 if __name__ == "__main__":

@@ -19,18 +19,7 @@ foreach range 1 0
   set icmlist = ( )
   set dr = 0
   while $dr < 16
-    let d0 = $dr % 2
-    let d1 = floor($dr / 2) % 2
-    let d2 = floor($dr / 4) % 2
-    let d3 = floor($dr / 8) % 2
-    let k0 = d0 * $vs
-    let k1 = d1 * $vs
-    let k2 = d2 * $vs
-    let k3 = d3 * $vs
-    alter vdr0 = $&k0
-    alter vdr1 = $&k1
-    alter vdr2 = $&k2
-    alter vdr3 = $&k3
+    alter vdrcode = $dr
     op
     set cmlist = ( $cmlist $&v(ctap) )
     set icmlist = ( $icmlist $&i(vct) )
@@ -61,18 +50,7 @@ foreach range 1 0
     if $best = $tried
       break
     end
-    let d0 = $best % 2
-    let d1 = floor($best / 2) % 2
-    let d2 = floor($best / 4) % 2
-    let d3 = floor($best / 8) % 2
-    let k0 = d0 * $vs
-    let k1 = d1 * $vs
-    let k2 = d2 * $vs
-    let k3 = d3 * $vs
-    alter vdr0 = $&k0
-    alter vdr1 = $&k1
-    alter vdr2 = $&k2
-    alter vdr3 = $&k3
+    alter vdrcode = $best
     alter vena = 0
     tran $tm 100.003n 0 $tm
 

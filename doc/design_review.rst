@@ -167,9 +167,12 @@ following table. Figures name their run; section numbers refer to runs.rst.
        (pmos) while settle shorted the gate resistors.
      - breaks start-up verification
      - Series sources in the coil path step the tank's differential by
-       1 mV as settle falls (benches/oscillator.inc).
-     - startup benches; t90 from 0.1, 1 and 10 mV in
-       notes/startup-kick.rst.
+       1 mV as settle falls (benches/oscillator.inc). Not sufficient on
+       the drawn blocks: the loop has gain during settle and grows from the
+       enable edge's 0.05 to 0.15 mV residue before the kick, so t90 comes
+       from a smaller start and is about 2 ns longer than from 1 mV. Open.
+     - startup benches; t90 from 0.1, 1 and 10 mV on the drawn blocks in
+       notes/startup-kick.rst, section 6.
    * - F4
      - An envelope 80% fast and 20% rising with a 120 ns time constant gave
        t90 26.6 ns on a 160 ns run, against 83 ns.

@@ -9,8 +9,10 @@ voltage by 1 mV as the settle pulse falls (oscillator.inc, parameter kick).
 Two B sources in series with the coil carry half the step each, so the tank
 common mode is left alone. Their value is kick/2 x kickgate x (1 - settle/vdd),
 and the gate (vkick) opens 1 ns after the enable edge, when settle is
-already high. The tank then rings at its own frequency with the kick's
-amplitude at the moment the loop gets its gain, at every corner.
+already high. On the schematic transconductor the tank then rang at its
+own frequency with the kick's amplitude at the moment the loop got its
+gain. On the drawn blocks the loop gets its gain during the settle pulse,
+and the kick comes too late (section 6).
 
 The first start-up benches held a 1 mV differential offset at the pair
 gates (25 nA into the 40 kOhm gate resistors). The settle pulse shorts those
@@ -109,3 +111,39 @@ BENCH --corner CORNER --at vdd=VDD -j 1``, with ``--at kick=`` or
 ``--at fine=1`` added where the table says so. The transconductor, bias,
 centre tap and buffer were simulated from their schematics and the bank
 from its extracted layout.
+
+6. Start before settle release on the drawn blocks
+---------------------------------------------------
+
+With the drawn transconductor and bank the loop already has a gain above
+one during the settle pulse, once the tails are on. The pair gates are held
+to their bias lines for DC only, and the coupling capacitors (about 30 ohm
+at 2.45 GHz) carry the tank to them through the settle switches. The tank
+therefore grows from the enable edge's own differential residue, 0.05 to
+0.15 mV from the layout's parasitic asymmetry, and has reached about 30 mV
+at tt and 200 mV at slow_cold (1.62 V) when settle falls and the kick is
+applied. The kick no longer sets t90.
+
+=================  ==========  ======  =======  =======  =======
+bench              corner      vdd     0.1 mV   1 mV     10 mV
+=================  ==========  ======  =======  =======  =======
+startup_tx         tt          1.80    16.92    16.93    17.05
+startup_tx         slow_cold   1.62    36.09    36.09    36.20
+startup_listen     slow_hot    1.62    32.58    33.03    29.29
+=================  ==========  ======  =======  =======  =======
+
+The table gives t90 in ns for each kick, from ``signoff sim
+signoff/lasquen.toml BENCH --corner CORNER --at vdd=VDD --at kick=K -j 1``
+on commit 8d49326 (transconductor and bank extracted, fingers merged; bias,
+centre tap and buffer from their schematics). A copy of the tt and slow_cold
+run decks that saved settle, the kick sources and the tank showed the
+growth. At tt the tank envelope rises from 0.06 mV at 17 ns to 31 mV at
+24 ns, and settle falls at 24.5 ns. At slow_cold it rises from 0.2 mV at
+22 ns to 49 mV at 27 ns, and settle falls at 28.5 ns.
+
+The t90 figures are therefore from a start below the specification's 1 mV.
+With the measured growth time constants (0.58 ns at tt, 0.92 ns at
+slow_cold) a start from 1 mV at the onset of growth would reach 90% about
+1.6 ns (tt) and 2.1 ns (slow_cold) earlier, so the reported t90 is the
+longer, conservative figure. The benches have not been changed to apply the
+1 mV at the onset of growth, which moves with the corner.
