@@ -110,7 +110,7 @@ Two commands do all the set-up on a fresh machine of this kind:
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the layouts, runs the oscillator from the enable edge at tt and 1.80 V, and writes doc/plots/startup_tx_tt.png |
+| `make sim` | builds the layouts and their simulation netlists, runs the oscillator from the enable edge at tt and 1.80 V, and writes doc/plots/startup_tx_tt.png |
 | `make test` | builds every layout from its script, runs the unit tests and `signoff run` on every configuration in signoff/; .ci/run calls it |
 
 Other targets:
@@ -121,6 +121,7 @@ Other targets:
 | `make typical` | runs the rows with a supply list at tt and 1.80 V alone, for the typical column |
 | `make mismatch` | the trim bench with 30 mismatch samples at tt and slow_cold (doc/runs.rst, section 10) |
 | `make layout`, `make layout-plot` | build build/gds/lasquen_gm.gds and lasquen_bank.gds, and draw their PNGs |
+| `make extracted` | extracts both layouts with `signoff extract` and merges each device's fingers into build/merged/, the netlists that the oscillator's benches simulate (doc/notes/transient-memory.rst, section 4) |
 
 `signoff sim signoff/lasquen.toml BENCH --corner tt --at vdd=1.8 -j 1` runs
 one bench at one point while designing.
