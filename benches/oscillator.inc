@@ -26,17 +26,21 @@ con   outn 0 50f
 * Start-up imbalance
 * ----------------------------------------------------------------------------
 * Two series sources in the coil path, kick/2 at each end, step the tank's
-* differential by kick (1 mV) as the settle pulse falls, so the tank rings
-* with that amplitude at its own frequency just as the loop gets its gain.
-* The step follows the macro's own settle release at every corner. kickgate
-* opens 1 ns after the enable edge, when settle is high, because a term
-* open while en rises would pulse the tank before settle does. Split in two
-* halves, the step leaves the tank common mode alone. A held offset would
-* not serve: the coil shorts one on the tank, and the settle pulse shorts
-* one at the pair gates.
-vkick  kickgate 0 pwl(0 0 11n 0 11.1n 1)
-bkickp tankp coilp v = {kick / 2} * v(kickgate) * (1 - v(xdut.settle) / {vdd})
-bkickn coiln tankn v = {kick / 2} * v(kickgate) * (1 - v(xdut.settle) / {vdd})
+* differential by kick (1 mV) once the loop's gain is established. That is
+* during the settle pulse, at a time that moves with the corner, so the
+* including bench finds it from the tank: it stops the transient where the
+* differential first passes 0.3 mV, at least 1 ns after an enable edge, and
+* moves the step of vkick there. 0.3 mV lies above the enable edge's own
+* residue (at most 0.15 mV), so only a tank that has begun to grow reaches
+* it. Split in two halves, the step leaves the tank common mode alone. A
+* held offset would not serve: the coil shorts one on the tank, and the
+* settle pulse shorts one at the pair gates. The benches of steady
+* oscillation (band, pushing, trim, noise) apply no kick and start from the
+* residue.
+vkick  kickgate 0 pwl(0 0 1 0)
+bkickp tankp coilp v = {kick / 2} * v(kickgate)
+bkickn coiln tankn v = {kick / 2} * v(kickgate)
+bkdiff kickdiff 0 v = v(tankp) - v(tankn)
 
 .options vntol=1e-9 abstol=1e-14
 

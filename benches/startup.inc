@@ -6,8 +6,18 @@
 .include benches/oscillator.inc
 
 .control
-save v(tankp) v(tankn) v(outp) v(outn) v(vdd) vdd#branch
+save v(tankp) v(tankn) v(outp) v(outn) v(vdd) v(kickdiff) vdd#branch
+
+* kick at the onset of growth
+stop when time > 11n when v(kickdiff) > 0.3m
 tran $tm 160.003n 0 $tm
+let kickat = time[length(time) - 1]
+let kickend = kickat + 10p
+alter @vkick[pwl] = [ 0 0 $&kickat 0 $&kickend 1 ]
+let kickns = 1e9 * kickat
+echo "kick_ns = $&kickns"
+delete all
+resume
 
 * A failed meas keeps the value set before it.
 let iavg = 1

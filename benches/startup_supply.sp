@@ -24,7 +24,6 @@ alter @vdd[pwl]   = [ 0 0 1u $vs ]
 alter @vrefon[pwl] = [ 0 0 1u 1 ]
 alter @vtx[pwl]   = [ 0 0 1u $tl ]
 alter @venb[pwl]  = [ 0 0 5u 0 5.0001u $vs ]
-alter @vkick[pwl] = [ 0 0 5.001u 0 5.0011u 1 ]
 
 * ----------------------------------------------------------------------------
 * Transient, coarse until just before the edge
@@ -34,12 +33,22 @@ alter @vkick[pwl] = [ 0 0 5.001u 0 5.0011u 1 ]
 * the cap is recomputed without the flag, so it falls to tstep. The pause
 * sits 1 ps off the step grid so that the edge is reached by a partial step,
 * for the reason given at the marker.
-save v(tankp) v(tankn) v(outp) v(outn) v(vdd) v(ctap) v(mark) vdd#branch
+save v(tankp) v(tankn) v(outp) v(outn) v(vdd) v(ctap) v(mark) v(kickdiff) vdd#branch
 set nostepsizelimit
 stop when time = 4.995001u
 tran $tm 5.2u 4.9u
 delete all
 unset nostepsizelimit
+
+* kick at the onset of growth
+stop when time > 5.001u when v(kickdiff) > 0.3m
+resume
+let kickat = time[length(time) - 1]
+let kickend = kickat + 10p
+alter @vkick[pwl] = [ 0 0 $&kickat 0 $&kickend 1 ]
+let kickns = 1e9 * kickat
+echo "kick_ns = $&kickns"
+delete all
 stop when v(mark) > 5.15u
 resume
 

@@ -202,11 +202,11 @@ pins through 500 Ohm with 100 ps edges, and feeds iref from a current
 proportional to absolute temperature (50 uA at 27 C) with 1 MOhm in
 parallel with 0.2 pF. In every bench that enables the oscillator,
 two sources in series with the coil (0.5 mV at each end) step the tank's
-differential voltage by 1 mV as the settle pulse falls. On the drawn blocks
-the loop gets its gain earlier, during the settle pulse, and the tank grows
-from the enable edge's own residue of 0.05 to 0.15 mV, so t90 is measured
-from a start below 1 mV and is about 2 ns longer than a start from 1 mV
-would give (doc/notes/startup-kick.rst, section 6). Each bench
+differential voltage by 1 mV at the onset of growth, the moment the tank's
+own residue from the enable edge first exceeds 0.3 mV, so the loop starts
+from a 1 mV imbalance when its gain is established. That moment falls
+11 to 19 ns after the enable edge, inside the settle pulse, and each
+start-up bench prints it as kick_ns (doc/notes/startup-kick.rst). Each bench
 finds the operating code itself by an .ac search on the opened loop, which
 runs in a circuit of its own and is removed before any transient.
 The benches are listed below.

@@ -46,7 +46,7 @@ The findings and their status are given in the following table.
        depends on the solver.
      - breaks start-up verification
      - The bench steps the tank's differential by 1 mV in series with the
-       coil as the settle pulse falls, when the loop gets its gain. An
+       coil at the onset of growth, when the loop has its gain. An
        offset held at the gates, the first fix, fell to 0.12 mV while the
        settle pulse shorted the gate resistors (notes/startup-kick.rst).
        vntol 1 nV, abstol 10 fA.
@@ -167,11 +167,11 @@ following table. Figures name their run; section numbers refer to runs.rst.
        (pmos) while settle shorted the gate resistors.
      - breaks start-up verification
      - Series sources in the coil path step the tank's differential by
-       1 mV as settle falls (benches/oscillator.inc). Not sufficient on
-       the drawn blocks: the loop has gain during settle and grows from the
-       enable edge's 0.05 to 0.15 mV residue before the kick, so t90 comes
-       from a smaller start and is about 2 ns longer than from 1 mV. Open.
-     - startup benches; t90 from 0.1, 1 and 10 mV on the drawn blocks in
+       1 mV at the onset of growth, found by stopping the transient where
+       the tank first exceeds 0.3 mV (benches/oscillator.inc). A step at
+       settle release, the first form, came after the drawn core had
+       already grown to 30 mV (tt) during settle.
+     - startup benches print kick_ns; t90 from 0.1, 1 and 10 mV in
        notes/startup-kick.rst, section 6.
    * - F4
      - An envelope 80% fast and 20% rising with a 120 ns time constant gave

@@ -1,18 +1,20 @@
-Start-up imbalance at settle release
-====================================
+Start-up imbalance
+==================
 
 1. Kick
 -------
 
-Every bench that enables the oscillator steps the tank's differential
-voltage by 1 mV as the settle pulse falls (oscillator.inc, parameter kick).
-Two B sources in series with the coil carry half the step each, so the tank
-common mode is left alone. Their value is kick/2 x kickgate x (1 - settle/vdd),
-and the gate (vkick) opens 1 ns after the enable edge, when settle is
-already high. On the schematic transconductor the tank then rang at its
-own frequency with the kick's amplitude at the moment the loop got its
-gain. On the drawn blocks the loop gets its gain during the settle pulse,
-and the kick comes too late (section 6).
+Every start-up bench steps the tank's differential voltage by 1 mV at the
+onset of growth (oscillator.inc, parameter kick). Two B sources in series
+with the coil carry half the step each, so the tank common mode is left
+alone. The bench stops its transient where the tank differential first
+passes 0.3 mV, at least 1 ns after the enable edge, moves the 10 ps step of
+vkick to that moment and resumes. The threshold lies above the enable
+edge's own residue (at most 0.15 mV in the runs of section 6), so only a
+tank whose loop already has a gain above one reaches it. The moment is
+printed as kick_ns. It fell 11 to 19 ns after the enable edge in the runs
+of section 6, inside the settle pulse. The benches of steady oscillation
+apply no kick.
 
 The first start-up benches held a 1 mV differential offset at the pair
 gates (25 nA into the 40 kOhm gate resistors). The settle pulse shorts those
@@ -119,31 +121,48 @@ With the drawn transconductor and bank the loop already has a gain above
 one during the settle pulse, once the tails are on. The pair gates are held
 to their bias lines for DC only, and the coupling capacitors (about 30 ohm
 at 2.45 GHz) carry the tank to them through the settle switches. The tank
-therefore grows from the enable edge's own differential residue, 0.05 to
-0.15 mV from the layout's parasitic asymmetry, and has reached about 30 mV
-at tt and 200 mV at slow_cold (1.62 V) when settle falls and the kick is
-applied. The kick no longer sets t90.
+grew from the enable edge's own differential residue, 0.05 to 0.15 mV from
+the layout's parasitic asymmetry, and had reached about 30 mV at tt and
+200 mV at slow_cold (1.62 V) when settle fell and the kick of section 1's
+first form was applied at settle release. That kick no longer set t90.
 
-=================  ==========  ======  =======  =======  =======
-bench              corner      vdd     0.1 mV   1 mV     10 mV
-=================  ==========  ======  =======  =======  =======
-startup_tx         tt          1.80    16.92    16.93    17.05
-startup_tx         slow_cold   1.62    36.09    36.09    36.20
-startup_listen     slow_hot    1.62    32.58    33.03    29.29
-=================  ==========  ======  =======  =======  =======
+==============  ==========  ======  =======  =======  =======
+bench           corner      vdd     0.1 mV   1 mV     10 mV
+==============  ==========  ======  =======  =======  =======
+startup_tx      tt          1.80    16.92    16.93    17.05
+startup_tx      slow_cold   1.62    36.09    36.09    36.20
+startup_listen  slow_hot    1.62    32.58    33.03    29.29
+==============  ==========  ======  =======  =======  =======
 
-The table gives t90 in ns for each kick, from ``signoff sim
-signoff/lasquen.toml BENCH --corner CORNER --at vdd=VDD --at kick=K -j 1``
-on commit 8d49326 (transconductor and bank extracted, fingers merged; bias,
-centre tap and buffer from their schematics). A copy of the tt and slow_cold
-run decks that saved settle, the kick sources and the tank showed the
-growth. At tt the tank envelope rises from 0.06 mV at 17 ns to 31 mV at
-24 ns, and settle falls at 24.5 ns. At slow_cold it rises from 0.2 mV at
-22 ns to 49 mV at 27 ns, and settle falls at 28.5 ns.
+The table gives t90 in ns with the kick at settle release, on commit
+8d49326. A copy of the tt and slow_cold run decks that saved settle, the
+kick sources and the tank showed the growth: at tt the tank envelope rose
+from 0.06 mV at 17 ns to 31 mV at 24 ns, and settle fell at 24.5 ns; at
+slow_cold it rose from 0.2 mV at 22 ns to 49 mV at 27 ns, and settle fell
+at 28.5 ns.
 
-The t90 figures are therefore from a start below the specification's 1 mV.
-With the measured growth time constants (0.58 ns at tt, 0.92 ns at
-slow_cold) a start from 1 mV at the onset of growth would reach 90% about
-1.6 ns (tt) and 2.1 ns (slow_cold) earlier, so the reported t90 is the
-longer, conservative figure. The benches have not been changed to apply the
-1 mV at the onset of growth, which moves with the corner.
+The benches now kick at the onset of growth (section 1). The same points
+with that kick are given below, with the moment of the kick.
+
+==============  ==========  ======  =======  =======  =======  ========
+bench           corner      vdd     0.1 mV   1 mV     10 mV    kick at
+==============  ==========  ======  =======  =======  =======  ========
+startup_tx      tt          1.80    16.99    16.61    15.13    22.3 ns
+startup_tx      slow_cold   1.62    36.05    36.21    36.46    23.0 ns
+startup_tx      fast_hot    1.98             16.74             21.0 ns
+startup_listen  slow_hot    1.62             30.81             28.7 ns
+startup_listen  fast_hot    1.98             23.80             22.5 ns
+==============  ==========  ======  =======  =======  =======  ========
+
+At tt t90 now moves with the kick as expected. At slow_cold, the worst
+start-up point, it does not, because there the envelope overshoots to
+845 mV about 21 ns after the edge, falls below the 90% level (670 mV) and
+crosses it again only at 36 ns; t90 is set by that recovery of the
+amplitude loop and not by the start. startup_supply at tt gave 16.50 ns
+with the kick 12.2 ns after its edge, and startup_reenable at tt 16.67 ns
+with the second kick 12.3 ns after the second edge.
+
+Every figure in this section is from ``signoff sim signoff/lasquen.toml
+BENCH --corner CORNER --at vdd=VDD --at kick=K -j 1`` (the transconductor
+and bank extracted with merged fingers, bias, centre tap and buffer from
+their schematics), the second table with the benches of this commit.
