@@ -90,6 +90,10 @@ startup_tx      slow_cold  1.62    35.772 ns   35.724 ns
 startup_listen  slow_hot   1.62    32.308 ns   32.019 ns
 ==============  =========  ======  ==========  ==========
 
+With the kick at the onset of growth and the fingers merged (commit
+f2d89ef), 8 ps against fine = 1 gave 16.61 and 16.54 ns for startup_tx at
+tt and 1.80 V, and 36.21 and 36.19 ns at slow_cold and 1.62 V.
+
 The first comparison, on the schematic transconductor at 4 ps against 2 ps,
 is kept below.
 
