@@ -41,18 +41,19 @@ def test_swapped_fingers_merge_with_their_areas():
             and words[1:4] == ["a", "g", "s"]]
     assert len(pair) == 1
     values = params(pair[0])
-    assert float(values["w"]) == pytest.approx(10)
-    assert values["nf"] == "2"
+    assert values["w"] == "5"
+    assert values["m"] == "2" and values["mult"] == "2"
+    assert "nf" not in values
     # X1 is drawn source first, so its source area lands on the drain side
-    assert float(values["ad"]) == pytest.approx(1 + 0)
-    assert float(values["as"]) == pytest.approx(2 + 3)
-    assert float(values["pd"]) == pytest.approx(4 + 0)
-    assert float(values["ps"]) == pytest.approx(6 + 8)
+    assert float(values["ad"]) == pytest.approx((1 + 0) / 2)
+    assert float(values["as"]) == pytest.approx((2 + 3) / 2)
+    assert float(values["pd"]) == pytest.approx((4 + 0) / 2)
+    assert float(values["ps"]) == pytest.approx((6 + 8) / 2)
 
 
 def test_other_length_or_net_stays_apart():
     found = devices(merge_fingers(NETLIST.splitlines()))
-    assert sorted(params(words)["nf"] for words in found) == ["1", "1", "2"]
+    assert sorted(params(words)["m"] for words in found) == ["1", "1", "2"]
     assert any(words[1] == "b" for words in found)
 
 

@@ -85,33 +85,41 @@ blocks, and the window's drift check still fails a run that has not settled.
 -----------------
 
 ``make extracted`` now writes the netlists that the oscillator's benches
-simulate. It extracts each drawn block with ``signoff extract`` and merges
+simulate. It extracts each drawn block with ``signoff extract`` and writes
 the fingers of each device (same model, gate, bulk, length, finger width and
-pair of diffusion nets) into one transistor with w and nf summed, as the
-schematic writes it (lasquen/fingers.py). Drain and source areas follow each
-finger's orientation, and the wiring capacitors and resistors are kept as
-extracted. The transconductor goes from 537 transistors to 43 and the bank
-from 136 to 20. signoff/lasquen.toml names the merged files in its
-``extracted`` keys, so every sign-off run matches them against the
-schematics again.
+pair of diffusion nets) as one finger with m and mult set to their count and
+the mean of their drain and source areas (lasquen/fingers.py). The wiring
+capacitors and resistors are kept as extracted. The transconductor goes
+from 537 transistors to 43 and the bank from 136 to 20. signoff/lasquen.toml
+names the merged files in its ``extracted`` keys, so every sign-off run
+matches them against the schematics again.
 
-The kit's models use a fixed body network (rbodymod 1, 50 ohm per instance)
-that does not scale with nf. A netlist of single fingers therefore puts
-1/nf of the schematic's body resistance behind each drain junction, and the
-merged netlist has the schematic's. It loads the tank slightly more, so the
-merged figures are the lower ones. startup_tx and loopgain_tx at tt and
-1.80 V alone on the machine, each with ``/usr/bin/time -v signoff sim
-signoff/lasquen.toml BENCH --corner tt --at vdd=1.8 -j 1``:
+ngspice's m repeats the device inside the kit's subcircuit exactly, so the
+figures are those of the single fingers. mult gives the kit's mismatch
+terms, which scale with 1/sqrt(l w mult), the area of the whole device. The
+first form of the merge wrote one device with w and nf summed, as the
+schematic does. The kit's models have a fixed body network (rbodymod 1,
+50 ohm per instance) that does not scale with nf, so that form put 24 times
+the body resistance of 24 single fingers behind each drain junction. It
+lowered the listen loop gain at fast_hot and 1.62 V from 1.510 to 1.484 and
+was not kept. startup_tx and loopgain_tx at tt and 1.80 V, and both
+loopgain benches at fast_hot and 1.62 V, each alone on the machine with
+``/usr/bin/time -v signoff sim signoff/lasquen.toml BENCH --corner CORNER
+--at vdd=VDD -j 1``:
 
-================  ===============  ===============
-figure            single fingers   merged
-================  ===============  ===============
-t90               16.95 ns         16.93 ns
-swing             1083.5 mV        1063.9 mV
-frequency         2467.3 MHz       2465.5 MHz
-supply current    7.845 mA         7.840 mA
-loop gain         2.283            2.258
-tank resistance   266.3 ohm        263.8 ohm
-startup wall      4 min 42 s       54 s
-startup peak      1171 MB          231 MB
-================  ===============  ===============
+==============================  ===============  ===============  ===============
+figure                          single fingers   nf summed        m = count
+==============================  ===============  ===============  ===============
+t90 at tt                       16.95 ns         16.93 ns         16.56 ns (1)
+swing at tt                     1083.5 mV        1063.9 mV        1083.5 mV
+frequency at tt                 2467.3 MHz       2465.5 MHz       2467.3 MHz
+supply current at tt            7.845 mA         7.840 mA         7.844 mA
+loop gain transmit at tt        2.283            2.258
+loop gain transmit, fast_hot    2.0472           2.0149           2.0473
+loop gain listen, fast_hot      1.5097           1.4841           1.5097
+start-up run, wall time         4 min 42 s       54 s             48 s
+start-up run, peak              1171 MB          231 MB           231 MB
+==============================  ===============  ===============  ===============
+
+(1) with the kick at the onset of growth (commit f2d89ef); the other t90
+figures kick at settle release.
