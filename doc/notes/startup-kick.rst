@@ -90,8 +90,8 @@ startup_tx      slow_cold  1.62    35.772 ns   35.724 ns
 startup_listen  slow_hot   1.62    32.308 ns   32.019 ns
 ==============  =========  ======  ==========  ==========
 
-With the kick at the onset of growth and the fingers merged (commit
-f2d89ef), 8 ps against fine = 1 gave 16.61 and 16.54 ns for startup_tx at
+With the kick at the onset of growth and the fingers summed into nf
+devices (commit f2d89ef), 8 ps against fine = 1 gave 16.61 and 16.54 ns for startup_tx at
 tt and 1.80 V, and 36.21 and 36.19 ns at slow_cold and 1.62 V.
 
 The first comparison, on the schematic transconductor at 4 ps against 2 ps,
@@ -167,6 +167,8 @@ with the kick 12.2 ns after its edge, and startup_reenable at tt 16.67 ns
 with the second kick 12.3 ns after the second edge.
 
 Every figure in this section is from ``signoff sim signoff/lasquen.toml
-BENCH --corner CORNER --at vdd=VDD --at kick=K -j 1`` (the transconductor
-and bank extracted with merged fingers, bias, centre tap and buffer from
-their schematics), the second table with the benches of this commit.
+BENCH --corner CORNER --at vdd=VDD --at kick=K -j 1``, with the
+transconductor and bank extracted and their fingers summed into nf devices
+(the first form of notes/transient-memory.rst, section 4, about 1% low in
+loop gain), and bias, centre tap and buffer from their schematics. The
+second table is from the benches of commit f2d89ef.
