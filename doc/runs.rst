@@ -372,3 +372,77 @@ Both rows are met at every point, with 2.4% margin in transmit and 0.7% in
 listen at fast_hot and 1.62 V. Most of the extracted fold-node capacitance
 is coupling between neighbouring fingers inside the devices, and it costs
 about 4 degrees of extra lag at the operating frequency.
+
+12. Supply pushing
+------------------
+
+The CI run of commit 892e4cc missed the pushing row at slow_hot
+(96.4 MHz/V) and fast_hot (80.8 MHz/V). The frequency rose with the supply
+at every corner, so the tank capacitance fell by 2 to 3% from 1.62 to
+1.98 V. The large-signal capacitance that each block puts on the tank was
+taken from the fundamental of its tank current over the last 30 ns of the
+pushing transient, in a copy of the bench deck at schematic level that
+reproduced the bench's frequencies to 0.01 MHz. At slow_hot 1 fF
+differential is worth 1.96 MHz/V. The results are listed below in fF
+differential.
+
+================================================  =========  =========  ======  =======
+contributor (slow_hot, code 9)                    1.62 V     1.98 V     change  MHz/V
+================================================  =========  =========  ======  =======
+nmos cascode drains, listen slice                 83.1       67.3       -15.9   31.2
+nmos cascode drains, transmit slice               30.6       24.6       -6.0    11.8
+pmos cascode drains, listen slice                 74.9       70.3       -4.7    9.2
+pmos cascode drains, transmit slice               27.0       25.9       -1.1    2.2
+pmos pair gates through the 4.8 pF coupling caps  161.5      153.2      -8.3    16.3
+nmos pair gates through the 2.2 pF coupling caps  107.2      102.4      -4.9    9.6
+bank (fixed MIM, units, off switches)             1232.6     1230.7     -1.9    3.7
+buffer inputs                                     7.7        7.6        -0.1    0.2
+total                                                                   -42.9   84.1
+================================================  =========  =========  ======  =======
+
+The cascode rows hold the reactive part of the transconductor's own output
+current, set by the fold-node pole, as well as the drain junctions. Small
+signal accounts for about half of the shift. With the transconductance
+removed the tank resonance moved by 21.4 MHz/V, of which the nmos cascode
+drain junctions gave about 6 and the bank's off switches about 3, and the
+opened loop's zero-phase frequency moved by 44.4 MHz/V as the
+transconductor's phase went from -24.5 to -22.6 degrees. The remaining
+40 MHz/V come from the amplitude. The swing rises 20% from 1.62 to 1.98 V
+while the cascodes' headroom rises more, so they spend less of each cycle
+in triode (the nmos cascode has about 30 mV across it at the trough at
+1.62 V). Forcing the tank common mode to exactly half the supply made
+pushing worse (109 MHz/V), holding the bank's off-switch nodes at a fixed
+1.62 V gained only 3.5 MHz/V, and R1 legs 15% lower gave 78.2 MHz/V. These
+three were scratch runs, not attempts.
+
+Attempt 1 added a pair of nmos MOS capacitors to lasquen_gm, one on each
+tank node (w=90 um, l=0.5 um, source, drain and body on vss). The tank
+common mode follows the supply, so their capacitance rises with it, from
+163.6 to 179.3 fF differential at slow_hot, against the fall of the other
+parts. They need no bias and draw no current. The bank's fixed capacitor
+was cut from 17.6 to 14.9 um square (0.62 to 0.44 pF) to keep the band
+centred. The gm layout got a row of these devices, and the bank layout a
+via4 clipped to its metal5 strip beside the smaller fixed capacitor after
+its first DRC run. Pushing, worst of the operating code's runs, in MHz/V:
+
+====================================  ======  ==========  ==========  ==========
+netlist                               tt      slow_cold   slow_hot    fast_hot
+====================================  ======  ==========  ==========  ==========
+schematic, before                     56.2    66.2        84.1        80.7
+schematic, attempt 1                  34.5    17.4        57.9        59.7
+extracted, before (CI of 892e4cc)     63.1    74.7        96.4        80.8
+extracted, attempt 1                  43.5    26.1        53.4        64.6
+====================================  ======  ==========  ==========  ==========
+
+On the extracted blocks with the capacitors, loop gain at 1.62 V was 2.170,
+2.129, 2.248 and 2.042 in transmit (tt, slow_cold, slow_hot, fast_hot), and
+listen 1.554 at slow_cold and 1.507 at fast_hot. Supply current at tt and
+1.80 V was 7.850 and 4.431 mA. The kit's model gives this device no channel
+resistance, so the capacitors' own loss is simulated as about 0.4% of the
+tank conductance. A channel Q of about 40 at l=0.5 um would take about 2%
+of the tank's Q, which is not simulated and which the listen loop gain at
+fast_hot and 1.62 V (0.5% over its limit) could not absorb. The figures of
+this section are from ``signoff sim`` runs of the pushing, loopgain,
+startup and trim benches on the commits given, with the extracted runs on
+the per-finger netlist of ``signoff`` itself; the whole sign-off of the
+change is in the CI run listed in README.md.

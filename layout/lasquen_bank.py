@@ -51,7 +51,7 @@ VDD_Y = -8200
 
 DEVICES = {
     "unit": ("sky130_fd_pr__cap_mim_m3_1", "w 6.62 l 6.62"),
-    "fixed": ("sky130_fd_pr__cap_mim_m3_1", "w 17.6 l 17.6"),
+    "fixed": ("sky130_fd_pr__cap_mim_m3_1", "w 14.9 l 14.9"),
     "switch": ("sky130_fd_pr__nfet_01v8",
                "w 4.5 l 0.15 nf 8 guard 1 viagl 100 viagr 100 viagt 0 viagb 0"),
     "nfet": ("sky130_fd_pr__nfet_01v8", "w 1 l 0.15 nf 1 guard 0"),
@@ -267,11 +267,13 @@ def draw_fixed(d, cells, geo):
 
     # top plate to tankp, beside the MIM
     d.paint("metal4", -strip_outer, FIXED_Y + plate[1], plate[0] + 1, FIXED_Y + plate[3])
-    d.paint("via4", -strip_outer + 69, FIXED_Y + plate[1] + 100, plate[0] - 80, FIXED_Y + plate[3] - 100)
+    d.paint("via4", -strip_outer + 69, FIXED_Y + plate[1] + 100, min(plate[0] - 80, -strip_inner - 69),
+            FIXED_Y + plate[3] - 100)
 
     # bottom plate to tankn through the contact column
     d.paint("metal4", contact[0], FIXED_Y + contact[1], strip_outer, FIXED_Y + contact[3])
-    d.paint("via4", contact[0] + 74, FIXED_Y + contact[1] + 100, strip_outer - 69, FIXED_Y + contact[3] - 100)
+    d.paint("via4", max(contact[0] + 74, strip_inner + 69), FIXED_Y + contact[1] + 100, strip_outer - 69,
+            FIXED_Y + contact[3] - 100)
 
 
 # ----------------------------------------------------------------------------

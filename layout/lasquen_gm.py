@@ -45,6 +45,7 @@ ROWS = [
     ("ncasl", "mos", ["D", "xmcnlp/0", "xmcnln/0", "xmcnln/1", "xmcnlp/1", "D"],
      {"levels": {"fplp": 1, "tankn": 2, "tankp": 4, "fpln": 5}}),
     ("ncast", "mos", ["D", "xmcntp/0", "xmcntn/0", "xmcntn/1", "xmcntp/1", "D"], {"local": True}),
+    ("nvar",  "mos", ["D", "xvarp/0", "xvarn/0", "xvarn/1", "xvarp/1", "D"], {}),
     ("pcast", "mos", ["D", "xmcptn/0", "xmcptp/0", "xmcptp/1", "xmcptn/1", "D"],
      {"levels": {"fntp": 1, "tankn": 2, "tankp": 4, "fntn": 5}}),
     ("pcasl", "mos", ["D", "xmcpln/0", "xmcplp/0", "xmcplp/1", "xmcpln/1", "D"],

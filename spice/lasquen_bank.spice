@@ -28,7 +28,7 @@ xsw  inp gate inn vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8
 .subckt lasquen_bank vdd vss tankp tankn code0 code1 code2 code3
 
 * fixed part of the tank, sized from transistor runs so code 8 sits near band centre
-xcfix   tankp tankn    sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6    $ 0.62 pF differential, puts code 6 to 7 at 2.45 GHz at tt on the drawn transconductor
+xcfix   tankp tankn    sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9    $ 0.44 pF differential, puts code 6 to 7 at 2.45 GHz at tt on the drawn transconductor with its varactors
 
 * Inverter pfets are drawn at l=0.18, because at l=0.15 they leak about 5 nA
 * per um at ff and 85 C.

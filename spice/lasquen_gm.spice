@@ -105,4 +105,14 @@ xr1tn fptn vss sky130_fd_pr__res_generic_po w=3.33 l=38.7
 xmcntp tankn vcasn_tx fptp vss sky130_fd_pr__nfet_01v8 w=33.4 l=0.18 nf=20 ad=5.085 as=5.085 pd=41.16 ps=41.16    $ 0.37 mA at tt
 xmcntn tankp vcasn_tx fptn vss sky130_fd_pr__nfet_01v8 w=33.4 l=0.18 nf=20 ad=5.085 as=5.085 pd=41.16 ps=41.16
 
+* ----------------------------------------------------------------------------
+* Supply-pushing varactors
+* ----------------------------------------------------------------------------
+* The cascodes and the pair gates load the tank less as the supply and the
+* swing rise, which pushed the frequency by 96 MHz/V at ss and 85 C. Each gate
+* here rides its tank node, whose common mode follows the supply, so the pair
+* adds capacitance as the supply rises and takes back about 40 MHz/V of that.
+xvarp vss tankp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=18 ad=13.775 as=13.775 pd=100.51 ps=100.51    $ 170 fF differential, +16 fF from 1.62 to 1.98 V at ss and 85 C; l=0.5 for channel Q
+xvarn vss tankn vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=18 ad=13.775 as=13.775 pd=100.51 ps=100.51
+
 .ends lasquen_gm
