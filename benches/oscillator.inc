@@ -42,7 +42,7 @@ bkickp tankp coilp v = {kick / 2} * v(kickgate)
 bkickn coiln tankn v = {kick / 2} * v(kickgate)
 bkdiff kickdiff 0 v = v(tankp) - v(tankn)
 
-.options vntol=1e-9 abstol=1e-14
+.options vntol=1e-9 abstol=1e-12
 
 .control
 

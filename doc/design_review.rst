@@ -49,7 +49,7 @@ The findings and their status are given in the following table.
        coil at the onset of growth, when the loop has its gain. An
        offset held at the gates, the first fix, fell to 0.12 mV while the
        settle pulse shorted the gate resistors (notes/startup-kick.rst).
-       vntol 1 nV, abstol 10 fA.
+       vntol 1 nV, abstol 1 pA (notes/transient-abstol.rst).
      - startup benches; fine=1 reruns with half the step and reltol/10,
        and t90 from 0.1 and 10 mV, in notes/startup-kick.rst.
    * - R4
