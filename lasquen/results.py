@@ -128,6 +128,21 @@ class Run:
     path: Path
     figures: dict = field(default_factory=dict)
     netlists: dict = field(default_factory=dict)
+    extracted: list = field(default_factory=list)
+
+
+def extracted_cells(values_path):
+    """Cells that the run simulated from an extraction, from the first line
+    of each netlist that signoff keeps beside spec/ (e.g. '* lasquen_gm,
+    extracted by the project')."""
+    folder = Path(values_path).parent.parent / "netlists"
+    cells = []
+    for netlist in sorted(folder.glob("*.spice")) if folder.is_dir() else []:
+        with open(netlist) as handle:
+            first = handle.readline()
+        if first.startswith("*") and " extracted by " in first:
+            cells.append(first[1:].split(",")[0].strip())
+    return cells
 
 
 def parse_where(text):
@@ -186,6 +201,14 @@ def read_values(path):
             run.figures.setdefault(line[0], {}).setdefault(point, []).append(value)
             if len(line) > 4 and line[4]:
                 run.netlists.setdefault(line[0], set()).add(line[4])
+
+    # signoff labels a run on the project's own extraction 'schematic'
+    run.extracted = extracted_cells(path)
+    if run.extracted:
+        for labels in run.netlists.values():
+            if "schematic" in labels:
+                labels.discard("schematic")
+                labels.add("extracted")
     return run
 
 

@@ -253,3 +253,35 @@ def test_module_prints_the_table():
     assert result.returncode == 0, result.stderr
     assert "| delay | at most 100 | ns | schematic | 75 | typical | 80 | 120 | missing |" \
         in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Netlist label
+# ----------------------------------------------------------------------------
+
+def _run_folder(tmp_path, headers):
+    spec = tmp_path / "run" / "spec"
+    spec.mkdir(parents=True)
+    netlists = tmp_path / "run" / "netlists"
+    netlists.mkdir()
+    for name, first in headers.items():
+        (netlists / name).write_text(first + "\n.subckt x a\n.ends x\n")
+    values = spec / "values.csv"
+    values.write_text(HEADER + "r,tt,1,,schematic\n")
+    return values
+
+
+def test_project_extraction_is_labelled_extracted(tmp_path):
+    values = _run_folder(tmp_path, {
+        "lasquen_gm.spice": "* lasquen_gm, extracted by the project",
+        "lasquen_buf.schematic.spice": "* lasquen_buf"})
+    run = read_values(values)
+    assert run.extracted == ["lasquen_gm"]
+    assert run.netlists["r"] == {"extracted"}
+
+
+def test_schematic_run_keeps_its_label(tmp_path):
+    values = _run_folder(tmp_path, {"lasquen_buf.schematic.spice": "* lasquen_buf"})
+    run = read_values(values)
+    assert run.extracted == []
+    assert run.netlists["r"] == {"schematic"}
