@@ -12,7 +12,7 @@ current with the buffer held static.
 
 A complementary folded transconductor closes positive feedback around a tank
 of an external centre-tapped coil (2.42 nH, Q of 9.3 at 2.4 GHz), a fixed
-cap_mim_m3_1 capacitor of 0.72 pF and a four-bit bank. Resistor legs R1 and R2
+cap_mim_m3_1 capacitor of 0.44 pF and a four-bit bank. Resistor legs R1 and R2
 take the place of the folded current sources, which leaves headroom for the
 cascodes at 1.62 V, and the trim segments DR in the R2 legs null the tank's
 common-mode current. Each input pair is coupled to the tank through
@@ -109,45 +109,47 @@ coupling capacitors need not move at the enable edge.
 4. Electrical characteristics
 -----------------------------
 
-The figures below are from the CI run of commit 892e4cc on a clean clone,
+The figures below are from the CI run of commit c1e87f2 on a clean clone,
 with the transconductor and the bank extracted and the other blocks at
 schematic level; README.md gives every row at every corner. Typical is tt,
-1.80 V, 27 C; worst is the worst over the four corners (tt, slow_cold,
-slow_hot, fast_hot), the supplies of 1.62 and 1.98 V where the row names
-them, and the mismatch samples. The limit is the specification's, and st.
-marks a stretch row. Supply current is that of the vdd pin and excludes
-iref.
+1.80 V, 27 C, from the sign-off run where it has that point and otherwise
+from ``make typical`` on the same circuit; worst is the worst over the four
+corners (tt, slow_cold, slow_hot, fast_hot), the supplies of 1.62 and
+1.98 V where the row names them, and the mismatch samples. The limit is the
+specification's, and st. marks a stretch row. Supply current is that of the
+vdd pin and excludes iref.
 
 ========================================  =========  ==========================  ==============  ========
 parameter                                 typical    worst, where                limit           status
 ========================================  =========  ==========================  ==============  ========
-t90 from enable, transmit (ns)            16.95      35.8, slow_cold, 1.62       <= 100          met
-t90 from enable, listen (ns)              28.12      32.3, slow_hot, 1.62        <= 100          met
-t90, enable 5 us after supply ramp (ns)   16.9       36.1, slow_cold             <= 100          met
-tank swing, transmit (mV pp)              1084       752, slow_cold, 1.62        >= 600          met
-tank swing, listen (mV pp)                670        466, slow_cold, 1.62        >= 250          met
-envelope ripple, transmit (%)             0.095      0.717, slow_cold, 1.62      <= 5            met
-envelope ripple, listen (%)               0.169      0.453, fast_hot, 1.62       <= 5            met
+t90 from enable, transmit (ns)            16.5       21.8, slow_hot, 1.62        <= 100          met
+t90 from enable, listen (ns)              23.1       33.2, fast_hot, 1.62        <= 100          met
+t90, enable 5 us after supply ramp (ns)   16.5       21.7, slow_hot              <= 100          met
+t90 after one clock off (ns)              16.6       21.6, slow_hot              <= 100          met
+tank swing, transmit (mV pp)              1094       762, slow_cold, 1.62        >= 600          met
+tank swing, listen (mV pp)                678        470, slow_cold, 1.62        >= 250          met
+envelope ripple, transmit (%)             0.199      0.759, slow_cold, 1.62      <= 5            met
+envelope ripple, listen (%)               0.21       0.44, fast_hot, 1.62        <= 5            met
 buffer output swing (% vdd)               105        102, slow_cold, 1.62        >= 90           met
-opened-loop gain, transmit                2.28       2.05, fast_hot, 1.62        >= 2.0          met
-opened-loop gain, listen                  1.66       1.51, fast_hot, 1.62        >= 1.5          met
-band margin at the code (MHz)             (1)        26.4, tt, 1.62              >= 0            met
-bank step at the band (MHz)               (1)        36.1, slow_cold, 1.98       <= 40           met
-supply pushing (MHz/V)                    63.1       96.3, slow_hot              <= 80           missed
-tank common mode, trimmed (mV)            (1)        36, fast_hot, 1.98          <= 60           met
-same, mismatch samples (mV)               (1)        21.8, tt s9                 <= 60           met
+opened-loop gain, transmit                2.3        2.04, fast_hot, 1.62        >= 2.0          met
+opened-loop gain, listen                  1.67       1.51, fast_hot, 1.62        >= 1.5          met
+band margin at the code (MHz)             20.8 (1)   28.1, fast_hot, 1.98        >= 0            met
+bank step at the band (MHz)               26.9       37.2, slow_cold, 1.98       <= 40           met
+supply pushing (MHz/V)                    43.5       64.6, fast_hot              <= 80           met
+tank common mode, trimmed (mV)            4.38       35.2, fast_hot, 1.98        <= 60           met
+same, mismatch samples (mV)               4.38       27.7, tt s3                 <= 60           met
 supply current, transmit (mA)             7.85       7.85, tt                    <= 8.0          met
 supply current, listen (mA)               4.43       4.43, tt                    <= 4.5          met
 phase noise at 1 MHz, Leeson (dBc/Hz)     -116       -114, slow_cold             <= -110 st.     met
-power-down current (uA)                   (1)        2.48, fast_hot temp=85      <= 1 st.        missed
+power-down current (uA)                   (2)        2.48, fast_hot temp=85      <= 1 st.        missed
 ========================================  =========  ==========================  ==============  ========
 
-(1) The row is judged at 1.62 and 1.98 V, and no run at 1.80 V was made on
-this design.
+(1) The band row is judged at 1.62 and 1.98 V, where its worst margin is
+28.1 MHz; at tt and 1.80 V the operating code leaves 20.8 MHz.
+(2) The row is judged at 85 C alone, and no run at 27 C was made.
 
-Every row is met at every point except supply pushing, missed at slow_hot
-and fast_hot, and the power-down stretch row, missed at fast_hot and 85 C.
-Both stand in signoff/pending.
+Every row is met at every point except the power-down stretch row, missed
+at fast_hot and 85 C, which stands in signoff/pending.
 
 5. Circuit
 ----------
@@ -160,13 +162,14 @@ block           contents
 ==============  ============================================================
 lasquen_gm      listen and tx slices, each an nmos and a pmos pair folding
                 into cascodes through R1 and R2 legs; DR segments; coupling
-                capacitors; gate bias resistors with their settle bypass
+                capacitors; gate bias resistors with their settle bypass;
+                a MOS capacitor on each tank node against supply pushing
 lasquen_bias    nmos and pmos mirrors from iref, a diode replica for each
                 pair's gate line, the 1/10 leg replica for the cascode gates,
                 enable and range gating, and the settle pulse
 lasquen_ctap    7.2 kOhm divider, 1.2 kOhm settle divider, 7.6 pF bypass and
                 the power-down keeper
-lasquen_bank    fixed 0.72 pF capacitor and four binary units switched by
+lasquen_bank    fixed 0.44 pF capacitor and four binary units switched by
                 nfet_01v8
 lasquen_buf     current-biased nfet pair, then AC-coupled self-biased
                 inverters, driving 50 fF per side in transmit
@@ -184,7 +187,7 @@ column. The drawings are shown below (``make layout-plot``).
 ==============  ==================  =============================================
 block           size                check
 ==============  ==================  =============================================
-lasquen_gm      213.3 x 215.0 um    ``signoff run signoff/lasquen_gm.toml``
+lasquen_gm      213.3 x 222.9 um    ``signoff run signoff/lasquen_gm.toml``
 lasquen_bank    60.5 x 222.0 um     ``signoff run signoff/lasquen_bank.toml``
 ==============  ==================  =============================================
 
@@ -243,9 +246,12 @@ The start-up transient at the typical corner is shown below
 -------------
 
 signoff/pending lists every row that is not met and every part that is not
-built yet. Supply pushing is missed at slow_hot and fast_hot. The DR range
-covers the corners but not four sigma of mismatch
-(runs.rst, section 8). The power-down stretch row is missed at fast_hot,
+built yet. The DR range covers the corners but not four sigma of mismatch
+(runs.rst, section 8). The tank's MOS capacitors against supply pushing are
+simulated without channel resistance, which the kit's model does not give
+them; a channel Q near 40 would cost about 2% of the tank's Q, more than the
+0.5% by which the listen loop gain at fast_hot and 1.62 V clears its limit
+(runs.rst, section 12). The power-down stretch row is missed at fast_hot,
 85 C. The Verilog-A model, the control logic and their planted faults are
 not built yet.
 

@@ -185,9 +185,12 @@ following table. Figures name their run; section numbers refer to runs.rst.
        2.8 GB per ngspice run, and CI was killed for memory.
      - breaks CI
      - Every bench saves only the vectors it measures; the code search runs
-       in a circuit of its own that is removed before the transient.
-     - Peak 317 MB for a start-up bench and 403 MB for noise
-       (notes/transient-memory.rst).
+       in a circuit of its own that is removed before the transient. The
+       extracted blocks are simulated with each device's fingers merged
+       into one device with m, which gives the single fingers' figures.
+     - CI of commit c1e87f2: 12.3 minutes, largest run of lasquen.toml
+       305 MB, start-up runs about 230 MB; lasquen_gm.toml's per-finger
+       loopgain_listen 1.21 GB (notes/transient-memory.rst, README.md).
    * - F6
      - ``make sim`` ran three supplies and failed with one; its plot had no
        marks.

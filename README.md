@@ -24,46 +24,47 @@ and LVS; the other blocks are schematics.
 
 ## Results
 
-The table below is from the CI run of commit 892e4cc on a clean clone
-(`.ci/run`). It was typed out by `python3 -m lasquen.results table` from the
-figures in that run's folders. The transconductor and the bank are their
-extracted layouts (capacitance only); the bias, centre-tap and buffer blocks
-are schematics. Each corner cell is the worst figure at that corner over its
-supplies (1.62 and 1.98 V where the row names them), temperatures and
-mismatch samples. Rows with no figure belong to parts not built yet. That
-run ended `SIGNOFF FAIL` for signoff/lasquen.toml and `SIGNOFF PASS` for
-signoff/lasquen_gm.toml and signoff/lasquen_bank.toml. It failed on three
-items that were not yet in signoff/pending and now are: the pushing row,
-missed at slow_hot and fast_hot; startup_reenable, whose every run stopped
-with a time-step error at 109 ns; and the planted circuit fault
-pair_own_node, which the fault check did not count as caught. The
-power-down stretch row is missed at fast_hot. No run has yet confirmed that
-the present main ends `SIGNOFF OPEN`.
+The table below is from the CI run of commit c1e87f2 on a clean clone
+(`.ci/run`, 12.3 minutes), and its typical column, where the sign-off run
+has no tt point at 1.80 V, from `make typical` on the same circuit. It was
+typed out by `python3 -m lasquen.results table` from the figures in those
+runs' folders. The transconductor and the bank are their extracted layouts
+(capacitance only, fingers merged as in `make extracted`); the bias,
+centre-tap and buffer blocks are schematics. signoff writes "schematic" in
+its values.csv for runs on a netlist the project extracts itself, and the
+table labels them extracted from the netlists that signoff kept beside the
+run. Each corner cell is the worst figure at that corner over its supplies
+(1.62 and 1.98 V where the row names them), temperatures and mismatch
+samples. Rows with no figure belong to parts not built yet. That run ended
+`SIGNOFF OPEN` for signoff/lasquen.toml and `SIGNOFF PASS` for
+signoff/lasquen_gm.toml and signoff/lasquen_bank.toml, and the planted
+circuit fault pair_own_node was caught. The power-down stretch row is
+missed at fast_hot.
 
 | row | limit | unit | netlist | typical | from | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | function_typical | at least 90 | % of vdd | extracted | 104.8 | sign-off | 104.8 |  |  |  | met |
-| function_tx | at least 90 | % of vdd | extracted | 104.8 | sign-off | 104.3 | 102.3 | 104.3 | 103.5 | met |
-| startup_tx | at most 100 | ns | extracted |  | none | 16.69 | 35.77 | 22.05 | 18.35 | met |
-| startup_listen | at most 100 | ns | extracted |  | none | 24.85 | 20.87 | 32.31 | 26.85 | met |
-| swing_tx | at least 600 | mV pp diff | extracted |  | none | 1011 | 751.8 | 1071 | 1073 | met |
-| swing_listen | at least 250 | mV pp diff | extracted |  | none | 621.4 | 465.9 | 699.3 | 677.8 | met |
-| envelope_tx | at most 5 | % | extracted |  | none | 0.1657 | 0.7169 | 0.2385 | 0.5428 | met |
-| envelope_listen | at most 5 | % | extracted |  | none | 0.2121 | 0.2188 | 0.2199 | 0.4529 | met |
-| loop_gain_tx | at least 2 |  | extracted | 2.283 | sign-off | 2.181 | 2.121 | 2.239 | 2.047 | met |
-| loop_gain_listen | at least 1.5 |  | extracted | 1.662 | sign-off | 1.591 | 1.545 | 1.643 | 1.51 | met |
-| band | at least 0 | MHz | extracted |  | none | 26.41 | 28.22 | 38.53 | 31.18 | met |
-| band_step | at most 40 | MHz | extracted |  | none | 28.53 | 36.14 | 36.13 | 22.32 | met |
+| function_tx | at least 90 | % of vdd | extracted | 104.8 | sign-off | 104.3 | 102.4 | 104.2 | 103.5 | met |
+| startup_tx | at most 100 | ns | extracted | 16.52 | typical | 16.57 | 18.75 | 21.84 | 18.23 | met |
+| startup_listen | at most 100 | ns | extracted | 23.12 | typical | 22.18 | 20.52 | 30.56 | 33.21 | met |
+| swing_tx | at least 600 | mV pp diff | extracted | 1094 | typical | 1006 | 762.3 | 1082 | 1079 | met |
+| swing_listen | at least 250 | mV pp diff | extracted | 678.1 | typical | 616.4 | 469.6 | 704.2 | 676.1 | met |
+| envelope_tx | at most 5 | % | extracted | 0.1994 | typical | 0.1835 | 0.7588 | 0.2401 | 0.4586 | met |
+| envelope_listen | at most 5 | % | extracted | 0.2098 | typical | 0.2038 | 0.2482 | 0.2872 | 0.44 | met |
+| loop_gain_tx | at least 2 |  | extracted | 2.296 | sign-off | 2.17 | 2.129 | 2.248 | 2.042 | met |
+| loop_gain_listen | at least 1.5 |  | extracted | 1.675 | sign-off | 1.584 | 1.554 | 1.651 | 1.507 | met |
+| band | at least 0 | MHz | extracted | 20.8 | typical | 28.48 | 30.35 | 31.14 | 28.08 | met |
+| band_step | at most 40 | MHz | extracted | 26.93 | typical | 28.49 | 37.2 | 35.91 | 25.1 | met |
 | band_model | at least 0 | MHz |  |  | none |  |  |  |  | no figure |
 | band_step_model | at most 40 | MHz |  |  | none |  |  |  |  | no figure |
-| tank_cm | at most 60 | mV | extracted |  | none | 19.39 | 26.31 | 23.84 | 35.95 | met |
-| tank_cm_mismatch | at most 60 | mV | extracted |  | none | 21.82 |  |  |  | met |
-| pushing | at most 80 | MHz/V | extracted | 63.13 | sign-off | 63.13 | 74.71 | 96.35 | 80.76 | missed at slow_hot, fast_hot |
-| supply_current_tx | at most 8 | mA | extracted | 7.845 | sign-off | 7.845 |  |  |  | met |
+| tank_cm | at most 60 | mV | extracted | 4.383 | typical | 19.89 | 19.93 | 30.62 | 35.17 | met |
+| tank_cm_mismatch | at most 60 | mV | extracted | 4.383 | typical | 27.7 |  |  |  | met |
+| pushing | at most 80 | MHz/V | extracted | 43.46 | sign-off | 43.46 | 26.12 | 53.41 | 64.63 | met |
+| supply_current_tx | at most 8 | mA | extracted | 7.849 | sign-off | 7.849 |  |  |  | met |
 | supply_current_listen | at most 4.5 | mA | extracted | 4.431 | sign-off | 4.431 |  |  |  | met |
 | model_agreement | at most 1 | % |  |  | none |  |  |  |  | no figure |
-| phase_noise_tx | at most -110 (stretch) | dBc/Hz | extracted | -116.2 | sign-off | -116.2 | -114 | -114.8 | -116.9 | met |
-| powerdown_current | at most 1 (stretch) | uA | extracted |  | none | 0.2899 | 0.03335 | 0.03335 | 2.477 | missed at fast_hot |
+| phase_noise_tx | at most -110 (stretch) | dBc/Hz | extracted | -116.2 | sign-off | -116.2 | -114 | -114.7 | -116.8 | met |
+| powerdown_current | at most 1 (stretch) | uA | extracted |  | none | 0.2899 | 0.03334 | 0.03334 | 2.477 | missed at fast_hot |
 | logic_bench | at most 0 |  |  |  | none |  |  |  |  | no figure |
 | logic_reset | at most 0 |  |  |  | none |  |  |  |  | no figure |
 | flow_setup_slow | at least 0 | ns |  |  | none |  |  |  |  | no figure |
@@ -71,10 +72,10 @@ the present main ends `SIGNOFF OPEN`.
 | flow_setup_fast | at least 0 | ns |  |  | none |  |  |  |  | no figure |
 | flow_hold_fast | at least 0 | ns |  |  | none |  |  |  |  | no figure |
 | flow_route | at most 0 |  |  |  | none |  |  |  |  | no figure |
-| oscillation_tx | at least 1 |  | extracted | 2.283 | sign-off | 2.283 | 2.121 | 2.239 | 2.285 | met |
-| oscillation_listen | at least 1 |  | extracted | 1.662 | sign-off | 1.662 | 1.545 | 1.643 | 1.676 | met |
-| startup_after_supply | at most 100 | ns | extracted | 16.86 | sign-off | 16.86 | 36.11 | 21.89 | 17 | met |
-| startup_reenable | at most 100 | ns |  |  | none |  |  |  |  | no figure |
+| oscillation_tx | at least 1 |  | extracted | 2.296 | sign-off | 2.296 | 2.129 | 2.248 | 2.303 | met |
+| oscillation_listen | at least 1 |  | extracted | 1.675 | sign-off | 1.675 | 1.554 | 1.651 | 1.692 | met |
+| startup_after_supply | at most 100 | ns | extracted | 16.46 | sign-off | 16.46 | 18.67 | 21.7 | 16.49 | met |
+| startup_reenable | at most 100 | ns | extracted | 16.57 | sign-off | 16.57 | 18.59 | 21.56 | 16.36 | met |
 
 ## Supply current and the reference
 
@@ -91,13 +92,13 @@ gave the figures below, in mA, on the extracted transconductor and bank.
 |---|---|---|
 | tt, 1.80 V | 7.85 | 4.43 |
 | tt, 1.62 V | 7.47 | 4.26 |
-| tt, 1.98 V | 8.19 | 4.58 |
-| slow_cold, 1.62 V | 5.77 | 3.29 |
-| slow_cold, 1.98 V | 6.51 | 3.55 |
-| slow_hot, 1.62 V | 8.36 | 4.87 |
-| slow_hot, 1.98 V | 9.29 | 5.26 |
+| tt, 1.98 V | 8.18 | 4.58 |
+| slow_cold, 1.62 V | 5.78 | 3.29 |
+| slow_cold, 1.98 V | 6.49 | 3.55 |
+| slow_hot, 1.62 V | 8.37 | 4.87 |
+| slow_hot, 1.98 V | 9.28 | 5.26 |
 | fast_hot, 1.62 V | 8.82 | 5.10 |
-| fast_hot, 1.98 V | 9.72 | 5.50 |
+| fast_hot, 1.98 V | 9.73 | 5.50 |
 
 ## Set-up and use
 
@@ -128,16 +129,19 @@ one bench at one point while designing.
 
 ## CI time and memory
 
-The CI run of commit 892e4cc on a clean clone, with an empty HOME, took 74
-minutes on the machine's 8 cores (538 CPU minutes), against the aim of 30
-minutes. The aim is missed because every transistor row now runs on the
-extracted transconductor, whose 572 extracted transistors (38 in the
-schematic) make each transient several times slower; the trim bench with its
-ten mismatch samples is the largest share. One `make sim` run shared the
-machine for about five minutes of it. Each start-up run on the extracted
-blocks holds about 1.1 GB resident (measured with ps during the run),
-against an aim of 500 MB; eight at once take about 9 GB of the machine's
-23 GB (doc/notes/transient-memory.rst).
+The CI run of commit c1e87f2 on a clean clone, with an empty HOME, took
+12.3 minutes (739 s) on the machine's 8 cores, within the aim of 30
+minutes. The oscillator's benches simulate the extracted transconductor and
+bank with the fingers of each device merged into one device with m
+(`make extracted`, doc/notes/transient-memory.rst, section 4), which gives
+the same figures as the single fingers and runs about six times faster.
+Sampled every 5 s during that run, the largest ngspice process of
+signoff/lasquen.toml held 305 MB, and a start-up run holds about 230 MB.
+The largest of the whole run, 1.21 GB, is the loopgain_listen bench of
+signoff/lasquen_gm.toml, which simulates the transconductor finger by
+finger from signoff's own extraction, twice in the opened loop, for about
+35 s at each of three corners. It is over the aim of 500 MB. The machine
+never had more than 4.1 GB in use.
 
 ## Repository
 
