@@ -131,7 +131,9 @@ one bench at one point while designing.
 
 The CI run of commit c1e87f2 on a clean clone, with an empty HOME, took
 12.3 minutes (739 s) on the machine's 8 cores, within the aim of 30
-minutes. The oscillator's benches simulate the extracted transconductor and
+minutes, and the run of commit f1378e3, which changed only the results
+table's labels and the documents, took 13.4 minutes (804 s), ended with the
+same verdicts and gave the same figures. The oscillator's benches simulate the extracted transconductor and
 bank with the fingers of each device merged into one device with m
 (`make extracted`, doc/notes/transient-memory.rst, section 4), which gives
 the same figures as the single fingers and runs about six times faster.
