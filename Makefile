@@ -42,8 +42,8 @@ layout:
 	python3 layout/lasquen_gm.py
 
 # The oscillator's benches simulate Magic's extraction with each device's
-# fingers merged into one nf device, as the schematic writes it, which runs
-# about five times faster than one model per finger.
+# fingers written as one device with m, which gives the same figures and
+# runs about six times faster than one model per finger.
 MERGED := build/merged
 
 extracted: setup layout

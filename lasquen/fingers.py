@@ -40,7 +40,6 @@ def _parse_device(line):
 def merge_fingers(lines):
     """Return the netlist lines with parallel fingers merged."""
     groups = {}
-    order = []
     out = []
     for line in lines:
         device = _parse_device(line)
@@ -52,7 +51,6 @@ def merge_fingers(lines):
         key = (model, gate, bulk, low, high, params["l"], params["w"])
         if key not in groups:
             groups[key] = {"n": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-            order.append(key)
             out.append(key)
         group = groups[key]
         group["n"] += 1

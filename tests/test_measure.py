@@ -286,6 +286,18 @@ def figures(text):
             (line.split(" = ") for line in text.splitlines())}
 
 
+def run_cli(path, capsys, t, columns, vdd=None):
+    """Write columns as wrdata pairs and run the startup command on them."""
+    np.savetxt(path, np.column_stack([x for column in columns for x in (t, column)]),
+               fmt="%.9e")
+    vectors = VECTORS if len(columns) == 4 else "time,vp,vn"
+    argv = ["startup", str(path), "--vectors", vectors, "--t-enable", "10e-9"]
+    if vdd is not None:
+        argv += ["--vdd", str(vdd)]
+    code = cli.main(argv)
+    return code, capsys.readouterr()
+
+
 def test_cli_startup(tmp_path, capsys):
     path = tmp_path / "startup.txt"
     expected_t90 = write_startup(path)
@@ -338,10 +350,7 @@ def test_cli_module_missing_file(tmp_path):
 def test_cli_creeping_run_prints_nothing(tmp_path, capsys):
     path = tmp_path / "startup.txt"
     t, tank = two_rate(160e-9)
-    np.savetxt(path, np.column_stack([t, tank / 2, t, -tank / 2]), fmt="%.9e")
-    code = cli.main(["startup", str(path), "--vectors", "time,vp,vn",
-                     "--t-enable", "10e-9"])
-    output = capsys.readouterr()
+    code, output = run_cli(path, capsys, t, [tank / 2, -tank / 2])
     assert code != 0
     assert output.out == ""
     assert "drifts" in output.err
@@ -350,10 +359,7 @@ def test_cli_creeping_run_prints_nothing(tmp_path, capsys):
 def test_cli_unsettled_run_prints_nothing(tmp_path, capsys):
     path = tmp_path / "startup.txt"
     t, tank = growing(40e-9, 1e-3, 0.4, 10e-9, stop=100e-9, step=5e-12)
-    np.savetxt(path, np.column_stack([t, tank / 2, t, -tank / 2]), fmt="%.9e")
-    code = cli.main(["startup", str(path), "--vectors", "time,vp,vn",
-                     "--t-enable", "10e-9"])
-    output = capsys.readouterr()
+    code, output = run_cli(path, capsys, t, [tank / 2, -tank / 2])
     assert code != 0
     assert output.out == ""
 
@@ -363,13 +369,8 @@ def test_cli_dead_tank_prints_swing_alone(tmp_path, capsys):
     t = timebase(160e-9)
     tank = 1e-3 * np.exp(-(t - 10e-9) / 5e-9) * (t > 10e-9) * np.sin(2 * np.pi * F0 * t)
     held = np.full(t.size, 1.79)
-    columns = [0.9 + tank / 2, 0.9 - tank / 2, held, held]
-    table = np.column_stack([x for column in columns for x in (t, column)])
-    path = tmp_path / "startup.txt"
-    np.savetxt(path, table, fmt="%.9e")
-    code = cli.main(["startup", str(path), "--vectors", VECTORS,
-                     "--t-enable", "10e-9", "--vdd", "1.8"])
-    output = capsys.readouterr()
+    code, output = run_cli(tmp_path / "startup.txt", capsys, t,
+                           [0.9 + tank / 2, 0.9 - tank / 2, held, held], vdd=1.8)
     assert code == 0, output.err
     result = figures(output.out)
     assert list(result) == ["swing_mv", "out_swing_pct"]
@@ -382,10 +383,7 @@ def test_cli_small_tank_still_judged(tmp_path, capsys):
     # 20 mV pp is above the dead-tank bound, so t90 must be measured
     path = tmp_path / "startup.txt"
     t, tank = growing(3e-9, 1e-3, 0.02, 10e-9, stop=100e-9, step=5e-12)
-    np.savetxt(path, np.column_stack([t, tank / 2, t, -tank / 2]), fmt="%.9e")
-    code = cli.main(["startup", str(path), "--vectors", "time,vp,vn",
-                     "--t-enable", "10e-9"])
-    output = capsys.readouterr()
+    code, output = run_cli(path, capsys, t, [tank / 2, -tank / 2])
     assert code == 0, output.err
     result = figures(output.out)
     assert "t90_ns" in result
