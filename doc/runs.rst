@@ -443,6 +443,8 @@ tank conductance. A channel Q of about 40 at l=0.5 um would take about 2%
 of the tank's Q, which is not simulated and which the listen loop gain at
 fast_hot and 1.62 V (0.5% over its limit) could not absorb. The figures of
 this section are from ``signoff sim`` runs of the pushing, loopgain,
-startup and trim benches on the commits given, with the extracted runs on
-the per-finger netlist of ``signoff`` itself; the whole sign-off of the
-change is in the CI run listed in README.md.
+startup and trim benches on a copy of commit b8cbcfc with the change of
+commit 10e59ba applied, schematic where the tables say so and otherwise
+extracted, on the per-finger netlist of ``signoff`` itself. The whole
+sign-off of the change is the CI run of commit c1e87f2 listed in README.md,
+which gave the same pushing figures.

@@ -103,7 +103,8 @@ schematic does. The kit's models have a fixed body network (rbodymod 1,
 the body resistance of 24 single fingers behind each drain junction. It
 lowered the listen loop gain at fast_hot and 1.62 V from 1.510 to 1.484 and
 was not kept. startup_tx and loopgain_tx at tt and 1.80 V, and both
-loopgain benches at fast_hot and 1.62 V, each alone on the machine with
+loopgain benches at fast_hot and 1.62 V, on the extracted circuit of commit
+8d49326 (before the tank's MOS capacitors), each alone on the machine with
 ``/usr/bin/time -v signoff sim signoff/lasquen.toml BENCH --corner CORNER
 --at vdd=VDD -j 1``:
 
