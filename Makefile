@@ -13,7 +13,7 @@ SIGNOFF_VALUES := build/signoff/lasquen/spec/values.csv
 TYPICAL_DIR    := build/typical
 TYPICAL_VALUES := $(TYPICAL_DIR)/spec/values.csv
 
-.PHONY: setup sim test unit layout extracted layout-plot signoff results typical mismatch clean
+.PHONY: setup sim test unit layout extracted layout-plot rtl flow signoff results typical mismatch clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -58,6 +58,18 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/lasquen_gm.gds doc/plots/lasquen_gm.png
 
 # ----------------------------------------------------------------------------
+# Control logic
+# ----------------------------------------------------------------------------
+# The logic bench compiles its testbenches again on every run, so a planted
+# fault in a copy is always simulated. This target builds them ahead of
+# sign-off, into build/rtl/.
+rtl: setup
+	$(PYTHON) benches/logic.py build
+
+flow: setup
+	$(PYTHON) flow/run.py
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test: unit signoff
@@ -65,7 +77,7 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q
 
-signoff: setup extracted
+signoff: setup extracted rtl
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # ----------------------------------------------------------------------------

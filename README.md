@@ -102,17 +102,18 @@ gave the figures below, in mA, on the extracted transconductor and bank.
 
 ## Set-up and use
 
-The project needs ngspice, Magic, Python 3.11 and the sign-off command
-`signoff`, which judges every row of the specification. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed is listed in signoff/pending.
+The project needs ngspice, Magic, Python 3.11, Icarus Verilog, Yosys, the
+stock OpenROAD flow under $FLOW_HOME and the sign-off command `signoff`,
+which judges every row of the specification. Its last line is the verdict,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is listed in signoff/pending.
 
 Two commands do all the set-up on a fresh machine of this kind:
 
 | command | what it does |
 |---|---|
 | `make sim` | builds the layouts and their simulation netlists, runs the oscillator from the enable edge at tt and 1.80 V, and writes doc/plots/startup_tx_tt.png |
-| `make test` | builds every layout from its script, runs the unit tests and `signoff run` on every configuration in signoff/; .ci/run calls it |
+| `make test` | builds every layout from its script and the Icarus testbenches, runs the unit tests and `signoff run` on every configuration in signoff/; .ci/run calls it |
 
 Other targets:
 
@@ -122,6 +123,8 @@ Other targets:
 | `make typical` | runs the rows with a supply list at tt and 1.80 V alone, for the typical column |
 | `make mismatch` | the trim bench with 30 mismatch samples at tt and slow_cold (doc/runs.rst, section 10) |
 | `make layout`, `make layout-plot` | build build/gds/lasquen_gm.gds and lasquen_bank.gds, and draw their PNGs |
+| `make rtl` | compiles the Icarus testbenches of lasquen_ctrl into build/rtl/ |
+| `make flow` | takes lasquen_ctrl through the stock OpenROAD flow into build/flow/ and prints its slack at the slow and fast corners and its routing violations |
 | `make extracted` | extracts both layouts with `signoff extract` and merges each device's fingers into build/merged/, the netlists that the oscillator's benches simulate (doc/notes/transient-memory.rst, section 4) |
 
 `signoff sim signoff/lasquen.toml BENCH --corner tt --at vdd=1.8 -j 1` runs
@@ -151,8 +154,10 @@ never had more than 4.1 GB in use.
 |---|---|
 | spice/ | one hand-written block a file, the top level and the coil model |
 | layout/ | the Magic scripts of the transconductor and the bank, and the plot script |
-| benches/ | ngspice decks, shared includes and the post-processing scripts |
-| lasquen/ | Python measurements (envelope, t90, swing, ripple, frequency, band, Leeson) and plots |
+| benches/ | ngspice decks, shared includes, the post-processing scripts and the Icarus bench runner |
+| lasquen/ | Python measurements (envelope, t90, swing, ripple, frequency, band, Leeson), report readers and plots |
+| rtl/ | lasquen_ctrl and its reset testbench |
+| flow/ | the OpenROAD flow settings, constraints and timing script of lasquen_ctrl |
 | signoff/ | the configurations, the copy of the locked limits and the pending list |
 | tests/ | unit tests, cases/, fixtures/ and faults/ |
 | doc/ | datasheet, design review, run records, design failure notes and plots |
