@@ -14,10 +14,11 @@ export SYNTH_HDL_FRONTEND = slang
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------
-# The macro runs from 1.62 to 1.98 V over -40 to 85 C. The kit's nearest
-# bounding views are ss at 100 C and 1.60 V (slow) and ff at -40 C and
-# 1.95 V (fast). No ff view exists above 1.95 V, and the 5% derate covers
-# the last 30 mV. Synthesis still maps with the platform's tt view.
+# The macro runs from 1.62 to 1.98 V over -40 to 85 C. The slow corner is
+# the kit's ss view at 100 C and 1.60 V, which bounds that range. No ff view
+# exists above 1.95 V, so the fast corner is ff at -40 C and 1.95 V and the
+# last 30 mV is left to the 5% early derate of the SDC. Synthesis still maps
+# with the platform's tt view.
 SC_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export CORNERS            = slow fast
@@ -28,8 +29,8 @@ export HOLD_SLACK_MARGIN  = 0.1
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# The core holds about 50 cells. It is sized for the 27 signal pins and
-# two met4 and met5 power stripes, not for density.
+# The block has 17 registers. Its core is sized for the 27 signal pins and
+# the power grid's 27 um stripe pitch, not for density.
 export DIE_AREA           = 0 0 60 60
 export CORE_AREA          = 5 5 55 55
 export PLACE_DENSITY      = 0.40

@@ -36,10 +36,10 @@ set_input_delay -clock clk -min 0.0  $requests
 # Outputs
 # ----------------------------------------------------------------------------
 # ready is captured by the tag's logic, which keeps 40% of the period
-# (12.5 ns) for its own decoding and set-up time. en, tx, code and dr switch
-# the oscillator's bias and capacitor bank and get the same budget. Each pin
-# is a gate load behind the macro's 500 Ohm input resistors, taken as 5 fF
-# with its wire.
+# (12.5 ns) for its own decoding and set-up time. en, tx, code and dr set the
+# oscillator's bias, range, bank and trim and get the same budget. Every
+# output is loaded with 5 fF. A macro pin is driven through 500 Ohm, so the
+# cell sees only its wire and the near end of that resistor.
 set_output_delay -clock clk -max 12.5 [all_outputs]
 set_output_delay -clock clk -min 0.0  [all_outputs]
 set_load 0.005 [all_outputs]

@@ -31,12 +31,15 @@ def fail(message, log=None):
     sys.exit(1)
 
 
+# make runs in the work folder, because the final report writes a scratch
+# file into its working directory, and nothing may be written to $FLOW_HOME.
 def flow_make(*targets, log):
-    command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}",
+    makefile = pathlib.Path(os.environ["FLOW_HOME"]) / "Makefile"
+    command = ["make", "-f", str(makefile), f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={WORK}", f"NUM_CORES={CORES}", *targets]
     with log.open("w") as out:
         status = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL).returncode
+                                stdin=subprocess.DEVNULL, cwd=WORK).returncode
     if status:
         fail(f"make {' '.join(targets)} exited {status}, see {log}", log)
     return log.read_text(errors="replace")
