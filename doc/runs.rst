@@ -448,3 +448,72 @@ commit 10e59ba applied, schematic where the tables say so and otherwise
 extracted, on the per-finger netlist of ``signoff`` itself. The whole
 sign-off of the change is the CI run of commit c1e87f2 listed in README.md,
 which gave the same pushing figures.
+
+13. Control logic
+-----------------
+
+lasquen_ctrl was taken through the stock OpenROAD flow for sky130hd by
+``make flow`` (flow/run.py, two threads) on commit 00c2aa4. Yosys reads the
+SystemVerilog through its slang front end and maps 17 registers. The flow
+repairs setup and hold at both corners below, with a hold margin of 0.1 ns.
+The routed block is then timed one corner at a time in OpenROAD, from the
+flow's OpenRCX extraction and flow/lasquen_ctrl.sdc with its 5% derate
+(early 0.95, late 1.05). The platform has one set of extraction rules, so
+both corners use the same nominal parasitics.
+
+The corners are the kit's Liberty views listed below.
+
+======  ==============================  ==========================================
+corner  view (sky130_fd_sc_hd__)        reason
+======  ==============================  ==========================================
+slow    ss_100C_1v60                    below 1.62 V and above 85 C
+fast    ff_n40C_1v95                    the fastest view, none is made above 1.95 V
+======  ==============================  ==========================================
+
+The constraints model the tag's own logic on the same clock. They are listed
+below.
+
+=================================  ==========================
+constraint                         value
+=================================  ==========================
+clock period                       31.25 ns
+clock uncertainty, setup and hold  0.20 and 0.05 ns
+input delay, max and min           12.5 and 0 ns
+input driver                       sky130_fd_sc_hd__buf_2
+output delay, max and min          12.5 and 0 ns
+output load                        5 fF
+=================================  ==========================
+
+The run gave the figures below. route_violations counts the markers of the
+detailed router's final DRC report, which must agree with the route step's
+metrics, plus nets that break the antenna rule.
+
+=====================  ========
+figure                 value
+=====================  ========
+setup_slack_slow_ns    15.94
+hold_slack_slow_ns     0.501
+setup_slack_fast_ns    17.68
+hold_slack_fast_ns     0.208
+route_violations       0
+=====================  ========
+
+The hold figures are the narrow ones. The inputs may change at the clock
+edge itself, while the clock tree delays the registers' clock by about
+0.45 ns at the slow corner, so the flow inserted 15 hold buffers at clock
+tree synthesis. Five runs of the whole script, two of them under ``signoff
+sim``, gave the same figures and took 65 to 84 s of wall time.
+
+The reset test (rtl/lasquen_ctrl_reset_tb.sv, run by benches/logic.py)
+holds rst_n low with every request input unknown and checks all 11 output
+bits once before the first clock edge, at four clocks in reset and at ten
+clocks after release with known requests. It found no unknown bit in its
+15 checks. A scratch copy of the design that left ready out of the reset
+gave 5.
+
+The logic fault tests/faults/ready_early.patch restarts the ready count at
+one instead of zero. It was applied with ``git apply`` to a copy, where the
+changed design compiled in Icarus and synthesised in Yosys. In a scratch
+testbench, not kept, ready then rose on the third edge after the edge that
+raised en, and on the third after a change of tx, against the fourth for
+the committed design. Its [[fault]] entry waits for the self-checking bench.
