@@ -13,7 +13,7 @@ SIGNOFF_VALUES := build/signoff/lasquen/spec/values.csv
 TYPICAL_DIR    := build/typical
 TYPICAL_VALUES := $(TYPICAL_DIR)/spec/values.csv
 
-.PHONY: setup sim test unit layout extracted layout-plot rtl flow signoff results typical mismatch clean
+.PHONY: setup sim test unit layout extracted layout-plot model rtl flow signoff results typical mismatch clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -58,6 +58,13 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/lasquen_gm.gds doc/plots/lasquen_gm.png
 
 # ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+model:
+	@mkdir -p build/model
+	openvaf model/lasquen_osc.va -o build/model/lasquen_osc.osdi
+
+# ----------------------------------------------------------------------------
 # Control logic
 # ----------------------------------------------------------------------------
 # The logic bench compiles its testbenches again on every run, so a planted
@@ -77,7 +84,7 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q
 
-signoff: setup extracted rtl
+signoff: setup extracted model rtl
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # ----------------------------------------------------------------------------
