@@ -13,7 +13,7 @@ SIGNOFF_VALUES := build/signoff/lasquen/spec/values.csv
 TYPICAL_DIR    := build/typical
 TYPICAL_VALUES := $(TYPICAL_DIR)/spec/values.csv
 
-.PHONY: setup sim test unit layout extracted layout-plot signoff results typical mismatch clean
+.PHONY: setup sim test unit layout extracted layout-plot rtl signoff results typical mismatch clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -58,6 +58,18 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/lasquen_gm.gds doc/plots/lasquen_gm.png
 
 # ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+# The Icarus file that ngspice's d_cosim runs in startup_ctrl is rebuilt every
+# time, like the layouts.
+RTL := build/rtl
+
+rtl:
+	@mkdir -p $(RTL)
+	iverilog -g2012 -Wall -c rtl/lasquen_ctrl_cosim.f -s lasquen_ctrl_cosim \
+	    -o $(RTL)/lasquen_ctrl_cosim.vvp
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test: unit signoff
@@ -65,7 +77,7 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q
 
-signoff: setup extracted
+signoff: setup extracted rtl
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # ----------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 * opened loop is switched to the range that txlevel selects.
 
 .include benches/pins.inc
+.include benches/codes.inc
 .include benches/opcode.inc
 
 ven   enp 0 0

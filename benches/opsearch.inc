@@ -3,6 +3,7 @@
 * ============================================================================
 
 .include benches/pins.inc
+.include benches/codes.inc
 .include benches/opcode.inc
 
 ven   enp 0 0

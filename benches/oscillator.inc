@@ -1,98 +1,16 @@
 * ============================================================================
-* oscillator.inc   macro, coil and loads for transient benches
+* oscillator.inc   macro with its logic pins driven by the bench
 * ============================================================================
-* The enable edge is at 10 ns. The coil's centre tap returns through vct so
-* that its current can be read.
+* The enable edge is at 10 ns.
 
-.include spice/lasquen.spice
-.include spice/lasquen_coil.spice
-.include benches/pins.inc
-
-.param kick = 1m
-.param fine = 0
-.csparam fine = {fine}
+.include benches/macro.inc
+.include benches/codes.inc
 
 vena  enp ena 0
 venb  ena 0 pwl(0 0 10n 0 10.1n {vdd})
 vtx   txp 0 {txlevel}
 
-xdut  vdd 0 iref en tx code0 code1 code2 code3 dr0 dr1 dr2 dr3 tankp tankn ctap outp outn lasquen
-xcoil coilp coiln ctcoil lasquen_coil
-vct   ctcoil ctap 0
-cop   outp 0 50f
-con   outn 0 50f
-
-* ----------------------------------------------------------------------------
-* Start-up imbalance
-* ----------------------------------------------------------------------------
-* Two series sources in the coil path, kick/2 at each end, step the tank's
-* differential by kick (1 mV) once the loop's gain is established. That is
-* during the settle pulse, at a time that moves with the corner, so the
-* including bench finds it from the tank: it stops the transient where the
-* differential first passes 0.3 mV, at least 1 ns after an enable edge, and
-* moves the step of vkick there. 0.3 mV lies above the enable edge's own
-* residue (at most 0.15 mV), so only a tank that has begun to grow reaches
-* it. Split in two halves, the step leaves the tank common mode alone. A
-* held offset would not serve: the coil shorts one on the tank, and the
-* settle pulse shorts one at the pair gates. The benches of steady
-* oscillation (band, pushing, trim, noise) apply no kick and start from the
-* residue.
-vkick  kickgate 0 pwl(0 0 1 0)
-bkickp tankp coilp v = {kick / 2} * v(kickgate)
-bkickn coiln tankn v = {kick / 2} * v(kickgate)
-bkdiff kickdiff 0 v = v(tankp) - v(tankn)
-
-.options vntol=1e-9 abstol=1e-12
-
 .control
-
-* ----------------------------------------------------------------------------
-* Operating-code search
-* ----------------------------------------------------------------------------
-* The opened loop is a second circuit, built from this run's own model,
-* corner and parameter lines, so no transient simulates it. The deck's own
-* circuit is removed for the search and loaded again from a copy of run.sp
-* afterwards, because each loaded circuit holds its own copy of the kit's
-* models and the two together peaked at 563 MB. A deck that sets
-* $openloop_bench before this block gets that file's runs on the opened loop
-* after the search.
-shell sed -n -f $ROOT/benches/header.sed run.sp
-shell sed -n -f $ROOT/benches/circuit.sed run.sp
-echo "* operating-code search" > opsearch.cir
-echo ".include header.cir" >> opsearch.cir
-echo ".include benches/opsearch.inc" >> opsearch.cir
-if $?openloop_bench
-  echo ".include $openloop_bench" >> opsearch.cir
-end
-echo ".end" >> opsearch.cir
-* setcs keeps the path's case, which set would fold to lower case
-setcs sourcepath = ( $ROOT )
-remcirc
-source opsearch.cir
-if $?opcode eq 0
-  echo "operating-code search did not run"
-  quit 1
-end
-remcirc
-source circuit.cir
-
 * code on the device under test
 alter vcode = $opcode
-
-* ----------------------------------------------------------------------------
-* Time step
-* ----------------------------------------------------------------------------
-* fine = 1 halves the step and divides reltol by 10, to show that t90 does
-* not depend on the solver. The benches that measure frequency (band,
-* pushing, noise) take the finer tmf, because an 8 ps step lowers the
-* frequency by about 2.4 MHz. Every run stops a fraction of a step off the
-* step grid, because a stop that the fixed steps reach only through rounding
-* leaves a last step too short to converge.
-set tm = 8p
-set tmf = 4p
-if fine > 0.5
-  set tm = 4p
-  set tmf = 2p
-  option reltol = 1e-4
-end
 .endc

@@ -1,7 +1,8 @@
 * ============================================================================
 * pins.inc   supply, reference and logic pins of the macro
 * ============================================================================
-* The including deck drives enp and txp. Every logic pin sees 500 ohm.
+* The including deck drives enp, txp and c0p to dr3p, from its own sources
+* and benches/codes.inc or from lasquen_ctrl. Every logic pin sees 500 ohm.
 
 vdd   vdd 0 {vdd}
 vrefon refon 0 1
@@ -11,8 +12,6 @@ ciref iref 0 0.2p
 
 rtx   txp tx 500
 ren   enp en 500
-
-.include benches/codes.inc
 
 rc0   c0p code0 500
 rc1   c1p code1 500

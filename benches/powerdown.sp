@@ -2,6 +2,7 @@
 .include spice/lasquen.spice
 .include spice/lasquen_coil.spice
 .include benches/pins.inc
+.include benches/codes.inc
 
 ven   enp 0 0
 vtx   txp 0 {vdd}

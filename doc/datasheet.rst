@@ -222,6 +222,8 @@ startup_tx        t90, swing, envelope ripple, frequency, supply current and
 startup_listen    the same in listen
 startup_supply    t90 with en rising 5 us after a 1 us supply ramp
 startup_reenable  t90 after en is low for one 32 MHz clock period
+startup_ctrl      t90 in transmit with every logic pin driven by lasquen_ctrl
+                  through d_cosim, and ready's margin over the start-up
 loopgain_tx       opened-loop gain, tank resistance and Gm at the zero-phase
                   frequency, transmit
 loopgain_listen   the same in listen

@@ -168,7 +168,7 @@ following table. Figures name their run; section numbers refer to runs.rst.
      - breaks start-up verification
      - Series sources in the coil path step the tank's differential by
        1 mV at the onset of growth, found by stopping the transient where
-       the tank first exceeds 0.3 mV (benches/oscillator.inc). A step at
+       the tank first exceeds 0.3 mV (benches/macro.inc). A step at
        settle release, the first form, came after the drawn core had
        already grown to 30 mV (tt) during settle.
      - startup benches print kick_ns; t90 from 0.1, 1 and 10 mV in

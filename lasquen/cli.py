@@ -7,7 +7,8 @@ import math
 import sys
 
 from lasquen.leeson import leeson
-from lasquen.measure import frequency, out_swing_pct, ripple_pct, swing_pp, t90, window_pp
+from lasquen.measure import (frequency, out_swing_pct, ripple_pct, rising_edge, start_up,
+                             swing_pp, window_pp)
 from lasquen.waveform import read_wrdata
 
 TANK = ("vp", "vn")
@@ -23,31 +24,53 @@ def _startup(arguments):
     for name in TANK:
         if name not in names:
             raise ValueError(f"--vectors lacks {name}")
+    for name in (arguments.enable, arguments.ready):
+        if name is not None and name not in names:
+            raise ValueError(f"--vectors lacks {name}")
     outputs = [name for name in OUTPUTS if name in names]
     if len(outputs) == 1:
         raise ValueError(f"--vectors has {outputs[0]} without its pair")
     if outputs and arguments.vdd is None:
         raise ValueError("--vdd is needed for out_swing_pct")
+    if (arguments.enable or arguments.ready) and arguments.vdd is None:
+        raise ValueError("--vdd is needed for the logic edges")
 
     time, data = read_wrdata(arguments.file, names)
     tank = data["vp"] - data["vn"]
     window = arguments.window
+
+    # logic edges at half the supply
+    figures = []
+    t_enable = arguments.t_enable
+    if arguments.enable:
+        t_enable = rising_edge(time, data[arguments.enable], arguments.vdd / 2)
+        figures.append(("en_edge_ns", t_enable * 1e9))
 
     # A tank that never started has a swing and no start-up, ripple or
     # frequency, so only its swing is printed.
     rest = window_pp(time, tank, window)
     if rest < DEAD_TANK_V:
         print(f"lasquen: startup: no oscillation, {rest * 1e3:.3g} mV pp in the last "
-              f"{window:g} ns, so t90_ns, ripple_pct and freq_ghz are not given",
+              f"{window:g} ns, so no start-up figures are given",
               file=sys.stderr)
-        figures = [("swing_mv", rest * 1e3)]
+        figures.append(("swing_mv", rest * 1e3))
     else:
-        figures = [
-            ("t90_ns", t90(time, tank, arguments.t_enable, window)),
+        start = start_up(time, tank, t_enable, window)
+        figures += [
+            ("t90_ns", start.t90_ns),
             ("swing_mv", swing_pp(time, tank, window) * 1e3),
             ("ripple_pct", ripple_pct(time, tank, window)),
             ("freq_ghz", frequency(time, tank, window) * 1e-9),
         ]
+
+        # The margin is taken from the t90 instant, the last rise of the
+        # envelope through 90%, which is never earlier than its first.
+        if arguments.ready:
+            ready = rising_edge(time, data[arguments.ready], arguments.vdd / 2)
+            figures += [
+                ("ready_ns", ready * 1e9),
+                ("ready_margin_ns", (ready - start.crossing) * 1e9),
+            ]
     if outputs:
         figures.append(("out_swing_pct", out_swing_pct(
             time, data["outp"], data["outn"], arguments.vdd, window)))
@@ -68,7 +91,10 @@ def _parser():
     startup.add_argument("file", help="ngspice wrdata file")
     startup.add_argument("--vectors", required=True,
                          help="comma list in wrdata order, e.g. time,vp,vn,outp,outn")
-    startup.add_argument("--t-enable", type=float, required=True, help="enable edge in s")
+    edge = startup.add_mutually_exclusive_group(required=True)
+    edge.add_argument("--t-enable", type=float, help="enable edge in s")
+    edge.add_argument("--enable", help="vector whose first rise through half of --vdd is the enable edge")
+    startup.add_argument("--ready", help="vector whose first rise through half of --vdd is ready")
     startup.add_argument("--vdd", type=float, help="supply in V")
     startup.add_argument("--window", type=float, default=40.0, help="final window in ns")
     startup.set_defaults(run=_startup)

@@ -88,6 +88,28 @@ def _window_envelope(t, v, window_ns):
 
 
 # ----------------------------------------------------------------------------
+# Logic edges
+# ----------------------------------------------------------------------------
+
+def rising_edge(t, v, level):
+    """Time of the first rise of v through level, interpolated between samples.
+
+    A signal that starts at or above level has no rise until it has fallen
+    below it, so a pin that is high from the start does not give an edge at
+    the first sample.
+    """
+    t, v = _signal(t, v)
+    if not np.isfinite(level):
+        raise MeasurementError(f"level of {level}")
+    index = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    if index.size == 0:
+        raise MeasurementError(f"no rise through {level:.4g}")
+    first = index[0]
+    fraction = (level - v[first]) / (v[first + 1] - v[first])
+    return float(t[first] + fraction * (t[first + 1] - t[first]))
+
+
+# ----------------------------------------------------------------------------
 # Steady state
 # ----------------------------------------------------------------------------
 

@@ -11,11 +11,13 @@ import numpy as np
 # ----------------------------------------------------------------------------
 # Names for the columns of the wrdata line in benches/startup.inc, in its
 # order. startup_reenable.sp and startup_supply.sp write the same line, and
-# the enable edge is the one in benches/oscillator.inc.
+# the enable edge is the one in benches/oscillator.inc. startup_ctrl.sp adds
+# the en pin and ready, and its enable edge is measured on the en pin.
 
-STARTUP_FILE    = "startup.txt"
-STARTUP_VECTORS = ("vp", "vn", "outp", "outn", "vdd")
-STARTUP_ENABLE  = 10e-9
+STARTUP_FILE         = "startup.txt"
+STARTUP_VECTORS      = ("vp", "vn", "outp", "outn", "vdd")
+STARTUP_CTRL_VECTORS = STARTUP_VECTORS + ("en", "ready")
+STARTUP_ENABLE       = 10e-9
 
 
 class WaveformError(ValueError):

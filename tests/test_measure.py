@@ -18,6 +18,7 @@ from lasquen.measure import (
     frequency,
     out_swing_pct,
     ripple_pct,
+    rising_edge,
     start_up,
     swing_pp,
     window_pp,
@@ -265,6 +266,58 @@ def test_garbled_signal():
 
 
 # ----------------------------------------------------------------------------
+# Logic edges
+# ----------------------------------------------------------------------------
+
+def pulse(t, rises_ns, falls_ns=(), high=1.8, edge=0.1e-9):
+    """Logic level with 100 ps ramps that rise at rises_ns and fall at falls_ns."""
+    v = np.zeros(t.size)
+    for start in rises_ns:
+        v += np.clip((t - start * 1e-9) / edge, 0, 1)
+    for start in falls_ns:
+        v -= np.clip((t - start * 1e-9) / edge, 0, 1)
+    return high * v
+
+
+def test_rising_edge_at_half_level():
+    t = timebase(40e-9)
+    assert rising_edge(t, pulse(t, [10.0]), 0.9) == pytest.approx(10.05e-9, abs=1e-14)
+    assert rising_edge(t, pulse(t, [10.0]), 1.35) == pytest.approx(10.075e-9, abs=1e-14)
+
+
+def test_rising_edge_takes_first_rise():
+    t = timebase(80e-9)
+    v = pulse(t, [20.0, 50.0], [30.0])
+    assert rising_edge(t, v, 0.9) == pytest.approx(20.05e-9, abs=1e-14)
+
+
+def test_rising_edge_skips_fall_and_start_high():
+    t = timebase(80e-9)
+    v = 1.8 - pulse(t, [10.0], [40.0])
+    assert rising_edge(t, v, 0.9) == pytest.approx(40.05e-9, abs=1e-14)
+
+
+@pytest.mark.parametrize("level", [lambda t: np.zeros(t.size), lambda t: np.full(t.size, 1.8),
+                                   lambda t: 1.8 - pulse(t, [10.0])])
+def test_rising_edge_needs_a_rise(level):
+    t = timebase(40e-9)
+    with pytest.raises(MeasurementError, match="no rise"):
+        rising_edge(t, level(t), 0.9)
+
+
+def test_rising_edge_garbled():
+    t = timebase(40e-9)
+    v = pulse(t, [10.0])
+    v[100] = np.nan
+    with pytest.raises(MeasurementError, match="non-finite"):
+        rising_edge(t, v, 0.9)
+    with pytest.raises(MeasurementError, match="shapes"):
+        rising_edge(t, v[:-1], 0.9)
+    with pytest.raises(MeasurementError, match="level"):
+        rising_edge(t, pulse(t, [10.0]), math.nan)
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -388,3 +441,144 @@ def test_cli_small_tank_still_judged(tmp_path, capsys):
     result = figures(output.out)
     assert "t90_ns" in result
     assert result["swing_mv"] == pytest.approx(40, rel=5e-3)
+
+
+# ----------------------------------------------------------------------------
+# Command line, edges from the logic pins
+# ----------------------------------------------------------------------------
+
+CTRL_VECTORS = "time,vp,vn,outp,outn,vdd,en,ready"
+
+
+def write_ctrl_startup(path, enable_ns, ready_ns, final=0.4):
+    """startup_ctrl.sp's columns, a tank that starts at the en edge and a
+    ready edge. Returns the expected t90 in ns."""
+    tau, step = 3e-9, 5e-12
+    t, tank = growing(tau, 1e-3, final, enable_ns * 1e-9, stop=160e-9, step=step)
+    wave = np.sin(2 * np.pi * F0 * t)
+    columns = [0.9 + tank / 2, 0.9 - tank / 2, 0.9 + 0.8 * wave, 0.9 - 0.7 * wave,
+               np.full(t.size, 1.8), pulse(t, [enable_ns - 0.05]), pulse(t, [ready_ns - 0.05])]
+    table = np.column_stack([x for column in columns for x in (t, column)])
+    np.savetxt(path, table, fmt="%.9e")
+    return tau * math.log((final - 1e-3) / (0.1 * final)) * 1e9
+
+
+def run_ctrl_cli(path, *extra):
+    return cli.main(["startup", str(path), "--vectors", CTRL_VECTORS,
+                     "--enable", "en", "--ready", "ready", "--vdd", "1.8", *extra])
+
+
+@pytest.mark.parametrize("enable_ns, ready_ns", [(10.08, 135.06), (12.5, 140.0)])
+def test_cli_edges_from_pins(tmp_path, capsys, enable_ns, ready_ns):
+    path = tmp_path / "startup.txt"
+    expected_t90 = write_ctrl_startup(path, enable_ns, ready_ns)
+    code = run_ctrl_cli(path)
+    output = capsys.readouterr()
+    assert code == 0, output.err
+    result = figures(output.out)
+    assert list(result) == ["en_edge_ns", "t90_ns", "swing_mv", "ripple_pct", "freq_ghz",
+                            "ready_ns", "ready_margin_ns", "out_swing_pct"]
+    assert result["en_edge_ns"] == pytest.approx(enable_ns, abs=1e-3)
+    assert result["t90_ns"] == pytest.approx(expected_t90, abs=0.05)
+    assert result["ready_ns"] == pytest.approx(ready_ns, abs=1e-3)
+    assert result["ready_margin_ns"] == pytest.approx(
+        ready_ns - enable_ns - expected_t90, abs=0.05)
+
+
+def test_cli_ready_before_start_is_negative(tmp_path, capsys):
+    path = tmp_path / "startup.txt"
+    expected_t90 = write_ctrl_startup(path, 10.0, 15.0)
+    assert run_ctrl_cli(path) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["ready_margin_ns"] == pytest.approx(5.0 - expected_t90, abs=0.05)
+    assert result["ready_margin_ns"] < 0
+
+
+def test_cli_edges_need_their_vectors(tmp_path, capsys):
+    path = tmp_path / "startup.txt"
+    write_startup(path)
+    code = cli.main(["startup", str(path), "--vectors", VECTORS,
+                     "--enable", "en", "--vdd", "1.8"])
+    output = capsys.readouterr()
+    assert code != 0
+    assert output.out == ""
+    assert "lacks en" in output.err
+
+
+def test_cli_edges_need_vdd(tmp_path, capsys):
+    path = tmp_path / "startup.txt"
+    write_ctrl_startup(path, 10.0, 135.0)
+    table = np.loadtxt(path)
+    np.savetxt(path, np.delete(table, [6, 7, 8, 9], axis=1), fmt="%.9e")
+    code = cli.main(["startup", str(path), "--vectors", "time,vp,vn,vdd,en,ready",
+                     "--enable", "en", "--ready", "ready"])
+    output = capsys.readouterr()
+    assert code != 0
+    assert output.out == ""
+    assert "--vdd" in output.err
+
+
+def test_cli_enable_edge_given_once(tmp_path):
+    path = tmp_path / "startup.txt"
+    write_ctrl_startup(path, 10.0, 135.0)
+    with pytest.raises(SystemExit):
+        run_ctrl_cli(path, "--t-enable", "10e-9")
+
+
+def test_cli_en_that_never_rises_prints_nothing(tmp_path, capsys):
+    path = tmp_path / "startup.txt"
+    write_ctrl_startup(path, 10.0, 135.0)
+    table = np.loadtxt(path)
+    table[:, 11] = 0.0
+    np.savetxt(path, table, fmt="%.9e")
+    code = run_ctrl_cli(path)
+    output = capsys.readouterr()
+    assert code != 0
+    assert output.out == ""
+    assert "no rise" in output.err
+
+
+def test_cli_dead_tank_gives_no_margin(tmp_path, capsys):
+    path = tmp_path / "startup.txt"
+    write_ctrl_startup(path, 10.0, 135.0, final=2e-3)
+    code = run_ctrl_cli(path)
+    output = capsys.readouterr()
+    assert code == 0, output.err
+    result = figures(output.out)
+    assert "ready_margin_ns" not in result
+    assert "t90_ns" not in result
+
+
+# ----------------------------------------------------------------------------
+# Post script of startup_ctrl
+# ----------------------------------------------------------------------------
+
+def run_post(folder, *argv):
+    return subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "startup_post.py"), *argv],
+        cwd=ROOT, capture_output=True, text=True, timeout=60,
+        env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+
+
+def test_post_ctrl(tmp_path):
+    expected_t90 = write_ctrl_startup(tmp_path / "startup.txt", 10.08, 135.06)
+    result = run_post(tmp_path, "--ctrl")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["en_edge_ns"] == pytest.approx(10.08, abs=1e-3)
+    assert values["t90_ns"] == pytest.approx(expected_t90, abs=0.05)
+    assert values["ready_margin_ns"] == pytest.approx(135.06 - 10.08 - expected_t90, abs=0.05)
+
+
+def test_post_ctrl_reads_only_its_columns(tmp_path):
+    write_startup(tmp_path / "startup.txt")
+    result = run_post(tmp_path, "--ctrl")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_post_ctrl_missing_file(tmp_path):
+    result = run_post(tmp_path, "--ctrl")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "cannot read" in result.stderr

@@ -5,7 +5,7 @@ Start-up imbalance
 -------
 
 Every start-up bench steps the tank's differential voltage by 1 mV at the
-onset of growth (oscillator.inc, parameter kick). Two B sources in series
+onset of growth (macro.inc, parameter kick). Two B sources in series
 with the coil carry half the step each, so the tank common mode is left
 alone. The bench stops its transient where the tank differential first
 passes 0.3 mV, at least 1 ns after the enable edge, moves the 10 ps step of

@@ -4,7 +4,7 @@ Transient bench memory and time
 1. Circuits of a transient bench
 --------------------------------
 
-A transient bench holds one circuit at a time. oscillator.inc copies the
+A transient bench holds one circuit at a time. macro.inc copies the
 run's model, corner and parameter lines out of run.sp (benches/header.sed)
 and the whole circuit without its control blocks (benches/circuit.sed). It
 then removes the deck's own circuit, loads the opened loop from

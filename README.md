@@ -102,9 +102,9 @@ gave the figures below, in mA, on the extracted transconductor and bank.
 
 ## Set-up and use
 
-The project needs ngspice, Magic, Python 3.11 and the sign-off command
-`signoff`, which judges every row of the specification. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+The project needs ngspice, Magic, Icarus Verilog, Python 3.11 and the
+sign-off command `signoff`, which judges every row of the specification. Its
+last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in signoff/pending.
 
 Two commands do all the set-up on a fresh machine of this kind:
@@ -112,7 +112,7 @@ Two commands do all the set-up on a fresh machine of this kind:
 | command | what it does |
 |---|---|
 | `make sim` | builds the layouts and their simulation netlists, runs the oscillator from the enable edge at tt and 1.80 V, and writes doc/plots/startup_tx_tt.png |
-| `make test` | builds every layout from its script, runs the unit tests and `signoff run` on every configuration in signoff/; .ci/run calls it |
+| `make test` | builds every layout from its script and lasquen_ctrl for d_cosim, runs the unit tests and `signoff run` on every configuration in signoff/; .ci/run calls it |
 
 Other targets:
 
@@ -121,6 +121,7 @@ Other targets:
 | `make results` | prints the table above from the last sign-off run, and fails plainly when there is none |
 | `make typical` | runs the rows with a supply list at tt and 1.80 V alone, for the typical column |
 | `make mismatch` | the trim bench with 30 mismatch samples at tt and slow_cold (doc/runs.rst, section 10) |
+| `make rtl` | compiles lasquen_ctrl for ngspice's d_cosim into build/rtl/lasquen_ctrl_cosim.vvp, which the startup_ctrl bench runs |
 | `make layout`, `make layout-plot` | build build/gds/lasquen_gm.gds and lasquen_bank.gds, and draw their PNGs |
 | `make extracted` | extracts both layouts with `signoff extract` and merges each device's fingers into build/merged/, the netlists that the oscillator's benches simulate (doc/notes/transient-memory.rst, section 4) |
 
