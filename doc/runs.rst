@@ -448,3 +448,64 @@ commit 10e59ba applied, schematic where the tables say so and otherwise
 extracted, on the per-finger netlist of ``signoff`` itself. The whole
 sign-off of the change is the CI run of commit c1e87f2 listed in README.md,
 which gave the same pushing figures.
+
+13. Start-up under the control logic
+------------------------------------
+
+The startup_ctrl bench runs the transmit start-up with every logic pin of
+the macro driven by lasquen_ctrl, which runs in Icarus inside ngspice
+through the d_cosim model (rtl/lasquen_ctrl_cosim.sv, compiled by ``make
+rtl``). A 32 MHz clock with 100 ps edges, rst_n and the requests come from
+bench sources through adc bridges. The logic's outputs reach the 500 Ohm
+pin resistors through dac bridges with 100 ps edges from 0 V to the
+supply. The requests are en, transmit, the operating code from the bench's
+own search and DR code 8 in both ranges. Reset is released at 2 ns, and the
+first rising clock edge at 10 ns raises en, tx and the code together. t90 is
+counted from the crossing of the en pin through half the supply.
+ready_margin_ns is the rise of ready less the t90 instant, at which the
+envelope last rises through 90% of its final value. The run fails when the
+tx, code or DR pins do not sit within a tenth of the supply of their
+requested levels at its end. ngspice lowers trtol from 7 to 1 in a circuit
+with XSPICE devices, and the bench sets xtrtol to keep the 7 of the other
+start-up benches.
+
+The figures below were made by ``signoff sim signoff/lasquen.toml
+startup_ctrl --corner CORNER -j 1`` at each corner's own supply, on commit
+49f3b1c. They are on the extracted transconductor and bank, with the bias,
+centre-tap and buffer blocks at schematic level. The startup_tx column is
+that bench at the same corner and supply on the same commit. Run time is the
+wall time of ``signoff sim`` and memory the largest resident set among its
+processes, both from ``/usr/bin/time -v``. The slow_hot and fast_hot runs
+shared the machine with each other.
+
+==========  ======  =====  =======  =======  ==========  ========  =======  ======
+corner      supply  code   en edge  t90      t90,        ready     run      memory
+                                             startup_tx  margin    time
+==========  ======  =====  =======  =======  ==========  ========  =======  ======
+tt          1.80 V  6      10.07    33.18    16.52       91.80     51 s     236 MB
+slow_hot    1.62 V  3      10.07    40.17    21.84       84.82     62 s     236 MB
+fast_hot    1.98 V  10     10.07    17.60    16.66       107.38    62 s     236 MB
+==========  ======  =====  =======  =======  ==========  ========  =======  ======
+
+Times are in ns. Both rows are met at the three corners. ready rises at
+135.05 ns, four clocks after the edge that raises en, and trails the
+start-up by at least 84 ns. slow_cold was not run.
+
+At tt and slow_hot the start-up takes about twice as long as in startup_tx,
+because the logic leaves reset at code 8 and the operating code (6 and 3)
+turns bank bit 3 off on the enable edge. At tt the envelope overshoots to
+1.14 V at 26 ns, falls back to 0.72 V at 32 ns and settles from there. At
+fast_hot the code goes from 8 to 10, no bit turns off, and t90 stays within
+1 ns of startup_tx's. Two scratch copies of startup_tx at tt with no logic
+in the circuit separate the causes. With the code word stepped from 8 to 6
+at the enable edge, t90 was 34.6 ns, and with the tx pin rising together
+with en it was 16.5 ns. In the first, the switch nodes of bit 3 rose through
+their res_high_po with the bank's 25 ns bias time constant, from 0.3 V at
+26 ns to 1.1 V at 50 ns, over the same stretch as the slow part of the
+envelope. A request sequence that sets the code about 100 ns before en would
+avoid the delay, and it was not run.
+
+Moving the shared lines of oscillator.inc into macro.inc left the figures of
+startup_tx, startup_listen and startup_reenable (tt, 1.80 V), loopgain_tx
+(tt, 1.62 V) and powerdown (tt, 85 C) as they were, except for startup_tx's
+ripple, 0.199379% against 0.199377%.
