@@ -69,9 +69,13 @@ model:
 # ----------------------------------------------------------------------------
 # The logic bench compiles its testbenches again on every run, so a planted
 # fault in a copy is always simulated. This target builds them ahead of
-# sign-off, into build/rtl/.
+# sign-off, with the d_cosim image that startup_ctrl runs.
+RTL := build/rtl
+
 rtl: setup
 	$(PYTHON) benches/logic.py build
+	iverilog -g2012 -Wall -c rtl/lasquen_ctrl_cosim.f -s lasquen_ctrl_cosim \
+	    -o $(RTL)/lasquen_ctrl_cosim.vvp
 
 flow: setup
 	$(PYTHON) flow/run.py
