@@ -463,7 +463,8 @@ both corners use the same nominal parasitics.
 
 The corners are the kit's Liberty views listed below.
 
-======  ==============================  ===================================corner  view (sky130_fd_sc_hd__)        reason
+======  ==============================  ==========================================
+corner  view (sky130_fd_sc_hd__)        reason
 ======  ==============================  ==========================================
 slow    ss_100C_1v60                    below 1.62 V and above 85 C
 fast    ff_n40C_1v95                    the fastest view, none is made above 1.95 V
@@ -516,7 +517,7 @@ changed design compiled in Icarus and synthesised in Yosys. In a scratch
 testbench, not kept, ready then rose on the third edge after the edge that
 raised en, and on the third after a change of tx, against the fourth for
 the committed design. Its [[fault]] entry waits for the self-checking bench.
-=======
+
 14. Start-up under the control logic
 ------------------------------------
 
