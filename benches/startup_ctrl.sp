@@ -5,13 +5,15 @@
 * ----------------------------------------------------------------------------
 * Tag clock and requests
 * ----------------------------------------------------------------------------
-* The first rising clock edge crosses half the supply at 10 ns, so
-* lasquen_ctrl raises en, tx and the code together where the other benches
-* put their enable edge. Reset is released at 2 ns and en_req rises at 5 ns.
-* The code request is set to the operating code after the search.
+* The clock rises through half the supply at 10 ns and every 31.25 ns after.
+* Reset is released at 2 ns, so the code and tx reach the pins on the 10 ns
+* edge, and en_req rises at 120 ns, so en follows on the 135 ns edge. The bank
+* bits that a code turns off lift their switch nodes through a 25 ns time
+* constant, and an enable on the same edge as the code doubled t90 at tt. The
+* code request is set to the operating code after the search.
 vclk      clk       0 pulse(0 {vdd} 9.95n 100p 100p 15.525n 31.25n)
 vrst      rst_n     0 pwl(0 0 2n 0 2.1n {vdd})
-venreq    en_req    0 pwl(0 0 5n 0 5.1n {vdd})
+venreq    en_req    0 pwl(0 0 120n 0 120.1n {vdd})
 vtxreq    tx_req    0 {txlevel}
 vcodereq0 code_req0 0 0
 vcodereq1 code_req1 0 0
@@ -26,7 +28,7 @@ vdrreq    dr_req    0 {vdd}
 * the dac bridges' own 100 ps ramps. Both DR requests are 8, so dr_req feeds
 * bit 3 of each and the other bits are tied low. d_cosim holds its outputs
 * low through the operating point, so the reset levels (code 8, DR 8) reach
-* the pins 1 ps into the transient, 10 ns before the enable edge.
+* the pins 1 ps into the transient.
 .model ctrl_in  adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p
 .model ctrl     d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lasquen_ctrl_cosim.vvp"] delay=1p
@@ -79,8 +81,8 @@ save v(tankp) v(tankn) v(outp) v(outn) v(vdd) v(kickdiff) v(en) v(ready)
 save v(tx) v(code0) v(code1) v(code2) v(code3) v(dr0) v(dr1) v(dr2) v(dr3)
 
 * kick at the onset of growth
-stop when time > 11n when v(kickdiff) > 0.3m
-tran $tm 160.003n 0 $tm
+stop when time > 136n when v(kickdiff) > 0.3m
+tran $tm 285.003n 0 $tm
 let kickat = time[length(time) - 1]
 let kickend = kickat + 10p
 alter @vkick[pwl] = [ 0 0 $&kickat 0 $&kickend 1 ]

@@ -527,52 +527,48 @@ through the d_cosim model (rtl/lasquen_ctrl_cosim.sv, compiled by ``make
 rtl``). A 32 MHz clock with 100 ps edges, rst_n and the requests come from
 bench sources through adc bridges. The logic's outputs reach the 500 Ohm
 pin resistors through dac bridges with 100 ps edges from 0 V to the
-supply. The requests are en, transmit, the operating code from the bench's
-own search and DR code 8 in both ranges. Reset is released at 2 ns, and the
-first rising clock edge at 10 ns raises en, tx and the code together. t90 is
-counted from the crossing of the en pin through half the supply.
-ready_margin_ns is the rise of ready less the t90 instant, at which the
-envelope last rises through 90% of its final value. The run fails when the
-tx, code or DR pins do not sit within a tenth of the supply of their
-requested levels at its end. ngspice lowers trtol from 7 to 1 in a circuit
-with XSPICE devices, and the bench sets xtrtol to keep the 7 of the other
-start-up benches.
+supply. The requests are en, transmit, the operating code from the bench's own
+search and DR code 8 in both ranges. Reset is released at 2 ns, the first
+rising clock edge at 10 ns brings the code and tx to the pins, and en_req
+rises at 120 ns, so en follows on the edge at 135 ns. t90 is counted from
+the crossing of the en pin through half the supply. ready_margin_ns is the
+rise of ready less the t90 instant, at which the envelope last rises
+through 90% of its final value. The run fails when the tx, code or DR pins
+do not sit within a tenth of the supply of their requested levels at its
+end. ngspice lowers trtol from 7 to 1 in a circuit with XSPICE devices, and
+the bench sets xtrtol to keep the 7 of the other start-up benches.
+
+A first form of the bench raised en on the same edge as the code, at 10 ns.
+On commit 49f3b1c it gave t90 of 33.18 ns at tt (code 6) and 40.17 ns at
+slow_hot (code 3) against 16.52 and 21.84 ns in startup_tx, and 17.60 ns at
+fast_hot (code 10). The logic leaves reset at code 8, and an operating code
+below 8 turns bank bit 3 off on the enable edge. The switch nodes of that
+bit then rise through the bank's 25 ns bias time constant, from 0.3 V at
+26 ns to 1.1 V at 50 ns at tt, while the envelope overshoots to 1.14 V and
+falls back to 0.72 V. A scratch copy of startup_tx at tt with no logic, and
+the code word stepped from 8 to 6 at the enable edge, gave 34.6 ns, so the
+logic itself is not the cause. The bench now sets the code four clocks
+(125 ns, five time constants) before en, as the datasheet asks of the tag,
+and doc/notes/code-with-enable.rst records the case.
 
 The figures below were made by ``signoff sim signoff/lasquen.toml
-startup_ctrl --corner CORNER -j 1`` at each corner's own supply, on commit
-49f3b1c. They are on the extracted transconductor and bank, with the bias,
-centre-tap and buffer blocks at schematic level. The startup_tx column is
-that bench at the same corner and supply on the same commit. Run time is the
-wall time of ``signoff sim`` and memory the largest resident set among its
-processes, both from ``/usr/bin/time -v``. The slow_hot and fast_hot runs
-shared the machine with each other.
+startup_ctrl --corner CORNER -j 1`` at each corner's own supply, with the
+code set before en, on the working tree of commit 7c69173 with
+benches/startup_ctrl.sp as committed next. They are on the extracted
+transconductor and bank, with the bias, centre-tap and buffer blocks at
+schematic level. Times are in ns.
 
-==========  ======  =====  =======  =======  ==========  ========  =======  ======
-corner      supply  code   en edge  t90      t90,        ready     run      memory
+==========  ======  =====  =======  =======  ==========  ========  =======
+corner      supply  code   en edge  t90      t90,        ready     run
                                              startup_tx  margin    time
-==========  ======  =====  =======  =======  ==========  ========  =======  ======
-tt          1.80 V  6      10.07    33.18    16.52       91.80     51 s     236 MB
-slow_hot    1.62 V  3      10.07    40.17    21.84       84.82     62 s     236 MB
-fast_hot    1.98 V  10     10.07    17.60    16.66       107.38    62 s     236 MB
-==========  ======  =====  =======  =======  ==========  ========  =======  ======
+==========  ======  =====  =======  =======  ==========  ========  =======
+tt          1.80 V  6      135.07   16.40    16.52       108.58    81 s
+slow_hot    1.62 V  3      135.07   21.76    21.84       103.23    89 s
+==========  ======  =====  =======  =======  ==========  ========  =======
 
-Times are in ns. Both rows are met at the three corners. ready rises at
-135.05 ns, four clocks after the edge that raises en, and trails the
-start-up by at least 84 ns. slow_cold was not run.
-
-At tt and slow_hot the start-up takes about twice as long as in startup_tx,
-because the logic leaves reset at code 8 and the operating code (6 and 3)
-turns bank bit 3 off on the enable edge. At tt the envelope overshoots to
-1.14 V at 26 ns, falls back to 0.72 V at 32 ns and settles from there. At
-fast_hot the code goes from 8 to 10, no bit turns off, and t90 stays within
-1 ns of startup_tx's. Two scratch copies of startup_tx at tt with no logic
-in the circuit separate the causes. With the code word stepped from 8 to 6
-at the enable edge, t90 was 34.6 ns, and with the tx pin rising together
-with en it was 16.5 ns. In the first, the switch nodes of bit 3 rose through
-their res_high_po with the bank's 25 ns bias time constant, from 0.3 V at
-26 ns to 1.1 V at 50 ns, over the same stretch as the slow part of the
-envelope. A request sequence that sets the code about 100 ns before en would
-avoid the delay, and it was not run.
+The startup_tx column is from ``make typical`` and the CI run of c1e87f2.
+ready rises at 260.05 ns, four clocks after the edge that raises en. The
+other corners are covered by the CI run.
 
 Moving the shared lines of oscillator.inc into macro.inc left the figures of
 startup_tx, startup_listen and startup_reenable (tt, 1.80 V), loopgain_tx
