@@ -14,6 +14,15 @@ from pathlib import Path
 
 HEADER = ["row", "where", "value"]
 
+# Benches that simulate no transistor netlist of their own, and what their
+# figures come from instead of signoff's netlist label.
+BENCH_KINDS = {
+    "model":       "model against extracted",
+    "model_sweep": "model",
+    "logic":       "RTL and model",
+    "flow":        "routed netlist",
+}
+
 Point = namedtuple("Point", "corner conditions sample")
 
 
@@ -262,6 +271,14 @@ def _number(value):
     return f"{value:.4g}"
 
 
+def netlist_kind(spec, run):
+    """What a row's figures were simulated on, as the tables print it."""
+    bench = spec["figure"].split(".")[0]
+    if bench in BENCH_KINDS:
+        return BENCH_KINDS[bench]
+    return "/".join(sorted(run.netlists.get(spec["name"], set())))
+
+
 def table(config, signoff, typical=None):
     """Markdown table with a line for each row, and a line above it naming
     the runs."""
@@ -304,9 +321,10 @@ def table(config, signoff, typical=None):
                 cells.append("")
 
         value, source = typical_figure(config, spec, runs)
-        netlists = set(signoff.netlists.get(spec["name"], set()))
+        kinds = {netlist_kind(spec, signoff)}
         if source == "typical":
-            netlists |= typical.netlists.get(spec["name"], set())
+            kinds.add(netlist_kind(spec, typical))
+        kinds.discard("")
 
         if not found:
             status = "no figure"
@@ -321,10 +339,41 @@ def table(config, signoff, typical=None):
             status = "; ".join(words) if words else "met"
 
         lines.append(f"| {spec['name']} | {limit} | {spec.get('unit', '')} | "
-                     f"{'/'.join(sorted(netlists))} | "
+                     f"{'/'.join(sorted(kinds))} | "
                      f"{_number(value) if value is not None else ''} | {source} | "
                      + " | ".join(cells) + f" | {status} |")
     return "\n".join(lines)
+
+
+def datasheet(config, signoff, typical=None):
+    """reStructuredText table of every row with a figure: the least and the
+    greatest figure over all points of the sign-off run, and the typical."""
+    _check(config, signoff, whole=True)
+    if typical is not None:
+        _check(config, typical, whole=False)
+    runs = [("sign-off", signoff), ("typical", typical)]
+    heading = ("row", "unit", "min", "typical", "max", "limit", "simulated on")
+    lines = []
+    for spec in config.rows:
+        found = [value for values in signoff.figures.get(spec["name"], {}).values()
+                 for value in values]
+        if not found:
+            continue
+        value, source = typical_figure(config, spec, runs)
+        limit = f">= {spec['min']:g}" if "min" in spec else f"<= {spec['max']:g}"
+        if spec.get("stretch"):
+            limit += " st."
+        kind = netlist_kind(spec, signoff if source != "typical" else typical)
+        lines.append((spec["name"], spec.get("unit", ""), _number(min(found)),
+                      _number(value) if value is not None else "", _number(max(found)),
+                      limit, kind))
+    if not lines:
+        raise ResultsError(f"{signoff.path}: no row has a figure")
+    widths = [max(len(text) for text in column) for column in zip(heading, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    body = ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip()
+            for line in [heading] + lines]
+    return "\n".join([rule, body[0], rule, *body[1:], rule])
 
 
 # ----------------------------------------------------------------------------
@@ -339,6 +388,11 @@ def _parser():
     show.add_argument("values", help="values.csv of the sign-off run")
     show.add_argument("config", help="sign-off configuration")
     show.add_argument("--typical", help="values.csv of the typical run (make typical)")
+
+    sheet = commands.add_parser("datasheet", help="least, typical and greatest figure of every row")
+    sheet.add_argument("values", help="values.csv of the sign-off run")
+    sheet.add_argument("config", help="sign-off configuration")
+    sheet.add_argument("--typical", help="values.csv of the typical run (make typical)")
 
     benches = commands.add_parser("typical-benches",
                                   help="benches the typical run needs, one a line")
@@ -362,7 +416,8 @@ def main(argv=None):
                 return 1
             config = read_config(arguments.config)
             typical = read_values(arguments.typical) if arguments.typical else None
-            print(table(config, read_values(arguments.values), typical))
+            render = datasheet if arguments.command == "datasheet" else table
+            print(render(config, read_values(arguments.values), typical))
     except (OSError, ValueError) as error:
         print(f"lasquen.results: {error}", file=sys.stderr)
         return 1

@@ -285,3 +285,43 @@ def test_schematic_run_keeps_its_label(tmp_path):
     run = read_values(values)
     assert run.extracted == []
     assert run.netlists["r"] == {"schematic"}
+
+
+# ----------------------------------------------------------------------------
+# Datasheet table and netlist kinds
+# ----------------------------------------------------------------------------
+
+def _sheet(typical=CASE / "typical.csv"):
+    config = read_config(CONFIG)
+    text = results.datasheet(config, read_values(CASE / "values.csv"),
+                             read_values(typical) if typical else None)
+    lines = text.splitlines()
+    assert lines[0] == lines[2] == lines[-1] and set(lines[0]) <= {"=", " "}
+    return {line.split()[0]: line.split() for line in lines[3:-1]}
+
+
+def test_datasheet_gives_least_typical_and_greatest():
+    rows = _sheet()
+    assert rows["gain"][1:4] == ["1.25", "1.5", "3.5"]
+    assert rows["delay"][1:5] == ["ns", "40", "75", "120"]
+
+
+def test_datasheet_leaves_out_rows_without_figures():
+    rows = _sheet()
+    assert all(name in {spec["name"] for spec in read_config(CONFIG).rows} for name in rows)
+    assert "gain" in rows
+
+
+def test_model_bench_rows_say_model(tmp_path):
+    spec = {"name": "band_model", "figure": "model_sweep.margin_mhz", "min": 0}
+    run = read_values(write(tmp_path, HEADER + "gain,tt vdd=1.62,2.5,,schematic\n"))
+    assert results.netlist_kind(spec, run) == "model"
+    spec = {"name": "gain", "figure": "loopgain_tx.gain", "min": 2}
+    assert results.netlist_kind(spec, run) == "schematic"
+
+
+def test_datasheet_with_no_figures_fails(tmp_path):
+    config = read_config(CONFIG)
+    run = read_values(write(tmp_path, HEADER))
+    with pytest.raises(ResultsError):
+        results.datasheet(config, run)
