@@ -133,7 +133,11 @@ Review of the first circuit
 
 The whole oscillator, once it worked at typical, was reviewed against the
 specification in the same way. The findings F1 to F12 are given in the
-following table. Figures name their run; section numbers refer to runs.rst.
+following table, with F13 and F14, which were found while the control logic
+and the model were built. The control logic's sequences (enable, both
+changes of range, a change of code, power-down and reset) were worked
+through in its benches and not in a separate review. Figures name their
+run; section numbers refer to runs.rst.
 
 .. list-table::
    :header-rows: 1
@@ -246,3 +250,24 @@ following table. Figures name their run; section numbers refer to runs.rst.
        the tank has started.
      - startup_tx at tt, 1.80 V: both outputs high from 10.1 to about
        21 ns, toggling from about 23 ns (datasheet, section 3.1).
+   * - F13
+     - lasquen_ctrl leaves reset at code 8 and loads the code request on
+       every edge, so a code on the same edge as en reaches the bank while
+       the oscillator starts. A bit that turns off lifts its switch nodes
+       through a 25 ns time constant, and t90 doubled.
+     - costs margin
+     - None in the logic. The datasheet asks the tag to set the code four
+       clocks before en, and startup_ctrl does so.
+     - startup_ctrl on the first form: 33.18 ns at tt and 40.17 ns at
+       slow_hot against 16.52 and 21.84 ns in startup_tx; with the code
+       first, 16.40 and 21.76 ns (runs.rst, section 14;
+       doc/notes/code-with-enable.rst).
+   * - F14
+     - A model whose excess phase is fitted to the transconductor's
+       small-signal phase alone ran 1.48% low in frequency at tt, because
+       the block's capacitance falls by about 200 fF as the swing grows.
+     - blocks model_agreement
+     - The five parameters of each range are fitted together to the
+       block's admittance at 0 to 0.8 V peak (datasheet, section 8).
+     - model bench: 0.31% at tt, 0.32% at slow_hot, 0.34% at fast_hot and
+       0.54% at slow_cold in ``signoff sim`` on commit c5cb966.
