@@ -53,6 +53,12 @@ def run_deck(folder, title, body, marker):
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
     text = (folder / "run.log").read_text(errors="replace")
+
+    # ngspice reports a failed alter or let and carries on in batch mode.
+    errors = [line for line in text.splitlines() if line.lstrip().startswith("Error")]
+    if errors:
+        raise RunError(f"{folder.name}: ngspice reported {errors[0].strip()!r}, "
+                       f"see {folder / 'run.log'}")
     if status != 0 or marker not in text:
         raise RunError(f"{folder.name}: ngspice ended with {status} before '{marker}', "
                        f"see {folder / 'run.log'}")
@@ -180,6 +186,7 @@ def model_oscillator(folder, env, card, points):
     body = (f".include {env['SIGNOFF_HEADER']}\n"
             ".include spice/lasquen_coil.spice\n"
             ".include benches/pins.inc\n"
+            ".include benches/codes.inc\n"
             + card +
             "vena   enp 0 {vdd}\n"
             "vtx    txp 0 {vdd}\n"
