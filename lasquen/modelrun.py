@@ -180,6 +180,7 @@ def model_oscillator(folder, env, card, points):
     body = (f".include {env['SIGNOFF_HEADER']}\n"
             ".include spice/lasquen_coil.spice\n"
             ".include benches/pins.inc\n"
+            ".include benches/codes.inc\n"
             + card +
             "vena   enp 0 {vdd}\n"
             "vtx    txp 0 {vdd}\n"
