@@ -18,6 +18,7 @@ ac lin 1401 1.8g 3.2g
 let h = v(olp) - v(oln)
 let ph = 180 / pi * cph(h)
 let hm = mag(h)
+wrdata loopgain.txt hm ph
 let f0 = 0
 let gain = 0
 meas ac f0 when ph=0
