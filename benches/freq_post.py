@@ -9,24 +9,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lasquen.band import band_figures, pushing_mhz_per_v
-from lasquen.measure import frequency, ripple_pct
-from lasquen.waveform import read_wrdata
-
-WINDOW_NS = 30.0
-STEADY_RIPPLE_PCT = 10.0
-
-
-def tank_frequency_mhz(path):
-    time, data = read_wrdata(path, ["vp", "vn", "vdd"])
-    tank = data["vp"] - data["vn"]
-
-    # A run still starting up reads low, so refuse it instead of reporting it.
-    ripple = ripple_pct(time, tank, WINDOW_NS)
-    if ripple > STEADY_RIPPLE_PCT:
-        raise ValueError(f"{path.name}: envelope moves {ripple:.3g}% in the last "
-                         f"{WINDOW_NS:g} ns, not yet in steady oscillation")
-    return frequency(time, tank, WINDOW_NS) * 1e-6, float(data["vdd"].mean())
+from lasquen.band import band_figures, pushing_mhz_per_v, tank_frequency_mhz
 
 
 def pushing(folder):

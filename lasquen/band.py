@@ -3,15 +3,35 @@
 # ============================================================================
 
 import math
+from pathlib import Path
 
-BAND_LOW_MHZ = 2400.0
-BAND_HIGH_MHZ = 2483.5
+from lasquen.measure import frequency, ripple_pct
+from lasquen.waveform import read_wrdata
+
+BAND_LOW_MHZ      = 2400.0
+BAND_HIGH_MHZ     = 2483.5
+WINDOW_NS         = 30.0
+STEADY_RIPPLE_PCT = 10.0
 
 
 def _check(values, name):
     for value in values:
         if not math.isfinite(value):
             raise ValueError(f"{name} holds a value that is not finite")
+
+
+def tank_frequency_mhz(path):
+    """Frequency in MHz and mean supply of a wrdata file of v(tankp) v(tankn) v(vdd)."""
+    path = Path(path)
+    time, data = read_wrdata(path, ["vp", "vn", "vdd"])
+    tank = data["vp"] - data["vn"]
+
+    # A run still starting up reads low, so refuse it instead of reporting it.
+    ripple = ripple_pct(time, tank, WINDOW_NS)
+    if ripple > STEADY_RIPPLE_PCT:
+        raise ValueError(f"{path.name}: envelope moves {ripple:.3g}% in the last "
+                         f"{WINDOW_NS:g} ns, not yet in steady oscillation")
+    return frequency(time, tank, WINDOW_NS) * 1e-6, float(data["vdd"].mean())
 
 
 def band_figures(frequency_by_code):
