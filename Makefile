@@ -13,7 +13,7 @@ SIGNOFF_VALUES := build/signoff/lasquen/spec/values.csv
 TYPICAL_DIR    := build/typical
 TYPICAL_VALUES := $(TYPICAL_DIR)/spec/values.csv
 
-.PHONY: setup sim test unit layout extracted layout-plot model rtl flow signoff results typical mismatch clean
+.PHONY: setup sim test unit layout extracted layout-plot model rtl flow signoff results plots typical mismatch clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -108,6 +108,19 @@ typical: setup extracted
 	signoff sim $(CONFIG) $$benches --corner tt --at vdd=1.8 --samples 0 -j 1 \
 	    --out $(TYPICAL_DIR) | tee build/typical.log
 	@test -f $(TYPICAL_VALUES) || { echo "typical: the run left no $(TYPICAL_VALUES)" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Datasheet plots from a sign-off run
+# ----------------------------------------------------------------------------
+# The plots read a finished run and rebuild nothing, so a layout PNG from
+# layout-plot is left as it is. Name the run in LABEL when RUN is not a run
+# of the checked-out commit.
+RUN   ?= build/signoff/lasquen
+LABEL ?= $(shell git rev-parse --short HEAD)
+PLOTS := doc/plots
+
+plots: setup
+	$(PYTHON) -m lasquen.plot datasheet $(RUN) $(PLOTS) --label "$(LABEL)"
 
 # ----------------------------------------------------------------------------
 # Mismatch, 30 samples at tt and slow_cold

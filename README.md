@@ -120,6 +120,7 @@ Other targets:
 | command | what it does |
 |---|---|
 | `make results` | prints the table above from the last sign-off run, and fails plainly when there is none |
+| `make plots` | draws the start-up, frequency against code, opened-loop and phase-noise plots into doc/plots/ from a sign-off run folder (RUN, default build/signoff/lasquen), each titled with the run's name (LABEL, default the checked-out commit) |
 | `make typical` | runs the rows with a supply list at tt and 1.80 V alone, for the typical column |
 | `make mismatch` | the trim bench with 30 mismatch samples at tt and slow_cold (doc/runs.rst, section 10) |
 | `make rtl` | compiles lasquen_ctrl for ngspice's d_cosim into build/rtl/lasquen_ctrl_cosim.vvp, which the startup_ctrl bench runs |
