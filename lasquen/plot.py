@@ -6,6 +6,7 @@ import argparse
 import math
 import pathlib
 import sys
+import textwrap
 
 import numpy as np
 
@@ -30,6 +31,7 @@ NOISE_ROW        = "phase_noise_tx"
 NOISE_OFFSET_HZ  = 1e6
 NOISE_SPAN_HZ    = (1e4, 1e8)
 DPI              = 100
+TITLE_WIDTH      = 90
 
 PLOT_FILES = {
     "startup":  "startup_tt.png",
@@ -206,7 +208,8 @@ def band_figure(corners, title=""):
             panel.plot(codes, [table[code] for code in codes], linestyle="none",
                        marker=marker, markersize=6, markerfacecolor="none", label=label,
                        gid=f"transistors-{name}-{vdd:g}")
-        panel.axhspan(BAND_LOW_MHZ, BAND_HIGH_MHZ, color="0.92", zorder=0)
+        panel.axhspan(BAND_LOW_MHZ, BAND_HIGH_MHZ, color="0.92", zorder=0,
+                      label=f"band, {BAND_LOW_MHZ:g} to {BAND_HIGH_MHZ:g} MHz")
         for edge in (BAND_LOW_MHZ, BAND_HIGH_MHZ):
             panel.axhline(edge, color="tab:red", linewidth=0.7, linestyle="--",
                           gid="band-edge")
@@ -317,7 +320,8 @@ def noise_figure(figures, temp_c, limit_dbc, title=""):
 # ----------------------------------------------------------------------------
 
 def heading(subject, label, kind):
-    return f"{subject}\nrun {label}, {kind}"
+    lines = (subject, f"run {label}", kind)
+    return "\n".join(textwrap.fill(line, TITLE_WIDTH) for line in lines)
 
 
 def phase_noise_limit(config):
@@ -399,7 +403,7 @@ def datasheet(run, target, label, config=CONFIG):
         "loopgain": heading(f"loopgain_tx and loopgain_listen, opened loop, {loopgain_where}",
                             label, kind),
         "noise":    heading(f"noise, transmit, {noise_point.where()}, an estimate from .noise "
-                            "on the opened loop and Leeson's relation", label, kind),
+                            "and Leeson's relation", label, kind),
     }
     figures = {
         "startup":  startup_ranges_figure(startup_runs, titles["startup"])[0],
