@@ -15,12 +15,14 @@ from pathlib import Path
 HEADER = ["row", "where", "value"]
 
 # Benches that simulate no transistor netlist of their own, and what their
-# figures come from instead of signoff's netlist label.
+# figures come from instead of signoff's netlist label. A figure's own entry
+# comes before its bench's.
 BENCH_KINDS = {
-    "model":       "model against extracted",
-    "model_sweep": "model",
-    "logic":       "RTL and model",
-    "flow":        "routed netlist",
+    "model":                 "model against extracted",
+    "model_sweep":           "model",
+    "logic":                 "RTL and model",
+    "logic.unknown_outputs": "RTL",
+    "flow":                  "routed netlist",
 }
 
 Point = namedtuple("Point", "corner conditions sample")
@@ -273,9 +275,9 @@ def _number(value):
 
 def netlist_kind(spec, run):
     """What a row's figures were simulated on, as the tables print it."""
-    bench = spec["figure"].split(".")[0]
-    if bench in BENCH_KINDS:
-        return BENCH_KINDS[bench]
+    for key in (spec["figure"], spec["figure"].split(".")[0]):
+        if key in BENCH_KINDS:
+            return BENCH_KINDS[key]
     return "/".join(sorted(run.netlists.get(spec["name"], set())))
 
 

@@ -316,6 +316,10 @@ def test_model_bench_rows_say_model(tmp_path):
     spec = {"name": "band_model", "figure": "model_sweep.margin_mhz", "min": 0}
     run = read_values(write(tmp_path, HEADER + "gain,tt vdd=1.62,2.5,,schematic\n"))
     assert results.netlist_kind(spec, run) == "model"
+    spec = {"name": "logic_reset", "figure": "logic.unknown_outputs", "max": 0}
+    assert results.netlist_kind(spec, run) == "RTL"
+    spec = {"name": "logic_bench", "figure": "logic.failures", "max": 0}
+    assert results.netlist_kind(spec, run) == "RTL and model"
     spec = {"name": "gain", "figure": "loopgain_tx.gain", "min": 2}
     assert results.netlist_kind(spec, run) == "schematic"
 

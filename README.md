@@ -123,9 +123,9 @@ Other targets:
 | `make plots` | draws the start-up, frequency against code, opened-loop and phase-noise plots into doc/plots/ from a sign-off run folder (RUN, default build/signoff/lasquen), each titled with the run's name (LABEL, default the checked-out commit) |
 | `make typical` | runs the rows with a supply list at tt and 1.80 V alone, for the typical column |
 | `make mismatch` | the trim bench with 30 mismatch samples at tt and slow_cold (doc/runs.rst, section 10) |
-| `make rtl` | compiles lasquen_ctrl for ngspice's d_cosim into build/rtl/lasquen_ctrl_cosim.vvp, which the startup_ctrl bench runs |
 | `make layout`, `make layout-plot` | build build/gds/lasquen_gm.gds and lasquen_bank.gds, and draw their PNGs |
-| `make rtl` | compiles the Icarus testbenches of lasquen_ctrl into build/rtl/ |
+| `make model` | compiles model/lasquen_osc.va with OpenVAF into build/model/lasquen_osc.osdi |
+| `make rtl` | compiles the reset testbench of lasquen_ctrl and its d_cosim image into build/rtl/ (the logic bench compiles its own again in its run folder) |
 | `make flow` | takes lasquen_ctrl through the stock OpenROAD flow into build/flow/ and prints its slack at the slow and fast corners and its routing violations |
 | `make extracted` | extracts both layouts with `signoff extract` and merges each device's fingers into build/merged/, the netlists that the oscillator's benches simulate (doc/notes/transient-memory.rst, section 4) |
 
@@ -157,8 +157,9 @@ never had more than 4.1 GB in use.
 | spice/ | one hand-written block a file, the top level and the coil model |
 | layout/ | the Magic scripts of the transconductor and the bank, and the plot script |
 | benches/ | ngspice decks, shared includes, the post-processing scripts and the Icarus bench runner |
-| lasquen/ | Python measurements (envelope, t90, swing, ripple, frequency, band, Leeson), report readers and plots |
-| rtl/ | lasquen_ctrl and its reset testbench |
+| lasquen/ | Python measurements (envelope, t90, swing, ripple, frequency, band, Leeson, logic sequence), the model's fits and runs, report readers and plots |
+| model/ | the Verilog-A model of the oscillator |
+| rtl/ | lasquen_ctrl, its reset testbench and its d_cosim wrapper |
 | flow/ | the OpenROAD flow settings, constraints and timing script of lasquen_ctrl |
 | signoff/ | the configurations, the copy of the locked limits and the pending list |
 | tests/ | unit tests, cases/, fixtures/ and faults/ |
