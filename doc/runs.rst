@@ -574,3 +574,59 @@ Moving the shared lines of oscillator.inc into macro.inc left the figures of
 startup_tx, startup_listen and startup_reenable (tt, 1.80 V), loopgain_tx
 (tt, 1.62 V) and powerdown (tt, 85 C) as they were, except for startup_tx's
 ripple, 0.199379% against 0.199377%.
+
+15. Behavioural model
+---------------------
+
+The model bench fits model/lasquen_osc.va from block runs at its corner and
+compares its frequency with the transistor oscillator's at the operating
+code (benches/model.py, lasquen/modelrun.py). Two fits were run at tt with
+``signoff sim signoff/lasquen.toml model --corner tt``, on the extracted
+transconductor and bank with the other blocks at schematic level.
+
+The first fit took Gm and tau from the small-signal Y21 of lasquen_gm with
+the outputs held, c_load and g_load from Y11 + Y12 + Y22, and Imax from the
+fundamental of the active current at three amplitudes. The model ran at
+2450.36 MHz against 2487.21 MHz, 1.48% low. The block's differential
+admittance with sense and outputs tied, at 2.44 GHz, shows why. Its
+capacitance falls with the swing, as listed below, and a fixed c_load with
+the small-signal phase of 27 degrees kept several tens of fF too much at
+the oscillation's own swing.
+
+=================  ===========  ===========  ===========  ===========
+amplitude, peak    0 (.ac)      0.2 V        0.4 V        0.6 V
+=================  ===========  ===========  ===========  ===========
+conductance (mS)   -7.20        -5.61        -3.73        -2.70
+capacitance (fF)   953          888          798          742
+=================  ===========  ===========  ===========  ===========
+
+The second fit, now in the bench, fits the five parameters of each range
+together to these admittances (and 0.8 V peak), and leaves at most 4 fF
+between model and block at any amplitude. Its tau is 48 ps (36 degrees at
+2.44 GHz) against 33 ps for the small-signal phase alone. The model then
+ran at 2494.89 MHz, 0.31% high.
+
+The CI run of commit cebe300 gave the figures below at each corner's own
+supply.
+
+==========  ====  ==============  ==============  =========  ==========  ==========
+corner      code  transistor      model           error      model band  model
+                  (MHz)           (MHz)           (%)        margin      largest
+                                                             (MHz)       step (MHz)
+==========  ====  ==============  ==============  =========  ==========  ==========
+tt          6     2487.21         2494.89         0.31       41.29       36.66
+slow_cold   3     2489.23         2502.64         0.54       32.87       39.45
+slow_hot    3     2465.79         2458.01         0.32       25.49       36.08
+fast_hot    10    2474.99         2483.38         0.34       41.27       33.82
+==========  ====  ==============  ==============  =========  ==========  ==========
+
+The largest step at slow_cold, 39.45 MHz between codes 1 and 2, is within
+0.55 MHz of the specification's 40 MHz. It lies far from the band, where
+the transistor band bench measures 37.2 MHz at the bracketing codes.
+
+The first CI run of the model benches, on commit 1098f26, gave 3.7 to
+11.6% and a model band margin of -74 to -278 MHz, because an include
+moved out of benches/pins.inc had taken the bank's code word with it. The
+model ran at code 0 whatever the code, and ngspice reported the failed
+alter without stopping. The model runs now include benches/codes.inc
+themselves and fail on any ngspice error line.

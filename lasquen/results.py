@@ -365,7 +365,9 @@ def datasheet(config, signoff, typical=None):
         limit = f">= {spec['min']:g}" if "min" in spec else f"<= {spec['max']:g}"
         if spec.get("stretch"):
             limit += " st."
-        kind = netlist_kind(spec, signoff if source != "typical" else typical)
+        kind = netlist_kind(spec, signoff)
+        if not kind and typical is not None:
+            kind = netlist_kind(spec, typical)
         lines.append((spec["name"], spec.get("unit", ""), _number(min(found)),
                       _number(value) if value is not None else "", _number(max(found)),
                       limit, kind))
