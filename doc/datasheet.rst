@@ -16,143 +16,257 @@ cap_mim_m3_1 capacitor of 0.44 pF and a four-bit bank. Resistor legs R1 and R2
 take the place of the folded current sources, which leaves headroom for the
 cascodes at 1.62 V, and the trim segments DR in the R2 legs null the tank's
 common-mode current. Each input pair is coupled to the tank through
-cap_mim_m3_1 and biased through res_high_po from its own mirror.
+cap_mim_m3_1 and biased through res_high_po from its own mirror. The control
+block lasquen_ctrl, in SystemVerilog, runs on the tag clock and sequences the
+macro's pins.
 
-The transconductor and the bank are drawn in Magic and signed off clean in
-DRC and LVS. Unless a figure says otherwise, it is from the oscillator with
-those two blocks extracted (capacitance only) and the bias, centre-tap and
-buffer blocks at schematic level, and it names the run that made it.
+The features are listed below.
+
+- Start-up to 90% of the final amplitude within 100 ns of the enable edge in
+  both ranges, at every corner, including bias, coupling and centre-tap
+  settling.
+- A bank code puts the transmit frequency inside 2.400 to 2.4835 GHz at
+  every corner, with steps of at most 40 MHz.
+- 7.8 mA in transmit and 4.4 mA in listen at the typical corner.
+- A behavioural Verilog-A model for OpenVAF whose parameters come from block
+  runs, within 1% of the transistors on frequency.
+- The transconductor and the bank are drawn in Magic and clean in DRC and LVS.
+
+Every figure in this datasheet names the run that made it and says whether
+it is from the model, a schematic or an extracted layout. In the transistor
+runs the transconductor and the bank are their extracted layouts
+(capacitance only) and the bias, centre-tap and buffer blocks are
+schematics.
 
 2. Pins
 -------
 
-The pins of the macro are listed below.
+The pins of the macro are listed below. Every logic input is a CMOS gate
+input that draws no static current, and it is driven from the supply rails
+through 500 Ohm with 100 ps edges in every bench.
 
-==============  =========  ==========================================================
-pin             direction  function
-==============  =========  ==========================================================
-vdd, vss        supply     1.62 to 1.98 V
-iref            input      reference current into a diode-connected nfet, PTAT
-en              input      high runs the oscillator, low powers it down
-tx              input      high selects transmit, low selects listen
-code0..code3    input      bank code, 0 gives the highest frequency
-dr0..dr3        input      common-mode trim, offset binary, 8 is nominal
-tankp, tankn    analog     coil ends
-ctap            analog     coil centre tap, held at half the supply
-outp, outn      output     full-swing carrier in transmit, low otherwise
-==============  =========  ==========================================================
+==============  =========  ==================================================  =====================
+pin             direction  function                                            level or load
+==============  =========  ==================================================  =====================
+vdd, vss        supply     1.62 to 1.98 V                                      see section 3
+iref            input      reference current into a diode-connected nfet       50 uA at 27 C, PTAT
+en              input      high runs the oscillator, low powers it down        rail to rail
+tx              input      high selects transmit, low selects listen           rail to rail
+code0..code3    input      bank code, 0 gives the highest frequency            rail to rail
+dr0..dr3        input      common-mode trim of the present range, 8 nominal    rail to rail
+tankp, tankn    analog     coil ends                                           external coil
+ctap            analog     coil centre tap, held at half the supply            coil centre tap only
+outp, outn      output     full-swing carrier in transmit, low otherwise       50 fF each
+==============  =========  ==================================================  =====================
 
 The iref pin must carry 50 uA x T / 300.15 K, with T the junction
-temperature in kelvin (41.4 uA at -40 C, 50 uA at 27 C, 59.7 uA at 85 C).
-Every current in the macro scales with it, which holds the pairs' gm nearly
+temperature in kelvin (41.4 uA at -40 C, 50 uA at 27 C, 59.7 uA at 85 C),
+from a source of at least 1 MOhm in parallel with at most 0.2 pF. Every
+current in the macro scales with it, which holds the pairs' gm nearly
 constant over temperature. The pin sits one nfet gate-source voltage above
 vss (0.81 V at tt).
 
-3. Operation
-------------
+The pins of lasquen_ctrl are listed below. Every input is registered on
+the rising edge of clk.
 
-3.1 Enable and ranges
-~~~~~~~~~~~~~~~~~~~~~
+==================  =========  ===================================================
+pin                 direction  function
+==================  =========  ===================================================
+clk                 input      tag clock, 32 MHz at most
+rst_n               input      asynchronous reset, low active
+en_req, tx_req      input      requested enable and range
+code_req[3:0]       input      requested bank code
+dr_tx_req[3:0]      input      DR code of the transmit range
+dr_listen_req[3:0]  input      DR code of the listen range
+en, tx              output     to the macro's en and tx
+code[3:0]           output     to code3..code0
+dr[3:0]             output     to dr3..dr0, the DR code of the range that tx selects
+ready               output     high when the oscillator has settled in its range
+==================  =========  ===================================================
+
+3. Operating conditions
+-----------------------
+
+The macro is specified under the conditions below.
+
+============================  ===========================================
+condition                     range
+============================  ===========================================
+supply vdd                    1.62 to 1.98 V
+junction temperature          -40 to 85 C
+process corners               tt; ss with high resistors and capacitors;
+                              ff with low resistors and capacitors
+reference current             50 uA x T / 300.15 K, 1 MOhm parallel 0.2 pF
+coil                          2.42 nH, Q of 9.3 at 2.4 GHz, centre tapped
+output load                   50 fF on each of outp and outn
+tag clock                     32 MHz at most
+============================  ===========================================
+
+The corners of the sign-off are tt at 1.80 V and 27 C, slow_cold (ss,
+-40 C), slow_hot (ss, 85 C) and fast_hot (ff, 85 C). The rows that name
+a supply run at 1.62 and 1.98 V at each corner. The coil model has no
+temperature coefficient, so every hot figure assumes a coil at 27 C.
+
+4. Control and timing
+---------------------
+
+lasquen_ctrl registers every request on clk and resets to power-down,
+listen, code 8 and both DR codes 8. It holds one DR code for each range and
+presents the one that tx selects, because the common-mode currents of the
+two ranges come from different devices, and the DR code of the new range
+reaches the pins on the same clock edge as tx. ready falls on the edge that
+raises en or changes tx and rises exactly four clocks later (125 ns at
+32 MHz), once the oscillation is within 10% of its final amplitude. A change
+of the code alone leaves ready high.
+
+The enable sequence is shown below. en_req is sampled on edge 2, which
+raises en, and ready follows on edge 6.
+
+.. code-block:: text
+
+   edge     0     1     2     3     4     5     6     7     8     9     10
+   clk      /--\__/--\__/--\__/--\__/--\__/--\__/--\__/--\__/--\__/--\__/--\__
+   en_req   _________/--------------------------------------------------------
+   en       ____________/-----------------------------------------------------
+   ready    ____________________________________/-----------------------------
+
+A change of range is shown below. ready falls on the edge that changes tx
+and rises four clocks later.
+
+.. code-block:: text
+
+   edge     0     1     2     3     4     5     6     7     8     9     10
+   clk      /--\__/--\__/--\__/--\__/--\__/--\__/--\__/--\__/--\__/--\__/--\__
+   tx_req   ---------\________________________________________________________
+   tx       ------------\_____________________________________________________
+   ready    ------------\_______________________/-----------------------------
+
+The tag must set code_req at least four clocks before it raises en_req. A
+bank bit that turns off lifts its switch nodes through a 25 ns bias time
+constant, and with the code and en on one edge t90 doubled at tt
+(doc/notes/code-with-enable.rst). The logic is checked by three benches:
+a reset test in Icarus, a self-checking bench in which lasquen_ctrl in
+Icarus drives the Verilog-A model through ngspice's d_cosim, and the
+transistor bench startup_ctrl, in which it drives the macro at every
+corner. The stock OpenROAD flow places and routes it on sky130hd, and its
+slack is given in section 5.
 
 When en rises, a pulse of about 15 ns (settle) shorts the 40 kOhm gate bias
 resistors, adds four diode units to each mirror and gate line and drives the
 centre tap from a 260 Ohm divider. The bias lines, the coupling capacitors
 and the centre-tap bypass are then settled when the oscillation grows, so
-start-up does not depend on how long the macro was powered down.
-
-outp and outn are not valid until the tank has started. Both sit high from
-the enable edge until the settle pulse ends (about 11 ns at tt), then low,
-and they follow the tank once its swing has grown, about 13 ns after that
-at tt. A user should take the carrier after t90 of section 4 or after the
-control's ready.
+start-up does not depend on how long the macro was powered down. outp and
+outn sit high until the settle pulse ends, then low, and follow the tank
+once its swing has grown, so the carrier should be taken after ready.
 
 The listen slice of the transconductor runs whenever en is high. In
 transmit the tx slice adds its tails, legs and cascodes, and the buffer is
-enabled. The slices have their own fold nodes and nearly the same pair
-current density, so the fold pole and the oscillation frequency barely move
-between ranges.
+enabled. With en low every current path is open. The gate bias lines are
+parked in their diodes' strong direction, and two long pfet diodes keep the
+centre tap near half the supply, so the tank and the coupling capacitors
+need not move at the enable edge.
 
-3.2 Frequency
-~~~~~~~~~~~~~
-
-Each step of the bank code lowers the frequency by about 25 MHz at tt. The
-operating code is the one whose transmit frequency lies nearest the band
-centre, 2.44175 GHz. It is 7 at the typical corner, 3 at the slow corners and
-12 at fast_hot.
-
-3.3 Common-mode trim
-~~~~~~~~~~~~~~~~~~~~
-
-The cascode gates come from a 1/10 replica of the folding legs, which sets
-each leg's current from the mirrors whatever the sheet resistance. On the
-nominal circuit the tank common mode at DR code 8 lies within -97 and
-+89 mV of half the supply over the four corners and both supplies
-(runs.rst, section 8). DR trims the rest. Each step of DR adds or removes a
-res_high_po segment in parallel with the listen R2 legs, which carry current
-in both ranges, and moves the common mode by about 23 mV in transmit and
-29 mV in listen at tt. The two ranges need their own codes, because their
-common-mode currents come from different devices. The best code is found in
-steady oscillation, because the nmos and pmos cascodes shift their average
-currents differently once they swing into triode.
-
-The range of 7.5 steps on either side of code 8 covers the corners and
-2.5 to 3.5 sigma of mismatch, not four (runs.rst, section 8).
-
-3.4 Power-down
-~~~~~~~~~~~~~~
-
-With en low every current path is open. The gate bias lines are parked in
-their diodes' strong direction behind series switches, and two long pfet
-diodes keep the centre tap near half the supply, so the tank and the
-coupling capacitors need not move at the enable edge.
-
-4. Electrical characteristics
+5. Electrical characteristics
 -----------------------------
 
-The figures below are from the CI run of commit c1e87f2 on a clean clone,
-with the transconductor and the bank extracted and the other blocks at
-schematic level; README.md gives every row at every corner. Typical is tt,
-1.80 V, 27 C, from the sign-off run where it has that point and otherwise
-from ``make typical`` on the same circuit; worst is the worst over the four
-corners (tt, slow_cold, slow_hot, fast_hot), the supplies of 1.62 and
-1.98 V where the row names them, and the mismatch samples. The limit is the
-specification's, and st. marks a stretch row. Supply current is that of the
-vdd pin and excludes iref.
+The figures below are from the CI run of commit cebe300 on a clean clone
+(``.ci/run``, which ended ``SIGNOFF PASS`` on every configuration), and the
+typical column, where that run has no tt point at 1.80 V, from ``make
+typical`` on the same commit. The table is printed by ``python3 -m
+lasquen.results datasheet`` from those runs' values.csv files. Min and max
+are the least and greatest figure over the four corners, the supplies of
+1.62 and 1.98 V where the row names them, and the mismatch samples. Typical
+is tt, 1.80 V and 27 C. The limit is the specification's, and st. marks a
+stretch row. The last column says what the figure was simulated on:
+extracted means the transconductor and the bank as extracted layouts with
+the other blocks at schematic level. Supply current is that of the vdd
+pin in steady oscillation and excludes iref. README.md gives every row at
+every corner.
 
-========================================  =========  ==========================  ==============  ========
-parameter                                 typical    worst, where                limit           status
-========================================  =========  ==========================  ==============  ========
-t90 from enable, transmit (ns)            16.5       21.8, slow_hot, 1.62        <= 100          met
-t90 from enable, listen (ns)              23.1       33.2, fast_hot, 1.62        <= 100          met
-t90, enable 5 us after supply ramp (ns)   16.5       21.7, slow_hot              <= 100          met
-t90 after one clock off (ns)              16.6       21.6, slow_hot              <= 100          met
-tank swing, transmit (mV pp)              1094       762, slow_cold, 1.62        >= 600          met
-tank swing, listen (mV pp)                678        470, slow_cold, 1.62        >= 250          met
-envelope ripple, transmit (%)             0.199      0.759, slow_cold, 1.62      <= 5            met
-envelope ripple, listen (%)               0.21       0.44, fast_hot, 1.62        <= 5            met
-buffer output swing (% vdd)               105        102, slow_cold, 1.62        >= 90           met
-opened-loop gain, transmit                2.3        2.04, fast_hot, 1.62        >= 2.0          met
-opened-loop gain, listen                  1.67       1.51, fast_hot, 1.62        >= 1.5          met
-band margin at the code (MHz)             20.8 (1)   28.1, fast_hot, 1.98        >= 0            met
-bank step at the band (MHz)               26.9       37.2, slow_cold, 1.98       <= 40           met
-supply pushing (MHz/V)                    43.5       64.6, fast_hot              <= 80           met
-tank common mode, trimmed (mV)            4.38       35.2, fast_hot, 1.98        <= 60           met
-same, mismatch samples (mV)               4.38       27.7, tt s3                 <= 60           met
-supply current, transmit (mA)             7.85       7.85, tt                    <= 8.0          met
-supply current, listen (mA)               4.43       4.43, tt                    <= 4.5          met
-phase noise at 1 MHz, Leeson (dBc/Hz)     -116       -114, slow_cold             <= -110 st.     met
-power-down current (uA)                   (2)        2.48, fast_hot temp=85      <= 1 st.        missed
-========================================  =========  ==========================  ==============  ========
+=====================  ==========  =======  =======  ======  ===========  =======================
+row                    unit        min      typical  max     limit        simulated on
+=====================  ==========  =======  =======  ======  ===========  =======================
+function_typical       % of vdd    104.8    104.8    104.8   >= 90        extracted
+function_tx            % of vdd    102.4    104.8    105.2   >= 90        extracted
+startup_tx             ns          16.43    16.52    21.84   <= 100       extracted
+startup_listen         ns          18.9     23.12    33.21   <= 100       extracted
+swing_tx               mV pp diff  762.3    1094     1313    >= 600       extracted
+swing_listen           mV pp diff  469.6    678.1    869.2   >= 250       extracted
+envelope_tx            %           0.08947  0.1994   0.7588  <= 5         extracted
+envelope_listen        %           0.1517   0.2098   0.44    <= 5         extracted
+loop_gain_tx                       2.042    2.296    2.508   >= 2         extracted
+loop_gain_listen                   1.507    1.675    1.846   >= 1.5       extracted
+band                   MHz         28.08    20.8     41.72   >= 0         extracted
+band_step              MHz         24.29    26.93    37.2    <= 40        extracted
+band_model             MHz         25.49    41.29    41.29   >= 0         model
+band_step_model        MHz         33.82    36.66    39.45   <= 40        model
+tank_cm                mV          6.685    4.383    35.17   <= 60        extracted
+tank_cm_mismatch       mV          5.636    4.383    27.7    <= 60        extracted
+pushing                MHz/V       26.12    43.46    64.63   <= 80        extracted
+supply_current_tx      mA          7.849    7.849    7.849   <= 8         extracted
+supply_current_listen  mA          4.431    4.431    4.431   <= 4.5       extracted
+model_agreement        %           0.3089   0.3089   0.5386  <= 1         model against extracted
+phase_noise_tx         dBc/Hz      -116.8   -116.2   -114    <= -110 st.  extracted
+powerdown_current      uA          0.03334           2.477   <= 1 st.     extracted
+logic_bench                        0        0        0       <= 0         RTL and model
+logic_reset                        0        0        0       <= 0         RTL
+flow_setup_slow        ns          15.94    15.94    15.94   >= 0         routed netlist
+flow_hold_slow         ns          0.5005   0.5005   0.5005  >= 0         routed netlist
+flow_setup_fast        ns          17.68    17.68    17.68   >= 0         routed netlist
+flow_hold_fast         ns          0.2078   0.2078   0.2078  >= 0         routed netlist
+flow_route                         0        0        0       <= 0         routed netlist
+oscillation_tx                     2.129    2.296    2.303   >= 1         extracted
+oscillation_listen                 1.554    1.675    1.692   >= 1         extracted
+startup_after_supply   ns          16.46    16.46    21.7    <= 100       extracted
+startup_reenable       ns          16.36    16.57    21.56   <= 100       extracted
+startup_ctrl_tx        ns          16.4     16.4     21.76   <= 100       extracted
+ready_after_start      ns          103.2    108.6    108.6   >= 0         extracted
+=====================  ==========  =======  =======  ======  ===========  =======================
 
-(1) The band row is judged at 1.62 and 1.98 V, where its worst margin is
-28.1 MHz; at tt and 1.80 V the operating code leaves 20.8 MHz.
-(2) The row is judged at 85 C alone, and no run at 27 C was made.
+The rows are those of the specification and of the project's own checks,
+named as in signoff/lasquen.toml. Every row is met at every point except
+the power-down stretch row, missed at fast_hot and 85 C (2.48 uA against
+1 uA), which stands in signoff/pending and gates nothing. The typical band
+margin (20.8 MHz) lies below the least figure because the band row is
+judged at 1.62 and 1.98 V only. At tt the operating code leaves 20.8 MHz at
+1.80 V. The typical power-down current was not run, because the row is
+judged at 85 C alone.
 
-Every row is met at every point except the power-down stretch row, missed
-at fast_hot and 85 C, which stands in signoff/pending.
+6. Choosing the code and trimming DR
+------------------------------------
 
-5. Circuit
-----------
+Each step of the bank code lowers the transmit frequency by 19 to 40 MHz,
+more at the low codes than at the high ones (model, CI run of cebe300).
+The operating code is the one whose transmit frequency lies nearest the
+band centre, 2.44175 GHz, and it moves with the process and the
+temperature. It is 6 at tt, 3 at slow_cold and slow_hot, and 10 at
+fast_hot, each at its own supply, in the same run. Every bench finds it by
+an .ac search on the opened loop, and a product would find it once with the
+frequency-locked loop that is planned around the bank. In the model at tt
+the listen range runs 16 to 19 MHz above transmit at the same code. The model's frequency
+against code at each corner is shown below, with the transistor
+frequencies at the codes that bracket the band.
+
+.. image:: plots/band_codes.png
+   :width: 90%
+
+DR sets the tank common mode. The cascode gates come from a 1/10 replica of
+the folding legs, which nulls the systematic common-mode current by design,
+and DR trims the rest. Each step of DR adds or removes a res_high_po segment
+in parallel with the listen R2 legs, which carry current in both ranges,
+and moves the common mode by about 23 mV in transmit and 29 mV in listen at
+tt. The best code of each range
+is found in steady oscillation by reading the centre tap against half the
+supply, because the nmos and pmos cascodes shift their average currents
+differently once they swing into triode. The trim bench does this by an
+.op search and a transient confirmation in each range, and lasquen_ctrl
+holds both codes. The range of 7.5 steps on either side of code 8 covers the
+corners and 2.5 to 3.5 sigma of mismatch, not four (doc/runs.rst,
+section 8).
+
+7. Circuit and layout
+---------------------
+
 
 The blocks are listed below. Each is one SPICE subcircuit in spice/, with
 the reason for each size beside the device.
@@ -197,7 +311,52 @@ lasquen_bank    60.5 x 222.0 um     ``signoff run signoff/lasquen_bank.toml``
 .. image:: plots/lasquen_bank.png
    :width: 15%
 
-6. Verification
+8. Behavioural model
+--------------------
+
+model/lasquen_osc.va is a continuous-time Verilog-A model that OpenVAF
+compiles (``make model``). Its transconductance is
+i = Imax tanh(Gm v_lag / Imax), where v_lag follows the tank voltage
+through a first-order lag of time constant tau that carries the
+transconductor's excess phase. The model adds the transconductor's own
+capacitance and loss (c_load, g_load, buffer input included), the bank's
+capacitance and loss at every code with the fixed capacitor, and the
+centre-tap resistance. Each range has its own Gm, tau, Imax, c_load and
+g_load, and the bank code and range pins blend their tables smoothly. The
+coil is the same lumped subcircuit as in the transistor benches.
+
+Every parameter comes from block runs at the corner being modelled, which
+benches/model.py makes and fits each time it runs. The five transconductor
+parameters of a range are fitted together to the differential admittance of
+lasquen_gm with lasquen_bias and lasquen_buf, with the sense and output
+ports tied as in the macro, from an .ac run and the fundamentals of .tran
+runs at 0.2, 0.4, 0.6 and 0.8 V peak, all at 2.44 GHz. A tau fitted to the
+small-signal phase alone left the model 1.5% low in frequency at tt,
+because the transconductor's capacitance falls by about 200 fF as the swing
+grows; the joint fit follows it within 4 fF over the amplitudes. The
+bank's capacitance and loss come from an .ac run of lasquen_bank at each
+code, and the centre-tap resistance from a .dc current sweep into
+lasquen_ctap. The model card of each run, with the run behind each value, is
+kept in its folder as lasquen_fit.model. The parameters fitted at tt in the CI run of
+cebe300 are listed below.
+
+==============  ===========  ===========  ========================
+parameter       transmit     listen       meaning
+==============  ===========  ===========  ========================
+gm              11.10 mS     7.55 mS      small-signal Gm
+tau             48.2 ps      47.4 ps      excess-phase lag
+imax            1.661 mA     1.123 mA     tanh limit
+c_load          610.9 fF     589.6 fF     block capacitance
+g_load          22.3 uS      43.4 uS      block loss
+==============  ===========  ===========  ========================
+
+The bank gives 695 fF and 22 uS at code 0, 980 fF and 111 uS at code 8 and
+1216 fF and 177 uS at code 15, and the centre tap 1.00 kOhm. The agreement
+with the transistors at the operating code is 0.31% at tt and at most
+0.54% (slow_cold) over the corners, within the specification's 1%
+(doc/runs.rst, section 15).
+
+9. Verification
 ---------------
 
 Every bench starts from the settled power-down state, drives the digital
@@ -234,31 +393,77 @@ trim              tank common mode at the best DR code in each range, judged
 noise             phase noise at 1 MHz, a Leeson estimate from the tank Q and
                   a noise factor from .noise on the opened loop
 powerdown         supply current with en low
+model             the model's frequency against the transistor oscillator's
+                  at the operating code, from block runs and a fit
+model_sweep       the model's frequency at all sixteen codes, band margin and
+                  largest step
+logic             the reset test in Icarus, and the self-checking bench in
+                  which lasquen_ctrl drives the model through d_cosim
+flow              setup and hold slack at the slow and fast corners with a
+                  5% derate, and routing violations, of lasquen_ctrl through
+                  the stock OpenROAD flow on sky130hd
 ================  =============================================================
+
+The logic bench runs one sequence: enable in transmit at code 5, a change
+to listen, a change to code 11, a change back to transmit and power-down.
+It counts a failure for every ready edge that is not exactly four clocks
+after the edge that raised en or changed tx, for ready rising while the
+envelope is more than 10% from its final value, for every pin that does not
+carry its request, and for every phase whose frequency or swing differs
+from the model run alone at that code and range (0.2% and 3%). The planted
+logic fault, ready three clocks after the edge, gives three failures.
+
+Four faults are planted in copies of the project by the sign-off's fault
+check and must each fail their row: the pairs wired to their own tank
+nodes (swing_tx), the bank's MSB built of four units in both its schematic
+and its layout (band_step_model, through the model), the nmos pair's
+coupling capacitors crossed in the layout (LVS of lasquen_gm), and the
+ready count one clock short (logic_bench).
 
 ngspice has no periodic noise analysis, so the phase-noise figure is an
 estimate and not a simulation of the running oscillator.
 
-The start-up transient at the typical corner is shown below
-(``make sim``, transconductor and bank extracted).
+The start-up in both ranges at tt and 1.80 V is shown below, from the CI
+run of cebe300 (``make plots``).
 
-.. image:: plots/startup_tx_tt.png
+.. image:: plots/startup_tt.png
+   :width: 80%
 
-7. Open items
--------------
+The opened-loop gain and phase at tt and 1.80 V are shown below, from the
+same run. The oscillation sits at the zero-phase frequency, below the peak
+of the gain because of the transconductor's excess phase.
 
-signoff/pending lists every row that is not met and every part that is not
-built yet. The DR range covers the corners but not four sigma of mismatch
-(runs.rst, section 8). The tank's MOS capacitors against supply pushing are
-simulated without channel resistance, which the kit's model does not give
-them; a channel Q near 40 would cost about 2% of the tank's Q, more than the
-0.5% by which the listen loop gain at fast_hot and 1.62 V clears its limit
-(runs.rst, section 12). The power-down stretch row is missed at fast_hot,
-85 C. The Verilog-A model, the control logic and their planted faults are
-not built yet.
+.. image:: plots/loopgain_tt.png
+   :width: 80%
 
-The coil model has no temperature coefficient, and every hot figure assumes
-a coil at 27 C. With a winding coefficient of 3.3e-3 per K, the listen loop
-gain at fast_hot and 1.62 V falls from 1.59 to 1.40 on the schematic
-transconductor, and the oscillator still starts in 26.7 ns (runs.rst,
-section 9).
+The phase-noise estimate at tt is shown below. It is Leeson's relation with
+the tank Q and a noise factor from .noise on the opened loop, not a
+simulation of the running oscillator.
+
+.. image:: plots/noise_tt.png
+   :width: 70%
+
+10. Open items
+--------------
+
+signoff/pending lists every row that is not met. Two items stand there.
+The power-down current is 2.48 uA at fast_hot and 85 C against the stretch
+row's 1 uA, and its leakage has not been broken down by device. The DR
+range covers the corners but only 2.5 to 3.5 sigma of mismatch, not four
+(doc/runs.rst, section 8); a fifth DR bit or a common-mode loop would be
+needed.
+
+The tank's MOS capacitors against supply pushing are simulated without
+channel resistance, which the kit's model does not give them. A channel Q
+near 40 would cost about 2% of the tank's Q, more than the 0.5% by which
+the listen loop gain at fast_hot and 1.62 V clears its limit
+(doc/runs.rst, section 12). With a winding temperature coefficient of
+3.3e-3 per K the listen loop gain at fast_hot and 1.62 V falls from 1.59 to
+1.40 on the schematic transconductor, and the oscillator still starts in
+26.7 ns (doc/runs.rst, section 9).
+
+The kit has no Liberty view above 1.95 V, so the flow's fast corner is
+ff_n40C_1v95 and the last 30 mV of the supply are left to the 5% derate.
+Both corners are timed on the platform's one set of extraction rules. The
+model's largest code step at slow_cold, 39.45 MHz, lies within 0.55 MHz of
+the specification's 40 MHz.
