@@ -10,6 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lasquen.band import band_figures, pushing_mhz_per_v, tank_frequency_mhz
+from lasquen.figures import print_figures
 
 
 def pushing(folder):
@@ -30,12 +31,10 @@ def main(argv):
         return 2
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = pushing(folder) if argv[1] == "pushing" else band(folder)
+        print_figures(pushing(folder) if argv[1] == "pushing" else band(folder))
     except (OSError, ValueError) as error:
         print(f"freq_post: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lasquen import model, modelrun, sequence
+from lasquen.figures import print_figures
 from lasquen.logic import LogicError, reset_unknowns
 from lasquen.measure import MeasurementError
 from lasquen.waveform import read_wrdata
@@ -137,7 +138,7 @@ def cosim_deck(card, image):
     kick = edge(EN_ON) + 1e-9
     return (".include spice/lasquen_coil.spice\n"
             + card +
-            "vdd vdd 0 {vdd}\n"
+            ".include benches/pins.inc\n"
             + requests + "\n"
             ".model ctrl_in  adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p\n"
             ".model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p\n"
@@ -151,9 +152,7 @@ def cosim_deck(card, image):
             "+ [en_d tx_d code3_d code2_d code1_d code0_d dr3_d dr2_d dr1_d dr0_d ready_d] ctrl\n"
             "abridgeout [en_d tx_d code3_d code2_d code1_d code0_d dr3_d dr2_d dr1_d dr0_d ready_d]\n"
             "+ [enp txp c3p c2p c1p c0p dr3p dr2p dr1p dr0p ready] ctrl_out\n"
-            "ren enp en 500\nrtx txp tx 500\n"
-            + "".join(f"rc{bit} c{bit}p code{bit} 500\nrd{bit} dr{bit}p dr{bit} 500\n" for bit in range(4))
-            + f"nosc   vdd 0 en tx code0 code1 code2 code3 tankp tankn ctap {modelrun.CARD}\n"
+            f"nosc   vdd 0 en tx code0 code1 code2 code3 tankp tankn ctap {modelrun.CARD}\n"
             "xcoil  coilp coiln ctcoil lasquen_coil\n"
             "vct    ctcoil ctap 0\n"
             f"vkick  kickgate 0 pwl(0 0 {kick:.6g} 0 {kick + 10e-12:.6g} 1)\n"
@@ -215,14 +214,13 @@ def main(arguments):
     figures = []
     for part in PARTS:
         figures += part()
-    for name, value in figures:
-        print(f"{name} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
     except (BenchError, LogicError, OSError, modelrun.RunError, model.ModelError,
-            sequence.SequenceError, MeasurementError) as error:
+            sequence.SequenceError, MeasurementError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)

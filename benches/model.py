@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from lasquen import model, modelrun
 from lasquen.band import band_figures
+from lasquen.figures import print_figures
 
 
 def agreement(folder, env):
@@ -38,12 +39,10 @@ def main(argv):
         return 2
     try:
         env = modelrun.environment()
-        figures = benches[argv[1]](pathlib.Path(env["SIGNOFF_DIR"]), env)
+        print_figures(benches[argv[1]](pathlib.Path(env["SIGNOFF_DIR"]), env))
     except (modelrun.RunError, model.ModelError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -21,6 +21,7 @@ ictap 0 ctap dc 0
 .control
 
 * centre tap Thevenin resistance
+save v(ctap)
 dc ictap -10u 10u 20u
 wrdata ctap_dc.txt v(ctap)
 destroy $curplot
@@ -29,6 +30,7 @@ destroy $curplot
 set code = 0
 while $code < 16
   alter vcode = $code
+  save i(vbp) i(vbn)
   ac lin 26 2.2g 2.7g
   let ybank = -(i(vbp) - i(vbn)) / 2
   wrdata bank_{$code}.txt real(ybank) imag(ybank)

@@ -35,6 +35,7 @@ vsp   sensep ctap dc 0 ac 0.5
 vsn   sensen ctap dc 0 ac 0.5 180
 
 .control
+save i(vop) i(von) i(vsp) i(vsn)
 set pass = 0
 foreach range tx listen
   if $pass > 0
@@ -57,7 +58,6 @@ foreach range tx listen
     let half = -$amplitude / 2
     alter @von[sin] = [ 0 $&half 2.44g ]
     alter @vsn[sin] = [ 0 $&half 2.44g ]
-    save i(vop) i(von) i(vsp) i(vsn)
     tran 1p 4.1n 2.4n 1p
     let icore = -(i(vop) + i(vsp) - i(von) - i(vsn)) / 2
     wrdata gm_large_{$range}_{$amplitude}.txt icore

@@ -3,9 +3,9 @@
 # ============================================================================
 
 import argparse
-import math
 import sys
 
+from lasquen.figures import print_figures
 from lasquen.leeson import leeson
 from lasquen.measure import (frequency, out_swing_pct, ripple_pct, rising_edge, start_up,
                              swing_pp, window_pp)
@@ -113,18 +113,11 @@ def _parser():
 def main(argv=None):
     arguments = _parser().parse_args(argv)
 
-    # print nothing unless every figure is good
     try:
-        figures = arguments.run(arguments)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise ValueError(f"{name} is not finite")
+        print_figures(arguments.run(arguments))
     except (ValueError, OSError) as error:
         print(f"lasquen: {arguments.command}: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -30,6 +30,14 @@ STEP = 2e-12
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def assert_fails(code, capsys, message):
+    """A command that failed with message on stderr and printed no figure."""
+    output = capsys.readouterr()
+    assert code != 0
+    assert output.out == ""
+    assert message in output.err
+
+
 def timebase(stop, step=STEP):
     return np.arange(0, stop, step)
 
@@ -384,10 +392,7 @@ def test_cli_garbled_file(tmp_path, capsys, text):
     path.write_text(text)
     code = cli.main(["startup", str(path), "--vectors", VECTORS,
                      "--t-enable", "10e-9", "--vdd", "1.8"])
-    output = capsys.readouterr()
-    assert code != 0
-    assert output.out == ""
-    assert "lasquen" in output.err
+    assert_fails(code, capsys, "lasquen")
 
 
 def test_cli_module_missing_file(tmp_path):
@@ -499,10 +504,7 @@ def test_cli_edges_need_their_vectors(tmp_path, capsys):
     write_startup(path)
     code = cli.main(["startup", str(path), "--vectors", VECTORS,
                      "--enable", "en", "--vdd", "1.8"])
-    output = capsys.readouterr()
-    assert code != 0
-    assert output.out == ""
-    assert "lacks en" in output.err
+    assert_fails(code, capsys, "lacks en")
 
 
 def test_cli_edges_need_vdd(tmp_path, capsys):
@@ -512,10 +514,7 @@ def test_cli_edges_need_vdd(tmp_path, capsys):
     np.savetxt(path, np.delete(table, [6, 7, 8, 9], axis=1), fmt="%.9e")
     code = cli.main(["startup", str(path), "--vectors", "time,vp,vn,vdd,en,ready",
                      "--enable", "en", "--ready", "ready"])
-    output = capsys.readouterr()
-    assert code != 0
-    assert output.out == ""
-    assert "--vdd" in output.err
+    assert_fails(code, capsys, "--vdd")
 
 
 def test_cli_enable_edge_given_once(tmp_path):
@@ -532,10 +531,7 @@ def test_cli_en_that_never_rises_prints_nothing(tmp_path, capsys):
     table[:, 11] = 0.0
     np.savetxt(path, table, fmt="%.9e")
     code = run_ctrl_cli(path)
-    output = capsys.readouterr()
-    assert code != 0
-    assert output.out == ""
-    assert "no rise" in output.err
+    assert_fails(code, capsys, "no rise")
 
 
 def test_cli_dead_tank_gives_no_margin(tmp_path, capsys):

@@ -147,7 +147,9 @@ The CI run of commit cebe300 on a clean clone, with an empty HOME, took
 15.5 minutes (930 s) on the machine's 8 cores, within the aim of 30
 minutes. Of that, the OpenROAD flow of lasquen_ctrl took 56 s, and the fault
 check, which reruns each fault's row in a copy, 128 s for
-signoff/lasquen.toml. The CI run of c1e87f2, before the model, the logic
+signoff/lasquen.toml. The run of 5da755d, which changed only documents and
+the labels of the results table, took 16.2 minutes (970 s) and gave the
+same figure in every corner cell. The CI run of c1e87f2, before the model, the logic
 and the flow were built, took 12.3 minutes.
 
 The oscillator's benches simulate the extracted transconductor and bank
