@@ -249,7 +249,7 @@ run; section numbers refer to runs.rst.
      - None in the circuit. The datasheet says the outputs are valid once
        the tank has started.
      - startup_tx at tt, 1.80 V: both outputs high from 10.1 to about
-       21 ns, toggling from about 23 ns (datasheet, section 3.1).
+       21 ns, toggling from about 23 ns (datasheet, section 4).
    * - F13
      - lasquen_ctrl leaves reset at code 8 and loads the code request on
        every edge, so a code on the same edge as en reaches the bank while

@@ -516,7 +516,9 @@ one instead of zero. It was applied with ``git apply`` to a copy, where the
 changed design compiled in Icarus and synthesised in Yosys. In a scratch
 testbench, not kept, ready then rose on the third edge after the edge that
 raised en, and on the third after a change of tx, against the fourth for
-the committed design. Its [[fault]] entry waits for the self-checking bench.
+the committed design. Its [[fault]] entry fails logic_bench, where the
+count of four clocks fails at each of the three edges that restart it
+(caught in the CI runs of cebe300 and later).
 
 14. Start-up under the control logic
 ------------------------------------
