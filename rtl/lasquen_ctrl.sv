@@ -26,9 +26,9 @@ module lasquen_ctrl #(
     logic [COUNT_BITS-1:0] count;
     logic                  restart;
 
-    // The count restarts on the edge that raises en or changes tx, and ready
-    // follows on the READY_CLOCKS-th edge after it.
-    assign restart = !en_req || !en || (tx_req != tx);
+    // The count restarts on the edge that raises en or changes tx or code,
+    // and ready follows on the READY_CLOCKS-th edge after the last of them.
+    assign restart = !en_req || !en || (tx_req != tx) || (code_req != code);
 
     // ------------------------------------------------------------------------
     // Requests
