@@ -4,8 +4,13 @@
 
 import re
 
-CHECK = re.compile(r"^reset_check (reset|run) (\d+) unknown (\d+)$")
-DONE = re.compile(r"^reset_done checks (\d+) unknown (\d+)$")
+CHECK = re.compile(r"^reset_check (reset|run|again) (\d+) unknown (\d+)(?: wrong (\d+))?$")
+DONE = re.compile(r"^reset_done checks (\d+) unknown (\d+) wrong (\d+)$")
+
+# Phases in the order the test prints them. The run phase only looks for
+# unknown bits; both reset phases also compare every bit with its reset value.
+PHASES = ("reset", "run", "again")
+VALUED = ("reset", "again")
 
 
 class LogicError(ValueError):
@@ -17,14 +22,15 @@ class LogicError(ValueError):
 # ----------------------------------------------------------------------------
 
 def reset_unknowns(text):
-    """Unknown output bits over every check of rtl/lasquen_ctrl_reset_tb.sv.
+    """Output bits that are unknown, or off their reset value while in reset,
+    summed over every check of rtl/lasquen_ctrl_reset_tb.sv.
 
-    Each phase must count its checks from 0 without a gap, both phases must
-    be present, and the closing line must repeat the totals. Any other line
-    is refused.
+    Each phase must count its checks from 0 without a gap, every phase must
+    be present and in order, and the closing line must repeat the totals.
+    Any other line is refused.
     """
-    next_index = {"reset": 0, "run": 0}
-    unknown = 0
+    next_index = dict.fromkeys(PHASES, 0)
+    unknown = wrong = 0
     done = None
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -35,17 +41,22 @@ def reset_unknowns(text):
         check = CHECK.match(line)
         if check:
             phase, index, count = check.group(1), int(check.group(2)), int(check.group(3))
+            if (check.group(4) is None) == (phase in VALUED):
+                raise LogicError(f"line {number}: a {phase} check "
+                                 f"{'without' if phase in VALUED else 'with'} a wrong count")
             if index != next_index[phase]:
                 raise LogicError(f"line {number}: {phase} check {index}, "
                                  f"expected {next_index[phase]}")
-            if phase == "reset" and next_index["run"]:
-                raise LogicError(f"line {number}: reset check after the release")
+            later = PHASES[PHASES.index(phase) + 1:]
+            if any(next_index[other] for other in later):
+                raise LogicError(f"line {number}: {phase} check after the {later[0]} phase")
             next_index[phase] += 1
             unknown += count
+            wrong += int(check.group(4) or 0)
             continue
         closing = DONE.match(line)
         if closing:
-            done = int(closing.group(1)), int(closing.group(2))
+            done = tuple(int(value) for value in closing.groups())
             continue
         raise LogicError(f"line {number} is not a reset test line: {line!r}")
 
@@ -54,7 +65,8 @@ def reset_unknowns(text):
     for phase, count in next_index.items():
         if not count:
             raise LogicError(f"the reset test printed no {phase} check")
-    if done != (sum(next_index.values()), unknown):
-        raise LogicError(f"closing line gives {done[0]} checks and {done[1]} unknown, "
-                         f"the lines {sum(next_index.values())} and {unknown}")
-    return unknown
+    checks = sum(next_index.values())
+    if done != (checks, unknown, wrong):
+        raise LogicError(f"closing line gives {done[0]} checks, {done[1]} unknown and "
+                         f"{done[2]} wrong, the lines {checks}, {unknown} and {wrong}")
+    return unknown + wrong
