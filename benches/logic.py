@@ -35,23 +35,39 @@ class BenchError(Exception):
 # ----------------------------------------------------------------------------
 # Request schedule for the bench around the model
 # ----------------------------------------------------------------------------
-# The tag clock rises at 15.625 ns and every 31.25 ns after, and every
-# request changes half a period away from an edge. Codes and trims are chosen
-# so that no two differ only in bit order.
+# The tag clock rises at 15.625 ns and every 31.25 ns after. A request given
+# at clock k changes at k periods, half a period ahead of edge k, which
+# loads it. Codes and trims are chosen so that no two differ only in bit
+# order.
 PERIOD     = 31.25e-9
 FIRST_EDGE = PERIOD / 2
-RESET_END  = 20e-9
 CODE_A     = 5
 CODE_B     = 11
 DR_TX      = 13
 DR_LISTEN  = 4
+RESET_CODE = 8
+RESET_DR   = 8
+
+# en drops and returns inside the first count, tx changes inside the count
+# that follows, then a code change and a range change while enabled. The
+# reset falls and rises between edges 31 and 33, away from any edge.
 EN_ON      = 2
-TX_OFF     = 12
-CODE_SWAP  = 20
-TX_ON      = 28
-EN_OFF     = 36
-STOP       = 37.5 * PERIOD
+EN_DROP    = 4
+EN_BACK    = 5
+TX_OFF     = 7
+CODE_SWAP  = 16
+TX_ON      = 24
+RESET_ON   = 32
+RESET_OFF  = 33
+EN_OFF     = 41
+STOP       = 43.5 * PERIOD
+RESET_END  = 20e-9 / PERIOD
+EN_RISES   = (EN_ON, EN_BACK, RESET_OFF)
 COSIM_LIST = RTL / "lasquen_ctrl_cosim.f"
+
+# ngspice folds the deck to lower case, so the d_cosim image is named by a
+# lower-case file name alone, in the folder where ngspice runs.
+COSIM_IMAGE = "lasquen_ctrl_cosim.vvp"
 
 
 # ----------------------------------------------------------------------------
@@ -111,8 +127,10 @@ def _word(name, value):
 
 
 def compile_cosim(folder):
-    """The d_cosim image, built in the run's own folder from the RTL as it is."""
-    image = folder / "lasquen_ctrl_cosim.vvp"
+    """The d_cosim image, built from the RTL as it is into the folder where
+    ngspice will run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / COSIM_IMAGE
     command = [*ICARUS, "-c", str(COSIM_LIST), "-s", "lasquen_ctrl_cosim", "-o", str(image)]
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT,
                             stdin=subprocess.DEVNULL)
@@ -122,7 +140,9 @@ def compile_cosim(folder):
     return image
 
 
-def cosim_deck(card, image):
+def logic_netlist():
+    """Requests, bridges and lasquen_ctrl in d_cosim, driving enp to dr3p and
+    ready. The deck must run in the folder of the image."""
     high = "{vdd}"
     code_bits = []
     for bit in range(4):
@@ -131,18 +151,16 @@ def cosim_deck(card, image):
                          + _steps(f"{{vdd*{first}}}", [(CODE_SWAP, f"{{vdd*{second}}}")]))
     requests = "\n".join([
         "vclk     clk    0 pulse(0 {vdd} 15.575n 100p 100p 15.525n 31.25n)",
-        "vrst     rst_n  0 " + _steps("0", [(RESET_END / PERIOD, high)]),
-        "venreq   en_req 0 " + _steps("0", [(EN_ON, high), (EN_OFF, "0")]),
+        "vrst     rst_n  0 " + _steps("0", [(RESET_END, high), (RESET_ON, "0"),
+                                           (RESET_OFF, high)]),
+        "venreq   en_req 0 " + _steps("0", [(EN_ON, high), (EN_DROP, "0"), (EN_BACK, high),
+                                           (EN_OFF, "0")]),
         "vtxreq   tx_req 0 " + _steps(high, [(TX_OFF, "0"), (TX_ON, high)]),
         *code_bits, *_word("drtx", DR_TX), *_word("drlisten", DR_LISTEN)])
-    kick = edge(EN_ON) + 1e-9
-    return (".include spice/lasquen_coil.spice\n"
-            + card +
-            ".include benches/pins.inc\n"
-            + requests + "\n"
+    return (requests + "\n"
             ".model ctrl_in  adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p\n"
             ".model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p\n"
-            f".model ctrl     d_cosim simulation=\"ivlng\" sim_args=[\"{image}\"] delay=1p\n"
+            f".model ctrl     d_cosim simulation=\"ivlng\" sim_args=[\"{COSIM_IMAGE}\"] delay=1p\n"
             "abridgein [clk rst_n en_req tx_req code_req3 code_req2 code_req1 code_req0\n"
             "+ drtx3 drtx2 drtx1 drtx0 drlisten3 drlisten2 drlisten1 drlisten0]\n"
             "+ [clk_d rst_n_d en_req_d tx_req_d code3_req_d code2_req_d code1_req_d code0_req_d\n"
@@ -151,11 +169,29 @@ def cosim_deck(card, image):
             "+ drtx3_d drtx2_d drtx1_d drtx0_d drlisten3_d drlisten2_d drlisten1_d drlisten0_d]\n"
             "+ [en_d tx_d code3_d code2_d code1_d code0_d dr3_d dr2_d dr1_d dr0_d ready_d] ctrl\n"
             "abridgeout [en_d tx_d code3_d code2_d code1_d code0_d dr3_d dr2_d dr1_d dr0_d ready_d]\n"
-            "+ [enp txp c3p c2p c1p c0p dr3p dr2p dr1p dr0p ready] ctrl_out\n"
+            "+ [enp txp c3p c2p c1p c0p dr3p dr2p dr1p dr0p ready] ctrl_out\n")
+
+
+def _kick():
+    """A 0.5 mV step across the tank 1 ns after every edge that raises en, so
+    each start grows from the same seed."""
+    points, level = ["0 0"], 0
+    for clock in EN_RISES:
+        at = edge(clock) + 1e-9
+        points.append(f"{at:.6g} {level} {at + 10e-12:.6g} {1 - level}")
+        level = 1 - level
+    return "pwl(" + " ".join(points) + ")"
+
+
+def cosim_deck(card):
+    return (".include spice/lasquen_coil.spice\n"
+            + card +
+            ".include benches/pins.inc\n"
+            + logic_netlist() +
             f"nosc   vdd 0 en tx code0 code1 code2 code3 tankp tankn ctap {modelrun.CARD}\n"
             "xcoil  coilp coiln ctcoil lasquen_coil\n"
             "vct    ctcoil ctap 0\n"
-            f"vkick  kickgate 0 pwl(0 0 {kick:.6g} 0 {kick + 10e-12:.6g} 1)\n"
+            f"vkick  kickgate 0 {_kick()}\n"
             "bkickp tankp coilp v = 0.5m * v(kickgate)\n"
             "bkickn coiln tankn v = 0.5m * v(kickgate)\n"
             ".control\n"
@@ -172,27 +208,36 @@ def cosim_deck(card, image):
             ".endc\n")
 
 
+def phases():
+    """Stretches of the run with their pins, quiet ones with en low."""
+    Phase = sequence.Phase
+    return [
+        Phase(RESET_END * PERIOD, edge(EN_ON), True, CODE_A, DR_TX, enabled=False),
+        Phase(edge(EN_DROP), edge(EN_BACK), True, CODE_A, DR_TX, enabled=False),
+        Phase(edge(TX_OFF), edge(CODE_SWAP), False, CODE_A, DR_LISTEN),
+        Phase(edge(CODE_SWAP), edge(TX_ON), False, CODE_B, DR_LISTEN),
+        Phase(edge(TX_ON), RESET_ON * PERIOD, True, CODE_B, DR_TX),
+        Phase(RESET_ON * PERIOD, edge(RESET_OFF), False, RESET_CODE, RESET_DR, enabled=False),
+        Phase(edge(RESET_OFF), edge(EN_OFF), True, CODE_B, DR_TX),
+        Phase(edge(EN_OFF), STOP, True, CODE_B, DR_TX, enabled=False),
+    ]
+
+
 def model_bench():
     env = modelrun.environment()
     folder = pathlib.Path(env["SIGNOFF_DIR"])
-    image = compile_cosim(folder)
+    compile_cosim(folder / "sequence")
     card = modelrun.fitted_card(folder, env)
-    points = [(CODE_A, True), (CODE_A, False), (CODE_B, False), (CODE_B, True)]
+    points = [(CODE_A, False), (CODE_B, False), (CODE_B, True)]
     reference = modelrun.model_oscillator(folder, env, card, points)
     modelrun.run_deck(folder / "sequence", "logic bench, lasquen_ctrl driving the model",
-                      f".include {env['SIGNOFF_HEADER']}\n" + cosim_deck(card, image),
+                      f".include {env['SIGNOFF_HEADER']}\n" + cosim_deck(card),
                       "logic model run done")
 
     names = ["tank", "en", "tx", "ready"] + [f"code{bit}" for bit in range(4)] \
         + [f"dr{bit}" for bit in range(4)]
     time, signals = read_wrdata(folder / "sequence" / "sequence.txt", names)
-    phases = [
-        sequence.Phase(edge(EN_ON), edge(TX_OFF), True, CODE_A, DR_TX),
-        sequence.Phase(edge(TX_OFF), edge(CODE_SWAP), False, CODE_A, DR_LISTEN),
-        sequence.Phase(edge(CODE_SWAP), edge(TX_ON), False, CODE_B, DR_LISTEN),
-        sequence.Phase(edge(TX_ON), edge(EN_OFF), True, CODE_B, DR_TX),
-    ]
-    failures = sequence.check(time, signals, phases, float(env["SIGNOFF_VDD"]), PERIOD,
+    failures = sequence.check(time, signals, phases(), float(env["SIGNOFF_VDD"]), PERIOD,
                               reference)
     for failure in failures:
         print(f"logic: {failure}", file=sys.stderr)
