@@ -37,9 +37,32 @@ set_input_delay -clock clk -min 0.0  $requests
 # ----------------------------------------------------------------------------
 # ready is captured by the tag's logic, which keeps 40% of the period
 # (12.5 ns) for its own decoding and set-up time. en, tx, code and dr set the
-# oscillator's bias, range, bank and trim and get the same budget. Every
-# output is loaded with 5 fF. A macro pin is driven through 500 Ohm, so the
-# cell sees only its wire and the near end of that resistor.
+# oscillator's bias, range, bank and trim and get the same budget.
 set_output_delay -clock clk -max 12.5 [all_outputs]
 set_output_delay -clock clk -min 0.0  [all_outputs]
-set_load 0.005 [all_outputs]
+
+# Each load is the gate capacitance that the pin drives inside the macro,
+# from the schematics in spice/, plus 20 fF of wire. ready drives four
+# gate inputs of the tag over the same wire. flow/pin_loads.py gives the
+# values and the reasons, and its --check fails when they drift apart.
+#
+#   port      gate fF   load fF
+#   en        35.6      55.6
+#   tx         9.2      29.2
+#   ready      -        29.3
+#   code[n]    4.9      24.9
+#   dr[0]      5.3      25.3
+#   dr[1]     10.6      30.6
+#   dr[2]     21.3      41.3
+#   dr[3]     42.5      62.5
+set_load 0.0556 [get_ports {en}]
+set_load 0.0292 [get_ports {tx}]
+set_load 0.0293 [get_ports {ready}]
+set_load 0.0249 [get_ports {code[0]}]
+set_load 0.0249 [get_ports {code[1]}]
+set_load 0.0249 [get_ports {code[2]}]
+set_load 0.0249 [get_ports {code[3]}]
+set_load 0.0253 [get_ports {dr[0]}]
+set_load 0.0306 [get_ports {dr[1]}]
+set_load 0.0413 [get_ports {dr[2]}]
+set_load 0.0625 [get_ports {dr[3]}]
