@@ -14,16 +14,19 @@ export SYNTH_HDL_FRONTEND = slang
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------
-# The macro runs from 1.62 to 1.98 V over -40 to 85 C. The slow corner is
-# the kit's ss view at 100 C and 1.60 V, which bounds that range. No ff view
-# exists above 1.95 V, so the fast corner is ff at -40 C and 1.95 V and the
-# last 30 mV is left to the 5% early derate of the SDC. Synthesis still maps
-# with the platform's tt view.
+# The macro runs from 1.62 to 1.98 V over -40 to 85 C. The flow repairs at
+# the kit's ss view at 100 C and 1.60 V and at ff at -40 C and 1.95 V. No ff
+# view exists above 1.95 V, so the last 30 mV is left to the 5% early derate
+# of the SDC. The ss view at -40 C and 1.60 V is slower still for many cells
+# (inv_1 by about 20%), so run.py also times the routed block at that view
+# and reports the worse of the two ss views as the slow figures. Synthesis
+# still maps with the platform's tt view.
 SC_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES     = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+SLOW_COLD_LIB_FILES       = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export HOLD_SLACK_MARGIN  = 0.1
 
 # ----------------------------------------------------------------------------

@@ -14,14 +14,24 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lasquen.flow import (FlowError, make_variables, read_report, route_violations,
-                          slack_figures)
+                          slack_figures, worst_slacks)
+
+sys.path.insert(0, str(ROOT / "flow"))
+import pin_loads  # noqa: E402
 
 WORK = ROOT / "build" / "flow"
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "lasquen_ctrl.sdc"
 TIMING = ROOT / "flow" / "timing.tcl"
 CORES = 2
-CORNERS = ("slow", "fast")
+
+# Timing sessions and the make variable of each one's Liberty file. The slow
+# figures are the worse of the two ss views at 1.60 V, because neither
+# bounds the other: the flow repairs at 100 C, and at -40 C many cells are
+# slower (inv_1 by about 20%).
+SESSIONS = {"slow_hot": "SLOW_LIB_FILES", "slow_cold": "SLOW_COLD_LIB_FILES",
+            "fast": "FAST_LIB_FILES"}
+REPORTED = {"slow": ("slow_hot", "slow_cold"), "fast": ("fast",)}
 
 
 def fail(message, log=None):
@@ -54,6 +64,12 @@ def main():
         if shutil.which(tool) is None:
             fail(f"{tool} is not on PATH")
 
+    # The SDC's output loads must match the macro's schematics as they are.
+    loads, _ = pin_loads.output_loads(pin_loads.macro_subcircuits())
+    differences = pin_loads.sdc_differences(SDC.read_text(), loads)
+    if differences:
+        fail("; ".join(differences) + ", see flow/pin_loads.py")
+
     # ------------------------------------------------------------------------
     # Synthesis to routed and filled layout
     # ------------------------------------------------------------------------
@@ -61,8 +77,7 @@ def main():
     WORK.mkdir(parents=True)
     flow_make("finish", log=WORK / "flow.log")
 
-    names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"] + [
-        f"{corner.upper()}_LIB_FILES" for corner in CORNERS]
+    names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", *SESSIONS.values()]
     variables = make_variables(
         flow_make(*[f"print-{name}" for name in names], log=WORK / "variables.log"), names)
     results = pathlib.Path(variables["RESULTS_DIR"])
@@ -70,26 +85,29 @@ def main():
     logs = pathlib.Path(variables["LOG_DIR"])
 
     # ------------------------------------------------------------------------
-    # Timing, one corner a session
+    # Timing, one Liberty view a session
     # ------------------------------------------------------------------------
     figures = {}
-    for corner in CORNERS:
-        libraries = variables[f"{corner.upper()}_LIB_FILES"].split()
+    for session, variable in SESSIONS.items():
+        libraries = variables[variable].split()
         if len(libraries) != 1:
-            fail(f"the {corner} corner has {len(libraries)} Liberty files, not one")
-        environment = dict(os.environ, FLOW_CORNER=corner, FLOW_LIB=libraries[0],
+            fail(f"{variable} holds {len(libraries)} Liberty files, not one")
+        environment = dict(os.environ, FLOW_CORNER=session, FLOW_LIB=libraries[0],
                            FLOW_ODB=str(results / "6_final.odb"),
                            FLOW_SPEF=str(results / "6_final.spef"), FLOW_SDC=str(SDC))
-        log = WORK / f"timing_{corner}.log"
+        log = WORK / f"timing_{session}.log"
         with log.open("w") as out:
             status = subprocess.run(
                 ["openroad", "-exit", "-no_init", "-no_splash", "-threads", str(CORES),
                  str(TIMING)], env=environment, stdout=out, stderr=subprocess.STDOUT,
                 stdin=subprocess.DEVNULL).returncode
         if status:
-            fail(f"timing at the {corner} corner exited {status}, see {log}", log)
-        names = [f"{check}_slack_{corner}_ns" for check in ("setup", "hold")]
+            fail(f"timing at {session} exited {status}, see {log}", log)
+        names = [f"{check}_slack_{session}_ns" for check in ("setup", "hold")]
         figures.update(slack_figures(read_report(log), names))
+        print(f"flow: {pathlib.Path(libraries[0]).name}: setup {figures[names[0]]:.4f} ns, "
+              f"hold {figures[names[1]]:.4f} ns", file=sys.stderr)
+    worst = worst_slacks(figures, REPORTED)
 
     # ------------------------------------------------------------------------
     # Routing violations
@@ -98,9 +116,9 @@ def main():
                                   read_report(logs / "5_2_route.json"))
 
     for check in ("setup", "hold"):
-        for corner in CORNERS:
+        for corner in REPORTED:
             name = f"{check}_slack_{corner}_ns"
-            print(f"{name} = {figures[name]:.4f}")
+            print(f"{name} = {worst[name]:.4f}")
     print(f"route_violations = {violations}")
     print(f"flow: {time.monotonic() - start:.0f} s wall time", file=sys.stderr)
 
@@ -108,5 +126,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (FlowError, OSError) as error:
+    except (FlowError, pin_loads.LoadError, OSError) as error:
         fail(str(error))

@@ -76,6 +76,26 @@ def slack_figures(text, names):
     return figures
 
 
+def worst_slacks(figures, groups):
+    """The least slack of each group of timing sessions, by check.
+
+    figures holds "{check}_slack_{session}_ns" and groups maps a reported
+    corner to its sessions. Gives "{check}_slack_{corner}_ns" for setup and
+    hold.
+    """
+    worst = {}
+    for corner, sessions in groups.items():
+        if not sessions:
+            raise FlowError(f"the {corner} corner has no timing session")
+        for check in ("setup", "hold"):
+            names = [f"{check}_slack_{session}_ns" for session in sessions]
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise FlowError(f"no figure {', '.join(missing)}")
+            worst[f"{check}_slack_{corner}_ns"] = min(figures[name] for name in names)
+    return worst
+
+
 # ----------------------------------------------------------------------------
 # Routing
 # ----------------------------------------------------------------------------
