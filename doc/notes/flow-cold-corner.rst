@@ -12,5 +12,5 @@ the worse of the two ss views as the slow figures. The flow still repairs
 at the hot ss view and at ff. With the output loads of
 doc/notes/flow-output-load.rst the cold view binds both checks: setup
 15.19 ns against 15.36 ns hot, hold 0.345 ns against 0.473 ns hot
-(``signoff sim signoff/lasquen.toml flow --corner tt``, routed block,
-before the commit of this note).
+(``signoff sim signoff/lasquen.toml flow --corner tt`` on commit 908d8e3,
+routed block with the flow's OpenRCX parasitics).

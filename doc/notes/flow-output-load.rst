@@ -17,4 +17,6 @@ that reaches a drain, a resistor or nothing is refused.
 The SDC now loads en with 55.6 fF, tx 29.2 fF, each code bit 24.9 fF,
 dr0 to dr3 25.3, 30.6, 41.3 and 62.5 fF, and ready 29.3 fF. flow/run.py
 stops if the SDC and the calculation differ by more than 0.5 fF. At the
-cold ss view the setup slack fell from 15.66 ns to 15.19 ns.
+cold ss view the setup slack went from 15.66 ns with 5 fF to 15.19 ns and
+hold from 0.379 ns to 0.345 ns (``signoff sim signoff/lasquen.toml flow``
+on commit 908d8e3, routed block).

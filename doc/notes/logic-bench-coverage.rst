@@ -22,4 +22,5 @@ The en mutant now gives 5 failures, among them "en is at 1.00 of the
 supply at 166.9 ns, not 0" and "the tank swings 1173.2 mV pp with en low
 from 155.6 to 171.9 ns". A reset code of 7 gives logic.unknown_outputs 32.
 Both are ``signoff sim signoff/lasquen.toml logic --corner tt`` in scratch
-copies, RTL driving the model fitted to the schematic blocks.
+copies of commit 908d8e3, RTL driving the model fitted at tt to the blocks
+(lasquen_gm and lasquen_bank extracted, the others schematic).

@@ -18,5 +18,6 @@ as it was (with a wrong reset code added in the same scratch copy), the
 bench gave 6 failures, among them "ready stays high over the change at
 515.68 ns" and "ready does not rise 4 clocks after the change at 515.68 ns".
 On the fixed design ready falls at 515.68 ns and rises at 640.68 ns. Both
-runs are ``signoff sim signoff/lasquen.toml logic --corner tt``, RTL
-driving the model fitted to the schematic blocks.
+runs are ``signoff sim signoff/lasquen.toml logic --corner tt`` with the
+bench of commit 908d8e3, RTL driving the model fitted at tt to the blocks
+(lasquen_gm and lasquen_bank extracted, the others schematic).
