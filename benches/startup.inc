@@ -10,7 +10,7 @@ save v(tankp) v(tankn) v(outp) v(outn) v(vdd) v(kickdiff) vdd#branch
 
 * kick at the onset of growth
 stop when time > 11n when v(kickdiff) > 0.3m
-tran $tm 160.003n 0 $tm
+tran $tm 560.003n 0 $tm
 let kickat = time[length(time) - 1]
 let kickend = kickat + 10p
 alter @vkick[pwl] = [ 0 0 $&kickat 0 $&kickend 1 ]

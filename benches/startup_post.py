@@ -28,7 +28,7 @@ def run(argv):
     if arguments.ctrl:
         edges = ["--enable", "en", "--ready", "ready"]
     else:
-        edges = ["--t-enable", str(STARTUP_ENABLE)]
+        edges = ["--t-enable", str(STARTUP_ENABLE), "--drift"]
     return main(["startup", str(path), "--vectors", "time," + ",".join(vectors),
                  *edges, "--vdd", f"{supply:.4f}"])
 

@@ -7,8 +7,8 @@ import sys
 
 from lasquen.figures import print_figures
 from lasquen.leeson import leeson
-from lasquen.measure import (frequency, out_swing_pct, ripple_pct, rising_edge, start_up,
-                             swing_pp, window_pp)
+from lasquen.measure import (drift, frequency, out_swing_pct, ripple_pct, rising_edge,
+                             start_up, swing_pp, window_pp)
 from lasquen.waveform import read_wrdata
 
 TANK = ("vp", "vn")
@@ -71,6 +71,13 @@ def _startup(arguments):
                 ("ready_ns", ready * 1e9),
                 ("ready_margin_ns", (ready - start.crossing) * 1e9),
             ]
+        if arguments.drift:
+            moved = drift(time, data["vp"], data["vn"], t_enable)
+            figures += [
+                ("cm_drift_mv", moved.cm_mv),
+                ("freq_drift_mhz", moved.freq_mhz),
+                ("swing_drift_pct", moved.swing_pct),
+            ]
     if outputs:
         figures.append(("out_swing_pct", out_swing_pct(
             time, data["outp"], data["outn"], arguments.vdd, window)))
@@ -97,6 +104,8 @@ def _parser():
     startup.add_argument("--ready", help="vector whose first rise through half of --vdd is ready")
     startup.add_argument("--vdd", type=float, help="supply in V")
     startup.add_argument("--window", type=float, default=40.0, help="final window in ns")
+    startup.add_argument("--drift", action="store_true",
+                         help="tank movement from 150-200 ns to 500-550 ns after enable")
     startup.set_defaults(run=_startup)
 
     noise = commands.add_parser("leeson", help="phase noise at 1 MHz offset")

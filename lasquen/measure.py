@@ -249,3 +249,65 @@ def t90(t, v, t_enable, window_ns=40, centre=None):
     moves with it.
     """
     return start_up(t, v, t_enable, window_ns, centre).t90_ns
+
+
+# ----------------------------------------------------------------------------
+# Settling after ready
+# ----------------------------------------------------------------------------
+
+EARLY_WINDOW_NS = (150.0, 200.0)
+LATE_WINDOW_NS  = (500.0, 550.0)
+
+
+@dataclass(frozen=True)
+class Drift:
+    cm_mv: float
+    freq_mhz: float
+    swing_pct: float
+
+
+def _between(t, v, start, stop):
+    keep = (t >= start) & (t <= stop)
+    return t[keep], v[keep]
+
+
+def _window_figures(t, vp, vn, start, stop):
+    time, tank = _between(t, vp - vn, start, stop)
+    _, common = _between(t, 0.5 * (vp + vn), start, stop)
+    if time.size < 3 or time[-1] - time[0] < 0.9 * (stop - start):
+        raise MeasurementError(
+            f"the run does not cover {start * 1e9:.4g} to {stop * 1e9:.4g} ns")
+    crossing = _rising_crossings(time, tank - np.mean(tank))[1]
+    cycles = crossing.size - 1
+    if cycles < MINIMUM_CYCLES:
+        raise MeasurementError(
+            f"{max(cycles, 0)} cycles from {start * 1e9:.4g} to {stop * 1e9:.4g} ns, "
+            f"need {MINIMUM_CYCLES}")
+    amplitude = envelope(time, tank)[1]
+
+    # The common mode is averaged over whole cycles, so the second harmonic
+    # that rides on it does not depend on where the window ends.
+    whole = (time >= crossing[0]) & (time <= crossing[-1])
+    cm = np.trapezoid(common[whole], time[whole]) / (time[whole][-1] - time[whole][0])
+    return float(cm), float(cycles / (crossing[-1] - crossing[0])), float(np.mean(amplitude))
+
+
+def drift(t, vp, vn, t_enable, early_ns=EARLY_WINDOW_NS, late_ns=LATE_WINDOW_NS):
+    """Movement of the tank between a window just after ready and a late one.
+
+    The windows are in ns after t_enable. Returns the common-mode change in
+    mV, the frequency change in MHz and the swing change in percent of the
+    late swing, each as a magnitude.
+    """
+    t, vp = _signal(t, vp)
+    _, vn = _signal(t, vn)
+    if not (early_ns[0] < early_ns[1] <= late_ns[0] < late_ns[1]):
+        raise MeasurementError(f"windows {early_ns} and {late_ns} ns are not in order")
+    figures = []
+    for start, stop in (early_ns, late_ns):
+        figures.append(_window_figures(t, vp, vn, t_enable + start * 1e-9,
+                                       t_enable + stop * 1e-9))
+    (cm0, f0, a0), (cm1, f1, a1) = figures
+    if a1 <= 0:
+        raise MeasurementError("no swing in the late window")
+    return Drift(abs(cm1 - cm0) * 1e3, abs(f1 - f0) * 1e-6, abs(a1 - a0) / a1 * 100)

@@ -24,10 +24,15 @@ xitn  txen txenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 xitp  txen txenb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
-* Settle pulse, high for about 15 ns after en rises
+* Settle pulses after en rises
 * ----------------------------------------------------------------------------
-xrsd enbuf endly vss sky130_fd_pr__res_high_po w=0.35 l=92    $ 100 k
-xcsd endly vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10           $ 0.2 pF, tau 20 ns
+* settle holds the gate resistors shorted and the gate lines boosted until
+* every line has reached its running level, about 35 ns at tt, 30 ns at ff
+* and 85 C, 50 ns at ss and -40 C. Released earlier, the tank common mode and
+* the gate lines step at the release and the coupling caps then recover
+* through 40 k with a time constant near 400 ns, long after ready.
+xrsd enbuf endly vss sky130_fd_pr__res_high_po w=0.35 l=276   $ 300 k
+xcsd endly vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10           $ 0.2 pF, tau 60 ns
 xrst endly enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ clears the delay while en is low, so a quick re-enable still gets a full pulse
 
 xidn  endlyb endly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,6 +43,21 @@ xsna settleb en     nst vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0
 xsnb nst     endlyb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xson settle settleb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsop settle settleb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* mboost boosts the mirror lines for the first 8 ns or so. Its resistor-fed
+* nmos current misses the units' density over the supply, so the pulse is
+* kept short and settle runs on well after it.
+xrmd enbuf mdly vss sky130_fd_pr__res_high_po w=0.35 l=46    $ 50 k
+xcmd mdly vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10           $ 0.2 pF, tau 10 ns
+xrmt mdly enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn  mdlyb mdly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdp  mdlyb mdly vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpa mboostb en    vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpb mboostb mdlyb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmna mboostb en    nmt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnb nmt     mdlyb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmon mboost mboostb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmop mboost mboostb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Reference and mirror lines
@@ -65,21 +85,26 @@ xput  vtailp_tx txen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 * ----------------------------------------------------------------------------
 * Fast settle of the mirror lines
 * ----------------------------------------------------------------------------
-* While settle is high each line gets four more diode units and four times
-* the current, so it lands at its own level about five times sooner. The
-* nmos boost current comes from a resistor, because no mirror is up yet.
-xbnsw  bnr settleb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* While mboost is high each line gets four more mirror units, gated from the
+* line itself and drained into it through a switch, so the line lands at its
+* own level about five times sooner. A diode joined through its switch would
+* sit a switch drop away from the line and pull the tails off their current
+* for the whole pulse. The pmos units carry the reference unit's cascode on
+* vgp for the same reason. The nmos boost current comes from a resistor,
+* because no mirror is up yet.
+xbnsw  bnr mboostb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbnr   bnr vtailn vss sky130_fd_pr__res_high_po w=0.35 l=5.5                                       $ 5 k, about 200 uA at 1.8 V
-xbnd   bnd bnd vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.62 as=3.62 pd=26.4 ps=26.4       $ four nmos units
-xbndsw bnd settle vtailn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbndpd bnd settleb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbnd   bnd vtailn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.62 as=3.62 pd=26.4 ps=26.4    $ four nmos units
+xbndsw bnd mboost vtailn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+xbndpd bnd mboostb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xbps   bps vtailn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.62 as=3.62 pd=26.4 ps=26.4       $ four units, 200 uA
-xbpssw vtailp settle bps vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbpd   bpd bpd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=7.25 as=7.25 pd=52.9 ps=52.9        $ four pmos units
-xbpdsn bpd settle vtailp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbpdsp bpd settleb vtailp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbpdpu bpd settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbpssw vtailp mboost bps vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+xbpd   bpdd vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=7.25 as=7.25 pd=52.9 ps=52.9    $ four pmos units
+xbpdc  bpd vgp bpdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=12.2 as=12.2 pd=89 ps=89        $ the reference unit's cascode, four times
+xbpdsn bpd mboost vtailp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+xbpdsp bpd mboostb vtailp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+xbpdpu bpd mboost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Pair gate bias, diode replicas at 1/32 of one pair device
@@ -93,7 +118,7 @@ xgns  vgn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.25 nf=1 ad=1.087 as=
 xgnd  vgn vgn gnr vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08    $ 1/32 of the 120 um pair device
 xgnr  gnr gnrs vss sky130_fd_pr__res_high_po w=0.35 l=17.2    $ 19 k, 0.36 V
 xgnsw gnrs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ opens the stack in power-down
-xgnpu vgn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ parked high, the diode's strong direction
+xgnpu vgn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ parked high
 
 xgps  vgp vtailn vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.5437 as=0.5437 pd=4.33 ps=4.33    $ 18.75 uA
 xgpd  vgp vgp gpr vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58    $ 1/32 of the 240 um pair device
@@ -101,22 +126,33 @@ xgpr  gpr gprs vss sky130_fd_pr__res_high_po w=0.35 l=17.2
 xgpsw gprs enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6      $ opens the stack in power-down
 xgppd vgp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ parked low
 
-* Four more replicas join each gate line while settle is high, because the
-* line then carries the coupling caps through the shorted gate resistors.
-xbgsw  bgs settleb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
-xbgns  bgn vtailp bgs vdd sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=3 ad=5.8 as=5.8 pd=41.2 ps=41.2    $ 150 uA
-xbgnd  bgn bgn bgnr vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.62 as=3.62 pd=26.4 ps=26.4     $ four replica diodes
-xbgnr  bgnr vss vss sky130_fd_pr__res_high_po w=1.4 l=8.6                                            $ 2.4 k
-xbgntn bgn settle vgn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbgntp bgn settleb vgn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 32 more copies of each replica join its gate line while settle is high,
+* because the line then charges the coupling caps through the shorted gate
+* resistors. Exact copies land at the running level, where the earlier
+* boost of wider diodes at another density sat 40 to 70 mV away. Each copy's
+* sink is switched at its gate, because a switch in its source took a
+* third of its current. The lines are parked at the rails, which keeps the
+* pair fingers over the reference and replica units fully on during the
+* pulse; parked near half the supply, vgp starved the pmos reference at ss
+* and -40 C and the mirrors ran away for the whole pulse.
+xbgns  bgn bgng vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.25 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08 mult=32 m=32    $ 32 copies of xgns, 600 uA
+xbggn  vtailp settle  bgng vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+xbggp  vtailp settleb bgng vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+xbggu  bgng settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbgnd  bgn bgn bgnr vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08 mult=32 m=32     $ 32 copies of xgnd
+xbgnr  bgnr vss vss sky130_fd_pr__res_high_po w=0.35 l=17.2 mult=32 m=32                                  $ 32 copies of xgnr
+xbgntn bgn settle vgn vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.04 as=3.04 pd=23 ps=23
+xbgntp bgn settleb vgn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=3.04 as=3.04 pd=23 ps=23
 xbgnpd bgn settleb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xbgps  bgp vtailn bgq vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.2 ps=21.2      $ 150 uA
-xbgqsw bgq settle vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbgpd  bgp bgp bgpr vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=6.52 as=6.52 pd=47.6 ps=47.6     $ four replica diodes
-xbgpr  bgpr vdd vss sky130_fd_pr__res_high_po w=1.4 l=8.6
-xbgptn bgp settle vgp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbgptp bgp settleb vgp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbgps  bgp bgpg vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.5437 as=0.5437 pd=4.33 ps=4.33 mult=32 m=32    $ 32 copies of xgps, 600 uA
+xbgpgn vtailn settle  bgpg vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+xbgpgp vtailn settleb bgpg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+xbgpgd bgpg settleb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbgpd  bgp bgp bgpr vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 mult=32 m=32    $ 32 copies of xgpd
+xbgpr  bgpr vdd vss sky130_fd_pr__res_high_po w=0.35 l=17.2 mult=32 m=32                                  $ 32 copies of xgpr
+xbgptn bgp settle vgp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.04 as=3.04 pd=23 ps=23
+xbgptp bgp settleb vgp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=3.04 as=3.04 pd=23 ps=23
 xbgppu bgp settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------

@@ -83,9 +83,14 @@ xbyp5   ctap vss  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * ----------------------------------------------------------------------------
 * Two matched long pfet diodes in series, each in its own well tied to its
 * source, so both see the same gate voltage and ctap rests at half the supply
-* with no body effect. They draw tens of nA at ff and 85 C, where the switch
-* leakage they must overcome is largest, and take a few um2 where a
-* res_high_po divider of the same current would need several mm of poly.
+* with no body effect. They take a few um2 where a res_high_po divider of
+* the same current would need several mm of poly. They hold ctap near half
+* the supply at tt and at the slow corners only. At ff and 85 C the leakage
+* into the tank nodes outweighs them, and ctap rests at 1.27 V on a 1.62 V
+* supply and 1.43 V on 1.98 V, with 0.62 uA in the lower diode. The settle
+* divider brings ctap to half the supply within the settle pulse, and the
+* gate lines are parked at the rails, so the rest level does not reach the
+* running state.
 
 xkeept  ctap ctap   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42

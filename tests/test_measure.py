@@ -14,6 +14,7 @@ import pytest
 from lasquen import cli
 from lasquen.measure import (
     MeasurementError,
+    drift,
     envelope,
     frequency,
     out_swing_pct,
@@ -578,3 +579,87 @@ def test_post_ctrl_missing_file(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "cannot read" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Settling after ready
+# ----------------------------------------------------------------------------
+
+def settling(cm, freq, swing, stop=600e-9, enable=10e-9, step=5e-12):
+    """Tank nodes whose common mode, frequency and swing step at 300 ns."""
+    t = timebase(stop, step)
+    late = t >= 300e-9
+    frequency = np.where(late, freq[1], freq[0])
+    phase = 2 * np.pi * np.cumsum(frequency) * step
+    amplitude = np.where(late, swing[1], swing[0])
+    amplitude = amplitude * (1 - 0.999 * np.exp(-np.clip(t - enable, 0, None) / 3e-9))
+    common = np.where(late, cm[1], cm[0])
+    tank = amplitude * np.sin(phase)
+    # second harmonic on the common mode, as the tank's nodes carry it
+    common = common + 0.02 * np.cos(2 * phase)
+    return t, common + tank / 2, common - tank / 2, enable
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_known_steps(order):
+    cm = (0.90, 0.90 - order * 0.012)
+    freq = (2.44e9, 2.44e9 + order * 3e6)
+    swing = (0.50, 0.50 + order * 0.01)
+    t, vp, vn, enable = settling(cm, freq, swing)
+    moved = drift(t, vp, vn, enable)
+    assert moved.cm_mv == pytest.approx(12.0, abs=0.1)
+    assert moved.freq_mhz == pytest.approx(3.0, abs=0.1)
+    assert moved.swing_pct == pytest.approx(1.0 / swing[1], rel=0.02)
+
+
+def test_drift_of_settled_tank_is_small():
+    t, vp, vn, enable = settling((0.9, 0.9), (2.44e9, 2.44e9), (0.5, 0.5))
+    moved = drift(t, vp, vn, enable)
+    assert moved.cm_mv < 0.05
+    assert moved.freq_mhz < 0.05
+    assert moved.swing_pct < 0.05
+
+
+def test_drift_windows_follow_the_enable_edge():
+    # with the edge at 150 ns the early window holds the 300 ns step
+    t, vp, vn, _ = settling((0.90, 0.92), (2.44e9, 2.44e9), (0.5, 0.5), stop=800e-9)
+    moved = drift(t, vp, vn, 150e-9)
+    assert 0.0 < moved.cm_mv < 20.0
+
+
+def test_drift_needs_the_late_window():
+    t, vp, vn, enable = settling((0.9, 0.9), (2.44e9, 2.44e9), (0.5, 0.5), stop=400e-9)
+    with pytest.raises(MeasurementError, match="does not cover"):
+        drift(t, vp, vn, enable)
+
+
+def test_drift_needs_oscillation():
+    t, vp, vn, enable = settling((0.9, 0.9), (2.44e9, 2.44e9), (0.0, 0.0))
+    with pytest.raises(MeasurementError, match="cycles"):
+        drift(t, vp, vn, enable)
+
+
+def test_drift_garbled():
+    t, vp, vn, enable = settling((0.9, 0.9), (2.44e9, 2.44e9), (0.5, 0.5))
+    garbled = vn.copy()
+    garbled[1000] = math.nan
+    with pytest.raises(MeasurementError, match="non-finite"):
+        drift(t, vp, garbled, enable)
+    with pytest.raises(MeasurementError, match="order"):
+        drift(t, vp, vn, enable, early_ns=(500, 550), late_ns=(150, 200))
+
+
+def test_cli_startup_drift(tmp_path, capsys):
+    t, vp, vn, _ = settling((0.90, 0.88), (2.44e9, 2.445e9), (0.5, 0.51))
+    path = tmp_path / "startup.txt"
+    code, output = run_cli(path, capsys, t, [vp, vn])
+    assert code == 0, output.err
+    assert "cm_drift_mv" not in figures(output.out)
+    argv = ["startup", str(path), "--vectors", "time,vp,vn", "--t-enable", "10e-9", "--drift"]
+    code = cli.main(argv)
+    output = capsys.readouterr()
+    assert code == 0, output.err
+    result = figures(output.out)
+    assert result["cm_drift_mv"] == pytest.approx(20.0, abs=0.1)
+    assert result["freq_drift_mhz"] == pytest.approx(5.0, abs=0.1)
+    assert result["swing_drift_pct"] == pytest.approx(1.0 / 0.51, rel=0.02)
