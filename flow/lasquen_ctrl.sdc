@@ -47,7 +47,7 @@ set_output_delay -clock clk -min 0.0  [all_outputs]
 # values and the reasons, and its --check fails when they drift apart.
 #
 #   port      gate fF   load fF
-#   en        35.6      55.6
+#   en        35.6      61.7
 #   tx         9.2      29.2
 #   ready      -        29.3
 #   code[n]    4.9      24.9
