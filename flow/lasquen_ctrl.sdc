@@ -47,7 +47,7 @@ set_output_delay -clock clk -min 0.0  [all_outputs]
 # values and the reasons, and its --check fails when they drift apart.
 #
 #   port      gate fF   load fF
-#   en        35.6      61.7
+#   en        41.7      61.7
 #   tx         9.2      29.2
 #   ready      -        29.3
 #   code[n]    4.9      24.9
@@ -55,7 +55,7 @@ set_output_delay -clock clk -min 0.0  [all_outputs]
 #   dr[1]     10.6      30.6
 #   dr[2]     21.3      41.3
 #   dr[3]     42.5      62.5
-set_load 0.0556 [get_ports {en}]
+set_load 0.0617 [get_ports {en}]
 set_load 0.0292 [get_ports {tx}]
 set_load 0.0293 [get_ports {ready}]
 set_load 0.0249 [get_ports {code[0]}]
