@@ -5,6 +5,8 @@
 import importlib.util
 import pathlib
 
+import re
+
 import pytest
 
 from lasquen.flow import (FlowError, drc_markers, make_variables, read_report,
@@ -181,7 +183,7 @@ def test_an_sdc_load_off_the_calculation_or_missing_is_found():
     text = pin_loads.SDC.read_text()
     moved = text.replace("set_load 0.0625 [get_ports {dr[3]}]", "set_load 0.005 [get_ports {dr[3]}]")
     assert any("dr[3] with 5.0 fF" in line for line in pin_loads.sdc_differences(moved, loads))
-    dropped = text.replace("set_load 0.0556 [get_ports {en}]\n", "")
+    dropped = re.sub(r"set_load \S+ \[get_ports \{en\}\]\n", "", text)
     assert pin_loads.sdc_differences(dropped, loads) == ["the SDC sets no load on en"]
     with pytest.raises(pin_loads.LoadError, match="not of the form"):
         pin_loads.sdc_loads("set_load 0.005 [all_outputs]\n")
