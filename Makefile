@@ -13,7 +13,7 @@ SIGNOFF_VALUES := build/signoff/lasquen/spec/values.csv
 TYPICAL_DIR    := build/typical
 TYPICAL_VALUES := $(TYPICAL_DIR)/spec/values.csv
 
-.PHONY: setup sim test unit layout extracted layout-plot model rtl flow signoff results plots typical mismatch clean
+.PHONY: setup sim test unit layout extracted layout-plot model rtl flow signoff results plots typical mismatch codes clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -136,6 +136,27 @@ mismatch: setup extracted
 	        --out $(MISMATCH_DIR)/$$corner > $(MISMATCH_DIR)/$$corner.log 2>&1 || status=1; \
 	    tail -n 20 $(MISMATCH_DIR)/$$corner.log; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Operating and DR codes of every corner and supply
+# ----------------------------------------------------------------------------
+# The opcode bench walks the bank codes at the table's DR, the trim bench
+# searches DR at the codes just recorded, and a second opcode run checks the
+# code at the new DR. Both searches fail on a stale table, which is what they
+# are run to replace, so only the record steps stop the target. Should the
+# check find a code moved by the trim, run the target again.
+CODES_DIR := build/codes
+CODES_SIM := signoff sim $(CONFIG) --samples 0 -j 2
+
+codes: setup extracted
+	@mkdir -p $(CODES_DIR)
+	$(PYTHON) -m lasquen.codes seed
+	-$(CODES_SIM) opcode --out $(CODES_DIR)/opcode > $(CODES_DIR)/opcode.log 2>&1
+	$(PYTHON) -m lasquen.codes record opcode $(CODES_DIR)/opcode
+	-$(CODES_SIM) trim --out $(CODES_DIR)/trim > $(CODES_DIR)/trim.log 2>&1
+	$(PYTHON) -m lasquen.codes record trim $(CODES_DIR)/trim
+	-$(CODES_SIM) opcode --out $(CODES_DIR)/check > $(CODES_DIR)/check.log 2>&1
+	$(PYTHON) -m lasquen.codes check opcode $(CODES_DIR)/check
 
 clean:
 	rm -rf build

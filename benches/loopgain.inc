@@ -1,19 +1,15 @@
 * ============================================================================
 * loopgain.inc   opened-loop gain at the operating code, shared body
 * ============================================================================
-* The including deck sets txlevel. The search runs in transmit, then the
-* opened loop is switched to the range that txlevel selects.
+* The including deck sets txlevel, which selects the range of the opened loop
+* and its DR code from the table.
 
-.include benches/pins.inc
-.include benches/codes.inc
-.include benches/opcode.inc
+.include benches/table.inc
+.include benches/openloop.inc
 
-ven   enp 0 0
-vtx   txp 0 0
 iinj  olp oln dc 0 ac 0
 
 .control
-alter vtxol = $tl
 ac lin 1401 1.8g 3.2g
 let h = v(olp) - v(oln)
 let ph = 180 / pi * cph(h)

@@ -1,13 +1,14 @@
 * ============================================================================
-* macro.inc   macro, coil, loads, kick and code search
+* macro.inc   macro, coil, loads, kick and table codes
 * ============================================================================
 * The including deck drives the logic pins of benches/pins.inc and sets the
-* code on them after the search. The coil's centre tap returns through vct so
+* table's codes on them. The coil's centre tap returns through vct so
 * that its current can be read.
 
 .include spice/lasquen.spice
 .include spice/lasquen_coil.spice
 .include benches/pins.inc
+.include benches/table.inc
 
 .param kick = 1m
 .param fine = 0
@@ -44,34 +45,29 @@ bkdiff kickdiff 0 v = v(tankp) - v(tankn)
 .control
 
 * ----------------------------------------------------------------------------
-* Operating-code search
+* Opened loop
 * ----------------------------------------------------------------------------
-* The opened loop is a second circuit, built from this run's own model,
-* corner and parameter lines, so no transient simulates it. The deck's own
-* circuit is removed for the search and loaded again from a copy of run.sp
-* afterwards, because each loaded circuit holds its own copy of the kit's
-* models and the two together peaked at 563 MB. A deck that sets
-* $openloop_bench before this block gets that file's runs on the opened loop
-* after the search.
-shell sed -n -f $ROOT/benches/header.sed run.sp
-shell sed -n -f $ROOT/benches/circuit.sed run.sp
-echo "* operating-code search" > opsearch.cir
-echo ".include header.cir" >> opsearch.cir
-echo ".include benches/opsearch.inc" >> opsearch.cir
+* A deck that sets $openloop_bench before this block gets that file's runs on
+* the opened loop at the table's codes. The loop is a second circuit, built
+* from this run's own model, corner and parameter lines. The deck's own
+* circuit is removed meanwhile and loaded again from a copy of run.sp,
+* because each loaded circuit holds its own copy of the kit's models and the
+* two together peaked at 563 MB.
 if $?openloop_bench
-  echo ".include $openloop_bench" >> opsearch.cir
-end
-echo ".end" >> opsearch.cir
+  shell sed -n -f $ROOT/benches/header.sed run.sp
+  shell sed -n -f $ROOT/benches/circuit.sed run.sp
+  echo "* opened loop" > openloop.cir
+  echo ".include header.cir" >> openloop.cir
+  echo ".include benches/openloop.inc" >> openloop.cir
+  echo ".include $openloop_bench" >> openloop.cir
+  echo ".end" >> openloop.cir
 * setcs keeps the path's case, which set would fold to lower case
-setcs sourcepath = ( $ROOT )
-remcirc
-source opsearch.cir
-if $?opcode eq 0
-  echo "operating-code search did not run"
-  quit 1
+  setcs sourcepath = ( $ROOT )
+  remcirc
+  source openloop.cir
+  remcirc
+  source circuit.cir
 end
-remcirc
-source circuit.cir
 
 * ----------------------------------------------------------------------------
 * Time step

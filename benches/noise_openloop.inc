@@ -1,8 +1,8 @@
 * ============================================================================
 * noise_openloop.inc   opened-loop runs of the noise bench
 * ============================================================================
-* Included in the search circuit after the operating-code search, so the
-* opened loop is at the operating code.
+* Included in the opened-loop circuit of benches/macro.inc, after
+* benches/openloop.inc has set the table's codes.
 
 iinj  olp oln dc 0 ac 0
 

@@ -1,8 +1,10 @@
 * powerdown: supply current with en held low
+.param txlevel = {vdd}
 .include spice/lasquen.spice
 .include spice/lasquen_coil.spice
 .include benches/pins.inc
 .include benches/codes.inc
+.include benches/table.inc
 
 ven   enp 0 0
 vtx   txp 0 {vdd}
@@ -13,6 +15,8 @@ cop outp 0 50f
 con outn 0 50f
 
 .control
+alter vcode = $opcode
+alter vdrcode = $drcode
 save vdd#branch
 tran 100p 200n
 

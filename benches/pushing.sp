@@ -3,12 +3,15 @@
 .include benches/oscillator.inc
 
 .control
-* The reset re-creates the circuit at the new supply, which drops the
-* operating code and the save list, so both are applied again after it.
+* Both supplies run at the operating and DR codes of the run's own point,
+* because pushing is the frequency's move with the supply at one code. The
+* reset re-creates the circuit at the new supply, which drops the codes and
+* the save list, so they are applied again after it.
 foreach supply 1.62 1.98
   alterparam vdd = $supply
   reset
   alter vcode = $opcode
+  alter vdrcode = $drcode
   save v(tankp) v(tankn) v(vdd)
   tran $tmf 90.003n 0 $tmf
   wrdata push_{$supply}.txt v(tankp) v(tankn) v(vdd)

@@ -10,7 +10,7 @@
 * edge, and en_req rises at 120 ns, so en follows on the 135 ns edge. The bank
 * bits that a code turns off lift their switch nodes through a 25 ns time
 * constant, and an enable on the same edge as the code doubled t90 at tt. The
-* code request is set to the operating code after the search.
+* code and both DR requests are set to the table's codes of the run's point.
 vclk      clk       0 pulse(0 {vdd} 9.95n 100p 100p 15.525n 31.25n)
 vrst      rst_n     0 pwl(0 0 2n 0 2.1n {vdd})
 venreq    en_req    0 pwl(0 0 120n 0 120.1n {vdd})
@@ -19,26 +19,36 @@ vcodereq0 code_req0 0 0
 vcodereq1 code_req1 0 0
 vcodereq2 code_req2 0 0
 vcodereq3 code_req3 0 0
-vdrreq    dr_req    0 {vdd}
+vdrtxreq0 dr_tx_req0 0 0
+vdrtxreq1 dr_tx_req1 0 0
+vdrtxreq2 dr_tx_req2 0 0
+vdrtxreq3 dr_tx_req3 0 0
+vdrlireq0 dr_listen_req0 0 0
+vdrlireq1 dr_listen_req1 0 0
+vdrlireq2 dr_listen_req2 0 0
+vdrlireq3 dr_listen_req3 0 0
 
 * ----------------------------------------------------------------------------
 * lasquen_ctrl through d_cosim
 * ----------------------------------------------------------------------------
 * Bridge and logic delays are set to 1 ps, their least, so the pin edges are
-* the dac bridges' own 100 ps ramps. Both DR requests are 8, so dr_req feeds
-* bit 3 of each and the other bits are tied low. d_cosim holds its outputs
-* low through the operating point, so the reset levels (code 8, DR 8) reach
-* the pins 1 ps into the transient.
+* the dac bridges' own 100 ps ramps. d_cosim holds its outputs low through
+* the operating point, so the reset levels (code 8, DR 8) reach the pins 1 ps
+* into the transient.
 .model ctrl_in  adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p
 .model ctrl     d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lasquen_ctrl_cosim.vvp"] delay=1p
 
-abridgein [clk rst_n en_req tx_req code_req3 code_req2 code_req1 code_req0 dr_req 0]
-+ [clk_d rst_n_d en_req_d tx_req_d code_req3_d code_req2_d code_req1_d code_req0_d dr_req_d low_d]
+abridgein [clk rst_n en_req tx_req code_req3 code_req2 code_req1 code_req0
++ dr_tx_req3 dr_tx_req2 dr_tx_req1 dr_tx_req0 dr_listen_req3 dr_listen_req2 dr_listen_req1 dr_listen_req0]
++ [clk_d rst_n_d en_req_d tx_req_d code_req3_d code_req2_d code_req1_d code_req0_d
++ dr_tx_req3_d dr_tx_req2_d dr_tx_req1_d dr_tx_req0_d
++ dr_listen_req3_d dr_listen_req2_d dr_listen_req1_d dr_listen_req0_d]
 + ctrl_in
 
 actrl [clk_d rst_n_d en_req_d tx_req_d code_req3_d code_req2_d code_req1_d code_req0_d
-+ dr_req_d low_d low_d low_d dr_req_d low_d low_d low_d]
++ dr_tx_req3_d dr_tx_req2_d dr_tx_req1_d dr_tx_req0_d
++ dr_listen_req3_d dr_listen_req2_d dr_listen_req1_d dr_listen_req0_d]
 + [en_d tx_d code3_d code2_d code1_d code0_d dr3_d dr2_d dr1_d dr0_d ready_d] ctrl
 
 abridgeout [en_d tx_d code3_d code2_d code1_d code0_d dr3_d dr2_d dr1_d dr0_d ready_d]
@@ -47,10 +57,11 @@ abridgeout [en_d tx_d code3_d code2_d code1_d code0_d dr3_d dr2_d dr1_d dr0_d re
 .control
 
 * ----------------------------------------------------------------------------
-* Code request
+* Code and DR requests
 * ----------------------------------------------------------------------------
 * The bits are kept as variables, because vectors stay behind in this plot
-* once the transient makes its own.
+* once the transient makes its own. The transmit DR bits are also the pins'
+* expected levels at the end of the run.
 let word = $opcode
 let bit = word - 2 * floor(word / 2)
 set bit0 = $&bit
@@ -68,6 +79,34 @@ let level = $bit2 * $vs
 alter vcodereq2 = $&level
 let level = $bit3 * $vs
 alter vcodereq3 = $&level
+
+let word = $drtx
+let bit = word - 2 * floor(word / 2)
+set drbit0 = $&bit
+let bit = floor(word / 2) - 2 * floor(word / 4)
+set drbit1 = $&bit
+let bit = floor(word / 4) - 2 * floor(word / 8)
+set drbit2 = $&bit
+let bit = floor(word / 8)
+set drbit3 = $&bit
+let level = $drbit0 * $vs
+alter vdrtxreq0 = $&level
+let level = $drbit1 * $vs
+alter vdrtxreq1 = $&level
+let level = $drbit2 * $vs
+alter vdrtxreq2 = $&level
+let level = $drbit3 * $vs
+alter vdrtxreq3 = $&level
+
+let word = $drlisten
+let level = (word - 2 * floor(word / 2)) * $vs
+alter vdrlireq0 = $&level
+let level = (floor(word / 2) - 2 * floor(word / 4)) * $vs
+alter vdrlireq1 = $&level
+let level = (floor(word / 4) - 2 * floor(word / 8)) * $vs
+alter vdrlireq2 = $&level
+let level = floor(word / 8) * $vs
+alter vdrlireq3 = $&level
 
 * ----------------------------------------------------------------------------
 * Transient
@@ -104,10 +143,10 @@ let code_ok = abs(v(code0)[last] - $bit0 * supply) lt margin
 let code_ok = code_ok * (abs(v(code1)[last] - $bit1 * supply) lt margin)
 let code_ok = code_ok * (abs(v(code2)[last] - $bit2 * supply) lt margin)
 let code_ok = code_ok * (abs(v(code3)[last] - $bit3 * supply) lt margin)
-let dr_ok = abs(v(dr3)[last] - supply) lt margin
-let dr_ok = dr_ok * (abs(v(dr2)[last]) lt margin)
-let dr_ok = dr_ok * (abs(v(dr1)[last]) lt margin)
-let dr_ok = dr_ok * (abs(v(dr0)[last]) lt margin)
+let dr_ok = abs(v(dr0)[last] - $drbit0 * supply) lt margin
+let dr_ok = dr_ok * (abs(v(dr1)[last] - $drbit1 * supply) lt margin)
+let dr_ok = dr_ok * (abs(v(dr2)[last] - $drbit2 * supply) lt margin)
+let dr_ok = dr_ok * (abs(v(dr3)[last] - $drbit3 * supply) lt margin)
 echo "tx_ok = $&tx_ok"
 echo "code_ok = $&code_ok"
 echo "dr_ok = $&dr_ok"

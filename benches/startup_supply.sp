@@ -16,10 +16,8 @@ vmark mark 0 pwl(0 0 10u 10u)
 * Supply ramp and enable edge
 * ----------------------------------------------------------------------------
 * The supply, reference and logic levels ramp from 0 V together, the code
-* and DR pins through their supply-referred sources. The sources
-* are switched to PWL only after the code search, because that search reads
-* the settled supply at its operating point. en rises at 5 us, 4 us after the
-* ramp ends.
+* and DR pins through their supply-referred sources. en rises at 5 us, 4 us
+* after the ramp ends.
 alter @vdd[pwl]   = [ 0 0 1u $vs ]
 alter @vrefon[pwl] = [ 0 0 1u 1 ]
 alter @vtx[pwl]   = [ 0 0 1u $tl ]

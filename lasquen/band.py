@@ -20,18 +20,26 @@ def _check(values, name):
             raise ValueError(f"{name} holds a value that is not finite")
 
 
-def tank_frequency_mhz(path):
-    """Frequency in MHz and mean supply of a wrdata file of v(tankp) v(tankn) v(vdd)."""
+def tank_frequency_mhz(path, window_ns=WINDOW_NS):
+    """Frequency in MHz and mean supply of a wrdata file of v(tankp) v(tankn) v(vdd).
+
+    The frequency is taken over the last window_ns of the file, or over the
+    whole file when window_ns is None, for a run that saved its window alone.
+    """
     path = Path(path)
     time, data = read_wrdata(path, ["vp", "vn", "vdd"])
     tank = data["vp"] - data["vn"]
+    # The whole file's span, a part in 1e9 short so that rounding in the
+    # conversion to ns cannot make it longer than the run.
+    if window_ns is None:
+        window_ns = (time[-1] - time[0]) * 1e9 * (1 - 1e-9) if len(time) > 1 else 0.0
 
     # A run still starting up reads low, so refuse it instead of reporting it.
-    ripple = ripple_pct(time, tank, WINDOW_NS)
+    ripple = ripple_pct(time, tank, window_ns)
     if ripple > STEADY_RIPPLE_PCT:
         raise ValueError(f"{path.name}: envelope moves {ripple:.3g}% in the last "
-                         f"{WINDOW_NS:g} ns, not yet in steady oscillation")
-    return frequency(time, tank, WINDOW_NS) * 1e-6, float(data["vdd"].mean())
+                         f"{window_ns:g} ns, not yet in steady oscillation")
+    return frequency(time, tank, window_ns) * 1e-6, float(data["vdd"].mean())
 
 
 def band_figures(frequency_by_code):

@@ -30,7 +30,8 @@ class RunError(RuntimeError):
 # ngspice
 # ----------------------------------------------------------------------------
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+             "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise RunError(f"not set: {', '.join(missing)}")
@@ -153,7 +154,13 @@ def steady(path):
 
 
 def transistor_oscillator(folder, env):
-    """Transistor frequency in MHz at the operating code, and that code."""
+    """Transistor frequency in MHz at the operating code, and that code.
+
+    The deck reads its codes from the table as the sign-off decks do, from a
+    title line in the form that signoff writes.
+    """
+    title = (f"run at {env['SIGNOFF_CORNER']}, {env['SIGNOFF_VDD']} V, {env['SIGNOFF_TEMP']} C, "
+             "model bench's transistor oscillator at the operating code")
     body = (includes(env) + ".param txlevel = {vdd}\n"
             + flatten("benches/oscillator.inc") + "\n"
             + ".control\n"
@@ -162,8 +169,7 @@ def transistor_oscillator(folder, env):
               "wrdata oscillator.txt v(tankp) v(tankn)\n"
               "echo \"transistor opcode = $opcode\"\n"
               ".endc\n")
-    text = run_deck(folder / "transistor", "model: transistor oscillator at the operating code",
-                    body, "transistor opcode =")
+    text = run_deck(folder / "transistor", title, body, "transistor opcode =")
     code = int(re.search(r"transistor opcode = (\d+)", text).group(1))
     return code, steady(folder / "transistor" / "oscillator.txt")[0]
 

@@ -1,0 +1,3 @@
+* opcode: operating code from the running transmit frequency
+.param vdd=1.8
+.end
