@@ -11,19 +11,19 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lasquen.band import tank_frequency_mhz
-from lasquen.codes import (CENTRE_MHZ, FOUND, CodesError, deck_point, lookup,
+from lasquen.codes import (CENTRE_MHZ, FOUND, TABLE, CodesError, deck_point, lookup,
                            operating_code, read_table)
 from lasquen.figures import print_figures
 
 
-def table_codes(deck):
+def table_codes(deck, table=TABLE):
     point = deck_point(deck)
-    return point, lookup(read_table(), point.corner, point.vdd)
+    return point, lookup(read_table(table), point.corner, point.vdd)
 
 
-def opcode_post(folder):
+def opcode_post(folder, table=TABLE):
     """Figures of the opcode bench, after its walk over the codes."""
-    point, codes = table_codes(folder / "run.sp")
+    point, codes = table_codes(folder / "run.sp", table)
     runs = {}
     for path in folder.glob("opcode_*.txt"):
         code = path.stem.split("_")[1]

@@ -19,7 +19,8 @@ VDD_TOL     = 1e-3
 FOUND       = "codes_found.txt"
 COLUMNS     = ("corner", "vdd", "code", "dr_tx", "dr_listen")
 SEARCHES    = {"opcode": ("code",), "trim": ("dr_tx", "dr_listen")}
-TITLE       = re.compile(r"run at ([a-z][a-z0-9_]*), (\d+(?:\.\d+)?) V, (-?\d+(?:\.\d+)?) C")
+TITLE       = re.compile(r"run at ([a-z][a-z0-9_]*), (\d+(?:\.\d+)?) V, (-?\d+(?:\.\d+)?) C"
+                         r"((?:, [a-z]+ [a-z]+)*)")
 MISMATCH    = re.compile(r"^\.param\s+mc_mm_switch\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
@@ -128,7 +129,35 @@ def lookup(table, corner, vdd):
 # Points
 # ----------------------------------------------------------------------------
 
-def deck_point(path):
+def corners(limits=LIMITS):
+    try:
+        return tomllib.loads(Path(limits).read_text())["corner"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise CodesError(f"{limits}: no corners ({error})") from None
+
+
+def corner_of(name, temp, models, limits=LIMITS):
+    """The corner that a title's process, temperature, res and cap name.
+
+    signoff's title names the process, not the corner, and slow_cold and
+    slow_hot share one. A temperature that no corner of that process has (an
+    at point on temp) takes the corner's own codes when only one corner has
+    that process, res and cap.
+    """
+    listed = corners(limits)
+    if name in {corner["name"] for corner in listed}:
+        return name
+    same = [corner for corner in listed if corner["process"] == name
+            and corner.get("res", "typical") == models.get("res", "typical")
+            and corner.get("cap", "typical") == models.get("cap", "typical")]
+    exact = [corner for corner in same if float(corner["temp"]) == temp]
+    for found in (exact, same):
+        if len(found) == 1:
+            return found[0]["name"]
+    raise CodesError(f"no single corner is {name} at {temp:g} C with {models or 'typical'} models")
+
+
+def deck_point(path, limits=LIMITS):
     """Corner, supply and temperature from the title line that signoff writes.
 
     A mismatch sample has the same title as the nominal run at its corner, so
@@ -143,21 +172,19 @@ def deck_point(path):
     match = TITLE.search(title)
     if not title.startswith("*") or not match:
         raise CodesError(f"{path}: title {title!r} names no corner and supply")
+    models = dict(item.strip().split(" ") for item in match.group(4).split(",") if item.strip())
+    temp = float(match.group(3))
     switches = set(MISMATCH.findall(text))
     if len(switches) > 1:
         raise CodesError(f"{path}: mismatch switch set to {sorted(switches)}")
-    return Point(match.group(1), float(match.group(2)), float(match.group(3)),
+    return Point(corner_of(match.group(1), temp, models, limits), float(match.group(2)), temp,
                  switches == {"1"})
 
 
 def required_points(limits=LIMITS):
     """Every corner at 1.62 and 1.98 V and at its own supply."""
-    try:
-        corners = tomllib.loads(Path(limits).read_text())["corner"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise CodesError(f"{limits}: no corners ({error})") from None
     points = set()
-    for corner in corners:
+    for corner in corners(limits):
         for vdd in SUPPLIES + (float(corner["vdd"]),):
             points.add((corner["name"], round(vdd, 3)))
     return sorted(points)

@@ -183,3 +183,46 @@ def test_window_frequency_over_the_whole_file(tmp_path):
     mhz, vdd = tank_frequency_mhz(write_tank(tmp_path / "opcode_6.txt", 2.4523e9), None)
     assert mhz == pytest.approx(2452.3, abs=0.05)
     assert vdd == pytest.approx(1.8)
+
+
+# ----------------------------------------------------------------------------
+# Opcode bench post
+# ----------------------------------------------------------------------------
+
+def load_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("codes_bench", codes.ROOT / "benches" / "codes.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def opcode_folder(tmp_path, runs):
+    shutil.copy(CASES / "nominal.sp", tmp_path / "run.sp")
+    for code, mhz in runs.items():
+        write_tank(tmp_path / f"opcode_{code}.txt", mhz * 1e6)
+    return tmp_path
+
+
+@pytest.mark.parametrize("runs", [{4: 2452.0, 5: 2421.0}, {3: 2480.0, 4: 2436.0}])
+def test_opcode_post_agrees_with_the_table(tmp_path, capsys, runs):
+    folder = opcode_folder(tmp_path, runs)
+    load_bench().opcode_post(folder, CASES / "table.txt")
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert float(figures["centre_error_mhz"]) == pytest.approx(abs(runs[4] - 2441.75), abs=0.1)
+    assert "found_code = 4" in out
+    assert (folder / codes.FOUND).read_text() == "code 4\n"
+
+
+def test_opcode_post_fails_on_a_stale_table(tmp_path):
+    folder = opcode_folder(tmp_path, {4: 2470.0, 5: 2440.0})
+    with pytest.raises(CodesError, match="stale"):
+        load_bench().opcode_post(folder, CASES / "table.txt")
+    assert (folder / codes.FOUND).read_text() == "code 5\n"
+
+
+def test_opcode_post_fails_without_runs(tmp_path):
+    folder = opcode_folder(tmp_path, {})
+    with pytest.raises(CodesError, match="no running frequency"):
+        load_bench().opcode_post(folder, CASES / "table.txt")
