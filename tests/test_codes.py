@@ -84,6 +84,22 @@ def test_deck_point_nominal_and_sample():
     assert (sample.corner, sample.vdd, sample.sample) == ("tt", 1.8, True)
 
 
+def test_deck_point_corner_from_process_temperature_and_models():
+    assert codes.deck_point(CASES / "slow_hot.sp").corner == "slow_hot"
+    assert codes.deck_point(CASES / "nominal.sp").corner == "slow_cold"
+    assert codes.deck_point(CASES / "tt_hot.sp").corner == "tt"
+
+
+@pytest.mark.parametrize("title", ["* run at ss, 1.62 V, 27 C, res high, cap high",
+                                   "* run at ff, 1.98 V, 85 C",
+                                   "* run at sf, 1.8 V, 27 C"])
+def test_deck_point_refuses_a_corner_it_cannot_name(tmp_path, title):
+    path = tmp_path / "run.sp"
+    path.write_text(title + "\n")
+    with pytest.raises(CodesError, match="no single corner"):
+        codes.deck_point(path)
+
+
 def test_deck_point_needs_the_signoff_title(tmp_path):
     with pytest.raises(CodesError, match="names no corner"):
         codes.deck_point(CASES / "untitled.sp")
