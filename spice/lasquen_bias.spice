@@ -2,8 +2,11 @@
 * lasquen_bias.spice   mirrors, replicas, gating and settle pulse
 * ============================================================================
 * Mirror units, shared with lasquen_gm and lasquen_buf:
-*   nmos  w=5  l=0.5        carries 50 uA with its gate at vtailn
-*   pmos  w=10 l=0.25       carries 50 uA with its gate at vtailp
+*   nmos  w=5  l=0.5        carries 53.75 uA with its gate at vtailn
+*   pmos  w=10 l=0.25       carries 53.75 uA with its gate at vtailp
+* The reference diode is 7.5% narrower than a unit, so every tail carries
+* 7.5% over the iref law. The bias's own sinks of cascode current are 7.5%
+* narrower to match, so only the pairs take the extra current.
 
 .subckt lasquen_bias vdd vss en tx vgn vgp vtailn vtailn_tx vtailp vtailp_tx
 + vcasn vcasn_tx vcasp vcasp_tx settle
@@ -62,14 +65,14 @@ xmop mboost mboostb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1
 * ----------------------------------------------------------------------------
 * Reference and mirror lines
 * ----------------------------------------------------------------------------
-xdref vtailn vtailn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ nmos unit, vtailn is the iref pin
+xdref vtailn vtailn vss vss sky130_fd_pr__nfet_01v8 w=4.651 l=0.5 nf=1 ad=1.349 as=1.349 pd=9.901 ps=9.901   $ 50 uA, vtailn is the iref pin
 xpdn  vtailn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xtgtn vtailn txen  vtailn_tx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtgtp vtailn txenb vtailn_tx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdt  vtailn_tx txenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xnpr  vtailp vtailn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6    $ 50 uA into the pmos reference unit
+xnpr  vtailp vtailn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6    $ 53.75 uA into the pmos reference unit
 * The pmos reference unit runs with its drain where the tails' drains sit,
 * under a pair-finger stack on vgp, instead of as a plain diode. At l=0.25 the
 * unit's output conductance is high, and a diode at 1.07 V left the pmos tails
@@ -114,13 +117,13 @@ xbpdpu bpd mboost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 * The replicas run at the tx pairs' density (4.9 uA/um nmos, 2.1 uA/um pmos);
 * the listen pairs run about 15% denser, which takes a few millivolts from the
 * listen tails' drain voltage.
-xgns  vgn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.25 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08    $ 18.75 uA
+xgns  vgn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.25 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08    $ 20 uA
 xgnd  vgn vgn gnr vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08    $ 1/32 of the 120 um pair device
 xgnr  gnr gnrs vss sky130_fd_pr__res_high_po w=0.35 l=17.2    $ 19 k, 0.36 V
 xgnsw gnrs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ opens the stack in power-down
 xgnpu vgn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ parked high
 
-xgps  vgp vtailn vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.5437 as=0.5437 pd=4.33 ps=4.33    $ 18.75 uA
+xgps  vgp vtailn vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.5437 as=0.5437 pd=4.33 ps=4.33    $ 20 uA
 xgpd  vgp vgp gpr vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58    $ 1/32 of the 240 um pair device
 xgpr  gpr gprs vss sky130_fd_pr__res_high_po w=0.35 l=17.2
 xgpsw gprs enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6      $ opens the stack in power-down
@@ -135,7 +138,7 @@ xgppd vgp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * pair fingers over the reference and replica units fully on during the
 * pulse; parked near half the supply, vgp starved the pmos reference at ss
 * and -40 C and the mirrors ran away for the whole pulse.
-xbgns  bgn bgng vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.25 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08 mult=32 m=32    $ 32 copies of xgns, 600 uA
+xbgns  bgn bgng vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.25 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08 mult=32 m=32    $ 32 copies of xgns, 645 uA
 xbggn  vtailp settle  bgng vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
 xbggp  vtailp settleb bgng vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
 xbggu  bgng settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -145,7 +148,7 @@ xbgntn bgn settle vgn vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.04 as=3.
 xbgntp bgn settleb vgn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=3.04 as=3.04 pd=23 ps=23
 xbgnpd bgn settleb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xbgps  bgp bgpg vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.5437 as=0.5437 pd=4.33 ps=4.33 mult=32 m=32    $ 32 copies of xgps, 600 uA
+xbgps  bgp bgpg vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.5437 as=0.5437 pd=4.33 ps=4.33 mult=32 m=32    $ 32 copies of xgps, 645 uA
 xbgpgn vtailn settle  bgpg vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
 xbgpgp vtailn settleb bgpg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
 xbgpgd bgpg settleb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -156,7 +159,7 @@ xbgptp bgp settleb vgp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=3.04 as=3
 xbgppu bgp settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
-* Cascode gates, 1/10 replicas of the folding legs
+* Cascode gates, 1/20 replicas of the listen legs, 1/10 of the tx legs
 * ----------------------------------------------------------------------------
 * The pair-current sink of each replica is a pair finger on a tail unit, so it
 * sits at the tail's own drain voltage and follows the pair current over the
@@ -164,20 +167,20 @@ xbgppu bgp settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 * vcasp leaves them too little drain voltage at ss and 85 C.
 * Each replica cascode drains through 0.4 V of resistor, so its drain sits at
 * the tank's level and drain-induced barrier lowering matches the main device.
-xrcp  vdd frp sky130_fd_pr__res_generic_po w=6 l=377                                             $ 10x the 307 leg, same width so the narrow-width term tracks
-xcps1c frp vgn sp1 vss sky130_fd_pr__nfet_01v8 w=11.6 l=0.15 nf=3 ad=2.243 as=2.243 pd=16.63 ps=16.63    $ pair finger over a tail unit, so the replica follows the real pair current
-xcps1 sp1 vtailn vss vss sky130_fd_pr__nfet_01v8 w=7.25 l=0.5 nf=1 ad=2.103 as=2.103 pd=15.08 ps=15.08    $ In/20, 69 uA at tt
-xcpd  cpdd vcasp frp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45    $ 1/10 of the cascode
-xcpl  cpdd vcasp vss sky130_fd_pr__res_high_po w=0.35 l=6.2                                         $ 7.2 k, drops 0.4 V so the replica sees the cascode's own Vds
-xcps2 vcasp vtailn vss vss sky130_fd_pr__nfet_01v8 w=5.91 l=0.5 nf=1 ad=1.714 as=1.714 pd=12.4 ps=12.4    $ Ic/20, 57 uA at tt
+xrcp  vdd frp sky130_fd_pr__res_generic_po w=6 l=754                                             $ 20x the 307 leg, same width so the narrow-width term tracks
+xcps1c frp vgn sp1 vss sky130_fd_pr__nfet_01v8 w=5.8 l=0.15 nf=3 ad=1.121 as=1.121 pd=8.605 ps=8.605    $ pair finger over a tail unit, so the replica follows the real pair current
+xcps1 sp1 vtailn vss vss sky130_fd_pr__nfet_01v8 w=3.625 l=0.5 nf=1 ad=1.052 as=1.052 pd=7.83 ps=7.83    $ In/40
+xcpd  cpdd vcasp frp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.72 ps=10.72    $ 1/20 of the cascode
+xcpl  cpdd vcasp vss sky130_fd_pr__res_high_po w=0.35 l=12.4                                         $ 14.4 k, drops 0.4 V so the replica sees the cascode's own Vds
+xcps2 vcasp vtailn vss vss sky130_fd_pr__nfet_01v8 w=3.024 l=0.5 nf=1 ad=0.877 as=0.877 pd=6.628 ps=6.628    $ Ic/40, 10% wider so the listen common mode sits near DR code 8
 xcppu vcasp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xrcn  frn vss sky130_fd_pr__res_generic_po w=6 l=377
-xcns1c frn vgp sn1 vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74    $ pair fingers over a tail unit
-xcns1 sn1 vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.25 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58    $ Ip/20, 61 uA at tt
-xcnd  cndd vcasn frn vss sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87    $ 1/10 of the cascode
-xcnl  vcasn cndd vss sky130_fd_pr__res_high_po w=0.35 l=6.2
-xcns2 vcasn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=10.7 l=0.25 nf=1 ad=3.103 as=3.103 pd=21.98 ps=21.98    $ Ic/20, 58 uA at tt, sized so the listen common mode sits at DR code 8
+xrcn  frn vss sky130_fd_pr__res_generic_po w=6 l=754
+xcns1c frn vgp sn1 vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 nf=5 ad=2.175 as=2.175 pd=16.16 ps=16.16    $ pair fingers over a tail unit
+xcns1 sn1 vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=0.25 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08    $ Ip/40
+xcnd  cndd vcasn frn vss sky130_fd_pr__nfet_01v8 w=6 l=0.18 nf=1 ad=1.305 as=1.305 pd=9.435 ps=9.435    $ 1/20 of the cascode
+xcnl  vcasn cndd vss sky130_fd_pr__res_high_po w=0.35 l=12.4
+xcns2 vcasn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=4.479 l=0.25 nf=1 ad=1.299 as=1.299 pd=9.538 ps=9.538    $ Ic/40, 10% narrower so the listen common mode sits near DR code 8
 xcnpd vcasn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xrcpt  vdd frpt sky130_fd_pr__res_generic_po w=3.33 l=387    $ 10x the 565 tx leg
@@ -185,7 +188,7 @@ xcpts1c frpt vgn spt1 vss sky130_fd_pr__nfet_01v8 w=6.6 l=0.15 nf=2 ad=1.435 as=
 xcpts1 spt1 vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08    $ In_tx/20, 34 uA at tt
 xcptd  cptdd vcasp_tx frpt vdd sky130_fd_pr__pfet_01v8 w=4.17 l=0.15 nf=1 ad=1.209 as=1.209 pd=8.92 ps=8.92  $ 1/10 of the tx cascode
 xcptl  cptdd vcasp_tx vss sky130_fd_pr__res_high_po w=0.35 l=11.4    $ 12 k at 35 uA
-xcpts2 vcasp_tx vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38    $ Ic_tx/20, 35 uA at tt
+xcpts2 vcasp_tx vtailn_tx vss vss sky130_fd_pr__nfet_01v8 w=3.628 l=0.5 nf=1 ad=1.052 as=1.052 pd=7.836 ps=7.836    $ Ic_tx/20
 xcptpu vcasp_tx txen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xrcnt  frnt vss sky130_fd_pr__res_generic_po w=3.33 l=387
@@ -193,7 +196,7 @@ xcnts1c frnt vgp snt1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.
 xcnts1 snt1 vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ Ip_tx/20, 30 uA at tt
 xcntd  cntdd vcasn_tx frnt vss sky130_fd_pr__nfet_01v8 w=3.34 l=0.18 nf=1 ad=0.9686 as=0.9686 pd=7.26 ps=7.26    $ 1/10 of the tx cascode
 xcntl  vcasn_tx cntdd vss sky130_fd_pr__res_high_po w=0.35 l=11.4
-xcnts2 vcasn_tx vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=0.25 nf=1 ad=1.682 as=1.682 pd=12.18 ps=12.18    $ Ic_tx/20, 32 uA at tt, sized so the transmit common mode sits at DR code 8
+xcnts2 vcasn_tx vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=5.395 l=0.25 nf=1 ad=1.565 as=1.565 pd=11.37 ps=11.37    $ Ic_tx/20, sized so the transmit common mode sits near DR code 8
 xcntpd vcasn_tx txenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
