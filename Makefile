@@ -30,7 +30,7 @@ $(VENV)/.done: requirements.txt
 # ----------------------------------------------------------------------------
 sim: setup extracted
 	signoff sim $(CONFIG) startup_tx --corner tt --at vdd=1.8 -j 1
-	$(PYTHON) -m lasquen.plot startup $(SIMDIR)/startup.txt doc/plots/startup_tx_tt.png \
+	$(PYTHON) -m lasquen.plot startup $(SIMDIR)/startup.txt build/startup_tx_tt.png \
 	    --title "startup_tx, tt, 1.80 V, 27 C, transconductor and bank extracted"
 
 # ----------------------------------------------------------------------------
