@@ -32,7 +32,7 @@ CODEB_Y = {bit: -1800 - 160 * bit for bit in range(4)}
 GATE_JOG_Y = {bit: -3200 + 160 * bit for bit in range(4)}
 FIXED_Y = 30700
 RING_X = 6000
-RING_BOTTOM = -10000
+RING_BOTTOM = -12300
 RING_TOP = 33400
 PORT_TOP = 34000
 
@@ -42,21 +42,24 @@ RES_PITCH = 200
 # fingers per bit (inside out) and finger length in um; series sums equal the schematic's l
 RES_GROUPS = [(3, 2, 15.5), (2, 2, 31.25), (1, 4, 31.5), (0, 8, 31.625)]
 
-DRIVER_X0 = -1890
-DRIVER_PITCH = 540
-NFET_Y = -9600
-PFET_Y = -8700
-DRIVER_MID = -9200
-VDD_Y = -8200
+# code drivers: an nfet row over the ring and a pfet row in an nwell above it
+DRIVER_X0 = -2400                           # left end of the bit 0 inverter slot
+NFET_Y = -11600
+PFET_Y = -10600
+DRIVER_MID = -11100
+VDD_Y = -10000
+RISER_Y = -9700                             # gate outputs leave metal2 for metal3 here
+FINGER_W = 2                                # every driver finger, um
 
 DEVICES = {
     "unit": ("sky130_fd_pr__cap_mim_m3_1", "w 6.62 l 6.62"),
     "fixed": ("sky130_fd_pr__cap_mim_m3_1", "w 14.9 l 14.9"),
     "switch": ("sky130_fd_pr__nfet_01v8",
                "w 4.5 l 0.15 nf 8 guard 1 viagl 100 viagr 100 viagt 0 viagb 0"),
-    "nfet": ("sky130_fd_pr__nfet_01v8", "w 1 l 0.15 nf 1 guard 0"),
-    "pfet": ("sky130_fd_pr__pfet_01v8", "w 2 l 0.18 nf 1 guard 0"),
 }
+for _nf in (1, 2, 4, 8, 16):
+    DEVICES[f"n{_nf}"] = ("sky130_fd_pr__nfet_01v8", f"w {FINGER_W} l 0.15 nf {_nf} guard 0")
+    DEVICES[f"p{_nf}"] = ("sky130_fd_pr__pfet_01v8", f"w {FINGER_W} l 0.18 nf {_nf} guard 0")
 for _bit, _count, _length in RES_GROUPS:
     DEVICES[f"res{_length}"] = ("sky130_fd_pr__res_high_po_0p35",
                                 f"w 0.35 l {_length} nx 1 guard 0")
@@ -321,63 +324,107 @@ def draw_channel(d, terminals):
             d.contact("via2", x_term, JOG_Y[bit], 28)
             d.paint("metal2", x_term - 40, RES_TOP - 340, x_term + 40, JOG_Y[bit] + 80)
 
-            # inverted code riser
+            # outer end riser
             x_code = terminals[("codeb", bit, side)]
             d.paint("metal2", x_code - 40, RES_TOP - 340, x_code + 40, CODEB_Y[bit] + 80)
             d.contact("via2", x_code, CODEB_Y[bit], 28)
 
-        left = terminals[("codeb", bit, -1)]
-        right = terminals[("codeb", bit, 1)]
-        d.paint("metal3", left - 40, CODEB_Y[bit] - 40, right + 40, CODEB_Y[bit] + 40)
+        x_ring = RING_X - 250
+        d.paint("metal3", -x_ring - 40, CODEB_Y[bit] - 40, x_ring + 40, CODEB_Y[bit] + 40)
+
+    # outer resistor ends joined at both sides and taken to the ring
+    for side in (-1, 1):
+        x_ring = side * (RING_X - 250)
+        d.paint("metal3", x_ring - 40, CODEB_Y[3] - 40, x_ring + 40, CODEB_Y[0] + 40)
+        d.stack(x_ring, CODEB_Y[0], 3)
+        d.paint("metal1", x_ring - side * 40, CODEB_Y[0] - 40, side * RING_X, CODEB_Y[0] + 40)
 
 
 # ----------------------------------------------------------------------------
 # Code drivers
 # ----------------------------------------------------------------------------
+def device_wiring(d, x, y, nf, kind):
+    """Gate bars and left strap, via1 on every strip, drain and source bars on
+    metal2. Drains face the other row. Returns the x of the left strap centre
+    and of the output column."""
+    half = nf * 48 + 29
+    bar = (232, 278) if kind == "n" else (241, 287)
+    strap = x - half - 100
+
+    for sign in (1, -1):
+        y1, y2 = sorted((y + sign * bar[0], y + sign * bar[1]))
+        d.paint("metal1", strap - 30, y1, x + half - 29, y2)
+
+    strips = [x - nf * 48 + 96 * i for i in range(nf + 1)]
+    drain_sign = 1 if kind == "n" else -1
+    for i, xs in enumerate(strips):
+        sign = drain_sign if i % 2 else -drain_sign
+        y1, y2 = sorted((y + sign * 80, y + sign * 170))
+        d.paint("via1", xs - 26, y1, xs + 26, y2)
+    out = x + half + 100
+    drains = strips[1::2]
+    sources = strips[0::2]
+    y1, y2 = sorted((y + drain_sign * 60, y + drain_sign * 200))
+    d.paint("metal2", drains[0] - 40, y1, out + 40, y2)
+    y1, y2 = sorted((y - drain_sign * 60, y - drain_sign * 200))
+    d.paint("metal2", sources[0] - 40, y1, sources[-1] + 40, y2)
+    return strap, out, sources
+
+
 def draw_drivers(d, cells):
-    columns = [DRIVER_X0 + DRIVER_PITCH * k for k in range(8)]
-    for k, x in enumerate(columns):
-        d.place(cells["nfet"], x, NFET_Y)
-        d.place(cells["pfet"], x, PFET_Y)
-
-        # gates, drains, sources; the spare gate pads are widened to the minimum metal1 area
-        d.paint("metal1", x - 29, NFET_Y + 132, x + 29, PFET_Y - 241)
-        d.paint("metal1", x - 60, NFET_Y - 178, x + 60, NFET_Y - 132)
-        d.paint("metal1", x - 60, PFET_Y + 241, x + 60, PFET_Y + 287)
-        d.paint("metal1", x + 21, NFET_Y + 20, x + 230, NFET_Y + 100)
-        d.paint("metal1", x + 24, PFET_Y - 200, x + 230, PFET_Y - 120)
-        d.paint("metal1", x + 170, NFET_Y + 20, x + 230, PFET_Y - 120)
-        d.paint("metal1", x - 230, NFET_Y - 100, x - 21, NFET_Y - 20)
-        d.paint("metal1", x - 230, RING_BOTTOM, x - 170, NFET_Y - 20)
-        d.paint("metal1", x - 230, PFET_Y + 120, x - 24, PFET_Y + 200)
-        d.paint("metal1", x - 230, PFET_Y + 120, x - 170, VDD_Y)
-        d.contact("via1", x, DRIVER_MID, 26)
-        d.contact("via1", x + 200, DRIVER_MID, 26)
-
-    d.paint("nwell", columns[0] - 310, -9100, columns[-1] + 310, -8050)
-    d.tap_band("n", columns[0] - 250, VDD_Y - 50, columns[-1] + 250, VDD_Y + 50)
-    d.label("vdd", "metal1", columns[0] - 250, VDD_Y - 40, columns[0] - 100, VDD_Y + 40)
-
+    x = DRIVER_X0
+    left = right = None
     for bit in range(4):
-        inv, drv = columns[2 * bit], columns[2 * bit + 1]
+        units = 2 ** bit
+        outs = []
+        for stage, nf in (("inv", units), ("drv", 2 * units)):
+            half = nf * 48 + 29
+            xc = x + half + 170
+            d.place(cells[f"n{nf}"], xc, NFET_Y)
+            d.place(cells[f"p{nf}"], xc, PFET_Y)
+            strap, out, n_sources = device_wiring(d, xc, NFET_Y, nf, "n")
+            _, _, p_sources = device_wiring(d, xc, PFET_Y, nf, "p")
+            left = strap - 100 if left is None else left
+
+            # strap joins the four gate bars; input lands on it between the rows
+            d.paint("metal1", strap - 30, NFET_Y - 278, strap + 30, PFET_Y + 287)
+            d.contact("via1", strap, DRIVER_MID, 26)
+            d.paint("metal2", strap - 40, DRIVER_MID - 80, strap + 40, DRIVER_MID + 80)
+
+            # output column from the nfet drains to the pfet drains
+            d.paint("metal2", out - 40, NFET_Y + 60, out + 40, PFET_Y - 60)
+
+            # sources down to the ring and up to the vdd rail, one drop per strip
+            for xs in n_sources:
+                d.paint("metal2", xs - 40, RING_BOTTOM - 80, xs + 40, NFET_Y - 60)
+                d.contact("via1", xs, RING_BOTTOM, 26)
+            for xs in p_sources:
+                d.paint("metal2", xs - 40, PFET_Y + 60, xs + 40, VDD_Y + 80)
+                d.contact("via1", xs, VDD_Y, 26)
+            outs.append((strap, out))
+            x = out + 110
+        (inv_strap, inv_out), (drv_strap, drv_out) = outs
+        right = drv_out + 100
 
         # code in from the bottom edge
-        d.paint("metal2", inv - 40, RING_BOTTOM - 400, inv + 40, DRIVER_MID + 40)
-        d.label(f"code{bit}", "metal2", inv - 40, RING_BOTTOM - 400, inv + 40, RING_BOTTOM - 250)
+        d.paint("metal2", inv_strap - 40, RING_BOTTOM - 400, inv_strap + 40, DRIVER_MID + 80)
+        d.label(f"code{bit}", "metal2", inv_strap - 40, RING_BOTTOM - 400, inv_strap + 40, RING_BOTTOM - 250)
 
-        # inverted code to the driver gate and up to its track
-        d.paint("metal2", inv + 160, DRIVER_MID - 40, drv + 40, DRIVER_MID + 40)
-        d.paint("metal2", inv + 330, DRIVER_MID - 40, inv + 410, CODEB_Y[bit] + 80)
-        d.contact("via2", inv + 370, CODEB_Y[bit], 28)
+        # inverted code to the driver strap
+        d.paint("metal2", inv_out - 40, DRIVER_MID - 40, drv_strap + 40, DRIVER_MID + 40)
 
-        # switch gate up to the jog onto the gate bus
-        x = drv + 200
-        d.paint("metal2", x - 40, DRIVER_MID - 40, x + 40, GATE_JOG_Y[bit] + 80)
-        d.paint("metal3", x - 40, GATE_JOG_Y[bit] - 80, x + 40, GATE_JOG_Y[bit] + 80)
-        d.contact("via2", x, GATE_JOG_Y[bit], 28)
-        d.contact("via3", x, GATE_JOG_Y[bit], 32)
-        x1, x2 = sorted((x, GATE_X[bit]))
+        # switch gate up on metal3 to the jog onto the gate bus
+        d.paint("metal2", drv_out - 40, PFET_Y - 60, drv_out + 40, RISER_Y + 80)
+        d.contact("via2", drv_out, RISER_Y, 28)
+        d.paint("metal3", drv_out - 40, RISER_Y - 80, drv_out + 40, GATE_JOG_Y[bit] + 80)
+        d.contact("via3", drv_out, GATE_JOG_Y[bit], 32)
+        x1, x2 = sorted((drv_out, GATE_X[bit]))
         d.paint("metal4", x1 - 40, GATE_JOG_Y[bit] - 40, x2 + 40, GATE_JOG_Y[bit] + 40)
+
+    d.paint("nwell", left - 100, PFET_Y - 420, right + 100, VDD_Y + 200)
+    d.tap_band("n", left, VDD_Y - 50, right, VDD_Y + 50)
+    d.label("vdd", "metal1", left, VDD_Y - 40, left + 150, VDD_Y + 40)
+    return right
 
 
 # ----------------------------------------------------------------------------
