@@ -28,7 +28,7 @@ DUMMY_X = 4200                              # dummy column, capm.11 clear of the
 GATE_X = {0: -210, 1: -70, 2: 70, 3: 210}   # gate buses on metal4 over the switches
 BUS_X = {bit: 700 + 140 * bit for bit in range(4)}
 JOG_Y = {bit: -1100 - 160 * bit for bit in range(4)}
-CODEB_Y = {bit: -1800 - 160 * bit for bit in range(4)}
+OUTER_Y = {bit: -1800 - 160 * bit for bit in range(4)}
 GATE_JOG_Y = {bit: -3200 + 160 * bit for bit in range(4)}
 FIXED_Y = 30700
 RING_X = 6000
@@ -302,8 +302,8 @@ def draw_resistors(d, cells, geo):
                 inward = 150 if k % 2 == 0 else -150
                 d.paint("metal1", min(xs[k], xs[k + 1]) - 25, y, max(xs[k], xs[k + 1]) + 25, y + inward)
 
-            # inner finger to the unit nodes, outer finger to the inverted code
-            for name, x in (("in", xs[0]), ("codeb", xs[-1])):
+            # inner finger to the unit nodes, outer finger to vss
+            for name, x in (("in", xs[0]), ("outer", xs[-1])):
                 d.paint("metal1", x - 30, RES_TOP - 421, x + 30, RES_TOP)
                 d.paint("via1", x - 26, RES_TOP - 300, x + 26, RES_TOP - 120)
                 terminals[(name, bit, side)] = x
@@ -325,19 +325,19 @@ def draw_channel(d, terminals):
             d.paint("metal2", x_term - 40, RES_TOP - 340, x_term + 40, JOG_Y[bit] + 80)
 
             # outer end riser
-            x_code = terminals[("codeb", bit, side)]
-            d.paint("metal2", x_code - 40, RES_TOP - 340, x_code + 40, CODEB_Y[bit] + 80)
-            d.contact("via2", x_code, CODEB_Y[bit], 28)
+            x_outer = terminals[("outer", bit, side)]
+            d.paint("metal2", x_outer - 40, RES_TOP - 340, x_outer + 40, OUTER_Y[bit] + 80)
+            d.contact("via2", x_outer, OUTER_Y[bit], 28)
 
         x_ring = RING_X - 250
-        d.paint("metal3", -x_ring - 40, CODEB_Y[bit] - 40, x_ring + 40, CODEB_Y[bit] + 40)
+        d.paint("metal3", -x_ring - 40, OUTER_Y[bit] - 40, x_ring + 40, OUTER_Y[bit] + 40)
 
     # outer resistor ends joined at both sides and taken to the ring
     for side in (-1, 1):
         x_ring = side * (RING_X - 250)
-        d.paint("metal3", x_ring - 40, CODEB_Y[3] - 40, x_ring + 40, CODEB_Y[0] + 40)
-        d.stack(x_ring, CODEB_Y[0], 3)
-        d.paint("metal1", x_ring - side * 40, CODEB_Y[0] - 40, side * RING_X, CODEB_Y[0] + 40)
+        d.paint("metal3", x_ring - 40, OUTER_Y[3] - 40, x_ring + 40, OUTER_Y[0] + 40)
+        d.stack(x_ring, OUTER_Y[0], 3)
+        d.paint("metal1", x_ring - side * 40, OUTER_Y[0] - 40, side * RING_X, OUTER_Y[0] + 40)
 
 
 # ----------------------------------------------------------------------------
