@@ -47,11 +47,7 @@ layout:
 MERGED := build/merged
 
 extracted: setup layout
-	@mkdir -p $(MERGED)
-	for cell in lasquen_bank lasquen_gm; do \
-	    signoff extract signoff/$$cell.toml $$cell && \
-	    $(PYTHON) -m lasquen.fingers build/extracted/$$cell.spice $(MERGED)/$$cell.spice || exit 1; \
-	done
+	for cell in lasquen_bank lasquen_gm; do PYTHON=$(PYTHON) bash layout/extract.sh $$cell || exit 1; done
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/lasquen_bank.gds doc/plots/lasquen_bank.png
