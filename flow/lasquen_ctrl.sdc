@@ -50,7 +50,10 @@ set_output_delay -clock clk -min 0.0  [all_outputs]
 #   en        41.7      61.7
 #   tx         9.2      29.2
 #   ready      -        29.3
-#   code[n]    4.9      24.9
+#   code[0]    6.6      26.6
+#   code[1]   13.3      33.3
+#   code[2]   26.5      46.5
+#   code[3]   53.0      73.0
 #   dr[0]      5.3      25.3
 #   dr[1]     10.6      30.6
 #   dr[2]     21.3      41.3
@@ -58,10 +61,10 @@ set_output_delay -clock clk -min 0.0  [all_outputs]
 set_load 0.0617 [get_ports {en}]
 set_load 0.0292 [get_ports {tx}]
 set_load 0.0293 [get_ports {ready}]
-set_load 0.0249 [get_ports {code[0]}]
-set_load 0.0249 [get_ports {code[1]}]
-set_load 0.0249 [get_ports {code[2]}]
-set_load 0.0249 [get_ports {code[3]}]
+set_load 0.0266 [get_ports {code[0]}]
+set_load 0.0333 [get_ports {code[1]}]
+set_load 0.0465 [get_ports {code[2]}]
+set_load 0.0730 [get_ports {code[3]}]
 set_load 0.0253 [get_ports {dr[0]}]
 set_load 0.0306 [get_ports {dr[1]}]
 set_load 0.0413 [get_ports {dr[2]}]
