@@ -35,10 +35,10 @@ xsw  inp gate inn vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8
 xcfix   tankp tankn    sky130_fd_pr__cap_mim_m3_1 w=14.58 l=14.58  $ 0.425 pF differential, 19 fF below the first form to offset the off units at vss and hold code 6 at 2.45 GHz at tt
 
 * Per unit: one 2 um finger in each inverter device and two in each driver
-* device, for edges near 60 ps on the unit's 65 fF of switch gate. Every
-* finger is 2 um wide, so the drawn devices line up in two rows. Pfets are
-* drawn at l=0.18, because at l=0.15 they leak about 5 nA per um at ff and
-* 85 C.
+* device, so every driver finger carries the same share of switch gate.
+* Every finger is 2 um wide, so the drawn devices line up in two rows. Pfets
+* are drawn at l=0.18, because at l=0.15 they leak about 5 nA per um at ff
+* and 85 C.
 
 * bit 0, one unit
 xinvn0   codeb0  code0   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
