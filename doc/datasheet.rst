@@ -115,9 +115,19 @@ listen, code 8 and both DR codes 8. It holds one DR code for each range and
 presents the one that tx selects, because the common-mode currents of the
 two ranges come from different devices, and the DR code of the new range
 reaches the pins on the same clock edge as tx. ready falls on the edge that
-raises en or changes tx and rises exactly four clocks later (125 ns at
-32 MHz), once the oscillation is within 10% of its final amplitude. A change
-of the code alone leaves ready high.
+raises en or changes tx or the code, and rises exactly four clocks after the
+last such edge (125 ns at 32 MHz).
+
+When ready is high, the oscillation is within 10% of its final amplitude,
+the bias has settled, and after a code change the frequency lies within
+2 MHz of the new code's steady value. From 150 to 200 ns after the enable
+edge to 500 to 550 ns after it the tank common mode moves by at most 10 mV,
+the frequency by at most 2 MHz and the swing by at most 2%, at every corner,
+supply and range (rows settle_cm, settle_freq and settle_swing). A code
+change settles within 2 MHz in at most 125 ns (code_step_settle). During a
+code change the frequency leaves the span of the two codes' values for
+about one cycle at the edge, by up to 46 MHz, which is beyond the own limit
+of 10 MHz (section 10).
 
 The enable sequence is shown below. en_req is sampled on edge 2, which
 raises en, and ready follows on edge 6.
@@ -141,30 +151,37 @@ and rises four clocks later.
    tx       ------------\_____________________________________________________
    ready    ------------\_______________________/-----------------------------
 
-The tag must set code_req at least four clocks before it raises en_req. A
-bank bit that turns off lifts its switch nodes through a 25 ns bias time
-constant, and with the code and en on one edge t90 doubled at tt
-(doc/notes/code-with-enable.rst). The logic is checked by three benches:
+The tag must set code_req at least four clocks before it raises en_req.
+With the code and en on one edge t90 doubled at tt on the earlier bank,
+whose turning-off bits lifted their switch nodes through a 25 ns bias time
+constant (doc/notes/code-with-enable.rst). The present bank holds its
+switch nodes at vss in both states; the case was not run again on it, and
+startup_ctrl keeps the code four clocks ahead of en. The logic is checked by three benches:
 a reset test in Icarus, a self-checking bench in which lasquen_ctrl in
 Icarus drives the Verilog-A model through ngspice's d_cosim, and the
 transistor bench startup_ctrl, in which it drives the macro at every
 corner. The stock OpenROAD flow places and routes it on sky130hd, and its
 slack is given in section 5.
 
-When en rises, a pulse of about 15 ns (settle) shorts the 40 kOhm gate bias
-resistors, adds four diode units to each mirror and gate line and drives the
-centre tap from a 260 Ohm divider. The bias lines, the coupling capacitors
-and the centre-tap bypass are then settled when the oscillation grows, so
-start-up does not depend on how long the macro was powered down. outp and
-outn sit high until the settle pulse ends, then low, and follow the tank
-once its swing has grown, so the carrier should be taken after ready.
+When en rises, a pulse (settle) shorts the 40 kOhm gate bias resistors,
+joins 32 copies of each gate-line replica to its line and drives the centre
+tap from a 260 Ohm divider, and a shorter pulse of about 8 ns adds four
+mirror units to each mirror line. settle lasts about 35 ns at tt, 30 ns at
+ff and 85 C and 50 ns at ss and -40 C, so that every bias line, the
+coupling capacitors and the centre tap stand at their running levels when
+the gate resistors are released. The oscillation then grows from the
+1 mV imbalance, and t90 is 44 to 71 ns (section 5). outp and outn sit high
+until the settle pulse ends, then low, and follow the tank once its swing
+has grown, so the carrier should be taken after ready.
 
 The listen slice of the transconductor runs whenever en is high. In
 transmit the tx slice adds its tails, legs and cascodes, and the buffer is
 enabled. With en low every current path is open. The gate bias lines are
-parked in their diodes' strong direction, and two long pfet diodes keep the
-centre tap near half the supply, so the tank and the coupling capacitors
-need not move at the enable edge.
+parked at the rails, which keeps the pair fingers over the reference and
+replica units fully on during the settle pulse, and two long pfet diodes
+keep the centre tap near half the supply at tt and the slow corners. At ff
+and 85 C leakage holds the centre tap at 1.27 V on a 1.62 V supply, and the
+settle divider brings it to half the supply within the pulse.
 
 5. Electrical characteristics
 -----------------------------

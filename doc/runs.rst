@@ -632,3 +632,57 @@ moved out of benches/pins.inc had taken the bank's code word with it. The
 model ran at code 0 whatever the code, and ngspice reported the failed
 alter without stopping. The model runs now include benches/codes.inc
 themselves and fail on any ngspice error line.
+
+16. Bias settling after ready
+-----------------------------
+
+Each step below was run on a scratch deck of the macro alone (listen, code
+8, DR 8, enable at 10 ns, 560 ns, no kick) through ``signoff sim`` on the
+circuit of the step, with lasquen_gm and lasquen_bank extracted and the
+other blocks schematic. The figures are the drift measurement of the
+start-up benches (lasquen.measure.drift): the change of tank common mode,
+frequency and swing from 150 to 200 ns to 500 to 550 ns after the enable
+edge. The same deck run for 2 us on the circuit of b1a3d32 gave the
+reference case: at tt, 1.80 V the common mode fell by 21.7 mV from the
+first window to the second and by a further 31.7 mV by 1.9 us, the
+frequency rose by 2.8 MHz in all, and vgp crept from 530 to 677 mV.
+
+The steps are listed below with the common-mode drift in mV at tt,
+1.80 V, fast_hot, 1.62 V and slow_cold, 1.62 V (a dash where the point was
+not run).
+
+====  ==========================================================  ======  =======  =========
+step  change                                                       tt      fast_hot slow_cold
+====  ==========================================================  ======  =======  =========
+1     gate lines parked on ctap, boost diodes at the replica's      13.75   17.44    --
+      density
+2     boost sinks switched at the gate instead of the source        12.17   16.69    --
+3     settle pulse doubled to about 28 ns                           9.86    14.21    --
+4     mirror-line boost removed                                     2.51    9.98     --
+5     mirror boost on a pulse of its own, 15 ns                     8.16    13.52    --
+6     gate-line boost of 32 replica copies (wide devices)           1.13    8.30     62.68
+7     boosted mirror units drained through their switches           2.11    --       64.42
+8     32 exact copies written with mult only, mirror pulse 8 ns     16.01   19.04    55.44
+9     the copies with m as well as mult                             3.88    9.75     66.23
+10    gate lines parked at the rails again                          8.37    15.12    7.01
+11    settle pulse 300 k (about 35 ns at tt)                        --      7.01     14.07
+12    stronger gate switches of the boost sinks, settle 200 k       8.63    15.15    4.97
+13    the same with settle 300 k (the circuit kept)                 4.87    6.97     3.58
+====  ==========================================================  ======  =======  =========
+
+Step 8 showed that the kit's mult parameter scales only the mismatch draw,
+so the copies carried one replica's current until m was added. Steps 6 to
+9 failed at slow_cold because vgp, parked on ctap 0.4 V above its running
+level, starved the pmos reference unit through its cascode on vgp, and the
+pmos mirror ran 165 mV low for the whole pulse. An operating point with the
+pulses held high (steps 9 to 13) showed the boosted gate-line levels within
+2 and 6 mV of the running levels, against 38 and 70 mV for the boost of
+wider diodes. At step 13 slow_hot, 1.62 V gave 4.44 mV, and the swing and
+frequency drifts stayed under 0.4% and 0.5 MHz at every point run.
+
+The drift grows with the distance of the settled common mode from half the
+supply, because the settle divider holds the tank at half the supply until
+the release. At DR 8 on step 13, transmit at fast_hot, 1.98 V, whose
+settled common mode lies 57 mV above half the supply, gave 13.4 mV, and
+listen at DR 13, 100 mV below, gave 20.2 mV. The start-up benches run at
+the trimmed DR of the code table, where the rows are judged.
