@@ -13,9 +13,11 @@
 * the choice made again, so a code that the oscillation moves is run once
 * more. The common mode and envelope are taken over the settled window of
 * oscillator.inc, and the run fails if either still moves between the
-* window's halves: a common mode that drifts by more than 1 mV in 25 ns has
-* not settled, and a code chosen on it is not the part's. Both ranges are
-* searched before the run fails, so make codes can still record the codes.
+* window's halves: an envelope by more than 1%, a common mode by more than
+* 5 mV in 25 ns, which is the creep of a bias that has not settled (the
+* settle_cm rows judge the slower movement that remains after 200 ns).
+* Both ranges are searched before the run fails, so make codes can still
+* record the codes.
 set worst = -1
 set unsettled = 0
 set worstdrift = 0
@@ -96,7 +98,7 @@ foreach range 1 0
       quit 1
     end
     let cmdrift = 1000 * abs(cmpl + cmnl - cmp - cmn) / 2
-    if cmdrift > 1
+    if cmdrift > 5
       echo "range $range code $best: common mode moves $&cmdrift mV in the window"
       set unsettled = 1
     end

@@ -686,3 +686,293 @@ the release. At DR 8 on step 13, transmit at fast_hot, 1.98 V, whose
 settled common mode lies 57 mV above half the supply, gave 13.4 mV, and
 listen at DR 13, 100 mV below, gave 20.2 mV. The start-up benches run at
 the trimmed DR of the code table, where the rows are judged.
+
+17. Loop gain at the running code, design step
+----------------------------------------------
+
+At the in-band operating codes the opened loop has less gain than at the
+codes of the old small-signal search. On the circuit after section 16, the
+opened loop at fast_hot, 1.62 V, code 11 (a scratch deck of
+benches/openloop.spice at a set code and DR, through ``signoff sim``)
+gave 1.490 in listen at DR 8 and 1.463 at DR 13, against the
+specification's 1.5, and 2.020 in transmit at DR 8. Gain follows the
+reference as about iref^0.93: every current 5% higher gave 1.559 and 2.102.
+The supply current at tt, 1.80 V was 4.43 mA in listen and 7.85 mA in
+transmit, against 4.5 and 8.0 mA, so the current had to come from the bias.
+
+The listen cascode replicas, 0.25 mA at 1/10 of the legs, were halved to
+1/20 (replica resistors twice as long, devices half as wide), and the nmos
+reference diode made 7.5% narrower, so every tail carries 7.5% more than
+the iref law. The bias's own sinks of cascode current and the buffer's
+tail were made 7.5% narrower to keep their currents. Halving the replicas
+moved the listen common mode at DR 8 from 892 to 658 mV at tt (operating
+point), mostly through vcasp, which rose by 43 mV; the pmos cascode
+replica's current sink was made 10% wider and the nmos one 10% narrower to
+bring it back to 834 mV.
+
+The figures of the opened loop at code 11 (fast_hot, 1.62 V) and code 4
+(slow corners, 1.62 V) after the step are listed below.
+
+==================================  ========  ========
+point                               before    after
+==================================  ========  ========
+fast_hot, listen, DR 8              1.490     1.547
+fast_hot, listen, DR 12             --        1.527
+fast_hot, listen, DR 13             1.463     --
+fast_hot, transmit, DR 8            2.020     2.101
+fast_hot, transmit, DR 14           --        2.077
+slow_cold, listen, DR 8             --        1.557
+slow_hot, listen, DR 8              --        1.661
+==================================  ========  ========
+
+The operating-point supply current at tt, 1.80 V in listen went from 4.343
+to 4.382 mA. The step meets the specification's 1.5 and 2.0 with 2 to 4%
+to spare at these points, short of the 5% aimed at (1.58 and 2.1). A
+first form that raised the pairs by 6% without halving the replicas gave
+1.548 and 2.097 at the same points but drew 4.53 mA in listen at the
+operating point, over the budget.
+
+19. Bank code step
+------------------
+
+Every figure below is from ``signoff sim`` on branch ``bank``, transmit, DR 8,
+with lasquen_bank and lasquen_gm extracted (Magic, capacitance only, fingers
+merged by ``make extracted``) and lasquen_bias, lasquen_ctap and lasquen_buf
+at schematic level. The code_step bench (benches/code_step.sp) enables the
+macro at 10 ns and steps the code word 8, 6, 8, 7, 8 at 200, 350, 500 and
+650 ns, to 800 ns. The post script prints for each step the frequency
+excursion outside the span of the two codes' steady frequencies and the
+time from the code edge until the per-cycle frequency stays within 2 MHz of
+the new steady value. The rows are code_step_excursion (at most 10 MHz) and
+code_step_settle (at most 125 ns).
+
+Before the change
+~~~~~~~~~~~~~~~~~
+
+The bank of b1a3d32 (switch nodes returned to the inverted code, one w=1/2
+inverter and driver per bit), with the bench and post script added to the
+worktree uncommitted: ``signoff sim signoff/lasquen.toml code_step --corner
+tt -j 1``, run folder build/cs_base. Excursion 175.65 MHz for 8 to 6,
+180.24 for 6 to 8, 201.03 for 8 to 7, 203.51 for 7 to 8; settle 74.77,
+67.92, 72.14 and 68.41 ns. Worst point: 203.51 MHz and 74.77 ns at tt.
+
+Loop gain of b1a3d32 in a scratch copy (/tmp/bank_before, ``make
+extracted``), ``signoff sim signoff/lasquen.toml loopgain_tx --corner tt
+--at vdd=1.8 -j 1`` and loopgain_listen: operating code 6, 2.29629 in
+transmit (f0 2.45284 GHz, tank parallel resistance 301.8 Ohm) and 1.67479
+in listen. bank_step at tt from lasquen_bank.toml on the same copy: 695.2 fF
+at code 0, 910.9 fF at code 6, 1215.8 fF at code 15.
+
+Attempt 1, commit 7360333
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Switch nodes returned to vss in both states, inverter and driver of each bit
+sized in proportion to its units (2 um fingers, one per unit in the
+inverter devices, two in the driver devices), fixed capacitor unchanged
+(w=l=14.9). code_step at tt, run folder build/cs_a1_tt: excursion 6.96,
+13.55, 22.33 and 22.63 MHz, settle 47.63, 34.57, 42.47 and 36.03 ns, worst
+22.63 MHz and 47.63 ns. At slow_cold (build/cs_a1_sc): 0.13, 8.16, 0.12 and
+27.41 MHz, settle 42.28, 30.17, 39.31 and 32.52 ns, worst 27.41 MHz (7 to 8)
+and 42.28 ns. Loop gain at tt: 2.28236 in transmit and 1.66358 in listen,
+operating code 6, f0 2.43905 GHz, parallel resistance 299.5 Ohm. The off
+units at vss carry about 2.2 fF more each (bank_step at tt: 728.5 fF at code
+0, 930.0 fF at code 6), so code 6 ran 13.8 MHz lower, and the 0.6% loss of
+loop gain matches the coil's parallel resistance at the lower frequency.
+
+Attempt 1 with the fixed capacitor resized, commit f2d8d9b
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fixed capacitor was made 19 fF smaller (w=l=14.58) to hold code 6 at its
+former frequency. ``signoff run signoff/lasquen_bank.toml`` passed: DRC
+clean (Magic and KLayout), LVS matched, bank_code_step 37.63 fF at tt, 42.99
+at slow_hot and 32.04 at fast_hot (at most 59).
+
+code_step, worst point of each corner:
+
+============  ==========================  ==========================  ==========
+corner        excursion, MHz, 8-6, 6-8,   settle, ns, same order      run folder
+              8-7, 7-8
+============  ==========================  ==========================  ==========
+tt            9.93, 15.89, 27.28, 9.67    48.29, 35.22, 43.00, 36.50  cs_f_tt
+slow_cold     0.13, 4.62, 0.12, 4.78      43.01, 31.31, 40.30, 33.47  cs_f_sc
+slow_hot      3.03, 8.39, 3.58, 16.48     49.81, 33.57, 41.36, 34.18  cs_f_sh
+fast_hot      9.21, 45.74, 10.81, 19.95   62.48, 44.44, 48.01, 40.31  cs_f_fh
+============  ==========================  ==========================  ==========
+
+Loop gain at tt, 1.80 V: the search now picks code 7 (opened-loop f0 of
+code 7 2.43187 GHz lies 9.9 MHz from the band centre, code 6 12.2 MHz), and
+gives 2.26980 in transmit and 1.65340 in listen there. With the code held at
+6 (a copy of the run folder's run.sp with ``set opcode = 6`` after the
+search, build/lg6_f_tx and build/lg6_f_listen, plain ngspice on the deck
+that signoff wrote) the gain is 2.29555 in transmit (f0 2.45398 GHz, parallel
+resistance 302.4 Ohm) and 1.67280 in listen, against 2.29629 and 1.67479
+before.
+
+Worst points: excursion 45.74 MHz at fast_hot (6 to 8), settle 62.48 ns at
+fast_hot (8 to 6). code_step_settle is met at every corner and
+code_step_excursion only at slow_cold. Between attempt 1 and its resized
+form the tt figures moved from 22.63 to 27.28 MHz and the slow_cold ones
+from 27.41 to 4.78 MHz with no change to the switching, so the one-cycle
+spike depends on where the edge falls in the tank's cycle, and one run per
+corner samples it once.
+
+Power-down current, ``signoff sim signoff/lasquen.toml powerdown --corner
+fast_hot -j 1`` (85 C, code 8): 2.4773 uA on b1a3d32 (/tmp/bank_before)
+and 2.5057 uA on f2d8d9b (build/pd_f). The larger drivers add 28 nA. The
+stretch row (1 uA) was missed before and is still missed.
+
+Attempt 2, scratch copy /tmp/bank_a2 (not committed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit f2d8d9b with the driver pfets drawn with 1.2 um fingers instead of
+2 um (0.6 of the pull-up), so the rising gate passes the switch threshold
+later; the layout script took the finger height as a parameter, and DRC and
+LVS passed after the via1 pads were widened to 0.33 um. code_step at tt
+(/tmp/bank_a2/build/cs_a2_tt): excursion 0.13, 21.53, 8.21 and 9.20 MHz,
+settle 47.89, 34.80, 43.40 and 36.49 ns. The one-cycle spike at the edge
+fell (8 to 7 from 27.28 to 8.21 MHz), but the second cycle of 6 to 8 sat
+21.5 MHz below the span, against 15.9 MHz for f2d8d9b. Worst point: 21.53
+MHz at tt. The change was not carried into the branch, because one run per
+corner cannot separate a 5 MHz gain from the phase dependence above and
+there was no time for its other corners.
+
+Exploratory scratch decks
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Decks of the bank alone (tank pins driven by a 2.44 GHz sine of 0.27 V, per
+cycle demodulation of the bank current, ngspice with the kit's corner
+files, under build/scratch, not kept in the branch) compared a fast
+pull-down of the turning-on switch nodes with the off nodes kept at vdd, a
+source-follower pull-up for the off nodes, a delayed pull-down, and the
+form chosen. They located the causes described in
+doc/notes/bank-code-step.rst, but their figures did not track the
+oscillator bench closely enough to tune sizes with.
+
+Other runs
+~~~~~~~~~~
+
+The band bench, ``signoff sim signoff/lasquen.toml band --corner CORNER -j 1``
+on f2d8d9b (run folders build/band_f_*), both supply points of each corner.
+The band and band_step rows are met everywhere. Worst band margin 24.86 MHz
+(slow_cold, 1.98 V), largest step 34.65 MHz (slow_cold, 1.62 V).
+
+==========  =============================  =============================
+corner      margin, MHz (1.62 V, 1.98 V)   step, MHz (1.62 V, 1.98 V)
+==========  =============================  =============================
+tt          25.27, 37.41                   25.25, 26.80
+slow_cold   32.63, 24.86                   34.65, 34.57
+slow_hot    26.71, 40.01                   31.97, 32.98
+fast_hot    40.23, 40.64                   22.86, 20.42
+==========  =============================  =============================
+
+The operating codes found by these runs are 6 and 7 at tt (1.62 and 1.98 V),
+3 at both slow corners and 10 and 11 at fast_hot.
+
+``signoff run signoff/lasquen_bank.toml`` on f2d8d9b: PASS (lvs, pex, drc,
+spec). The planted fault patch tests/faults/bank_msb_four_units.patch was
+regenerated for the new files and checked with ``git apply --check`` on an
+export of the branch; the fault itself (its build and the model row) was
+not run. ``build/venv/bin/python3 -m pytest -q`` on the final tree: 266 passed.
+
+Commits 8f137f8 (layout names) and ca4ea08 (a schematic comment) came after
+these runs and change no geometry or netlist; ``signoff run
+signoff/lasquen_bank.toml --only drc,lvs`` passed again on 8f137f8 and
+``build/venv/bin/python3 -m pytest -q`` gave 266 passed there.
+
+Attempt 3, scratch copy of main at 361a6ad (not committed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The driver pfets at half their width (1 um fingers), in the schematic and
+in the merged extraction of a scratch copy, so the rising gate passes the
+switch threshold later still; the layout was not redrawn. code_step at DR 8
+(build/cs3_*): worst excursion 38.96 MHz at tt (7 to 8), 33.20 at fast_hot
+and 41.88 at slow_hot; settle 44.8, 45.0 and 37.1 ns. The excursion grew
+against attempt 1, so the slower rising edge does not serve, and the
+turning-off edge would have to be made faster instead. code_step_excursion
+stands in signoff/pending with the figures of attempt 1, its best.
+
+20. Control logic, ready on a code change, cold flow corner and output loads
+----------------------------------------------------------------------------
+
+Every run below was made on commit 908d8e3 of branch logic, after ``make
+extracted model rtl``, one bench at a time through signoff. The logic and
+startup_ctrl benches simulate lasquen_gm and lasquen_bank from their
+extracted layouts and lasquen_bias, lasquen_ctap and lasquen_buf from their
+schematics. lasquen_ctrl runs as RTL in Icarus.
+
+``build/venv/bin/python3 -m pytest -q`` gave 279 passed in 16 s. The test
+tests/test_logic_cosim.py compiles the d_cosim image into a temporary
+folder named LogicBench/Sequence, runs the logic bench's requests, bridges
+and lasquen_ctrl there in ngspice, and finds en rising at 78.1 ns and ready
+at 359.4 ns. Its second test writes the absolute image path into the same
+deck and sees Icarus report the folded name. Both take 0.3 s.
+
+``signoff sim signoff/lasquen.toml logic --corner tt -j 1`` gave
+logic.failures 0 and logic.unknown_outputs 0 in 62 s of wall time, of which
+12.5 s is the 1.36 us sequence transient. The reset test made 18 checks (5
+in the first reset, 10 after release, 3 in a second reset asserted 7.8 ns
+after an edge) with no unknown or wrong bit. In the sequence the pins
+changed at 46.9, 78.2, 140.7, 171.9, 234.4, 515.7, 765.7, 1000.1, 1046.9 and
+1296.9 ns, and ready rose at 359.4, 640.7, 890.7 and 1171.9 ns, four clocks
+after the changes at 234.4 (tx, inside the count after en returned),
+515.7 (code 5 to 11 while enabled), 765.7 (tx) and 1046.9 ns (release of
+the mid-run reset). ready fell at 515.7, 765.7, 1000.1 and 1296.9 ns.
+
+The phases of that run compare with the model alone as listed below.
+
+===================  ======================  ===========  ========  ================
+stretch, ns          state                   MHz          mV pp     model alone
+===================  ======================  ===========  ========  ================
+20.0 to 78.1         reset, en low           quiet        0.00 uV
+140.6 to 171.9       en dropped for a clock  quiet        4.3 uV
+234.4 to 515.6       listen, code 5          2541.1       727       2541.1 MHz, 730
+515.6 to 765.6       listen, code 11         2382.8       623       2382.8 MHz, 626
+765.6 to 1000.0      transmit, code 11       2366.9       1032      2366.9 MHz, 1036
+1000.0 to 1046.9     reset between edges     quiet        3.4 uV
+1046.9 to 1296.9     transmit, code 11       2366.9       1032      2366.9 MHz, 1036
+1296.9 to 1359.4     power-down              quiet        3.4 uV
+===================  ======================  ===========  ========  ================
+
+The quiet swings are taken from 15 ns after each stretch starts, against a
+limit of 10 mV pp.
+
+Scratch copies were run with the same command. tests/faults/ready_early.patch
+applied cleanly to an export of commit 908d8e3 (``git apply --check``, then
+``patch -p1``), and the bench gave logic.failures 8: ready three clocks after
+each of the four changes that should give a rise, and no rise four clocks
+after them. A copy with ``en <= en_req | en`` gave 5 failures (en high at
+166.9 and 1354.4 ns, the tank at 1173 and 1036 mV pp with en low, and ready
+missing after en's first rise). A copy with the count restarted only by en
+and tx, as before this work, and with code reset to 7 gave 6 failures
+(ready high over the code change at 515.68 ns, and the code pins off the
+reset value during the mid-run reset) and logic.unknown_outputs 32. Every
+scratch folder was under /tmp/Scratch, whose name holds a capital, and
+every bench there reached its checks. Icarus alone on the reset test, with
+dr_tx reset to 9, code to 7, dr_listen to 0 or ready to 1, counted 8, 32,
+8 and 8.
+
+``signoff sim signoff/lasquen.toml flow --corner tt -j 1`` took 55 s and
+gave the figures below, from the routed block with the flow's OpenRCX
+parasitics, the SDC's 5% derate and the output loads of flow/pin_loads.py
+(en 55.6 fF, tx 29.2 fF, code 24.9 fF, dr0 to dr3 25.3 to 62.5 fF, ready
+29.3 fF). The slow figures are the worse of the two ss views.
+
+==========================  ============  ===========
+view (sky130_fd_sc_hd__)    setup, ns     hold, ns
+==========================  ============  ===========
+ss_100C_1v60                15.3618       0.4727
+ss_n40C_1v60                15.1944       0.3452
+ff_n40C_1v95                17.4629       0.1971
+==========================  ============  ===========
+
+route_violations was 0. flow.setup_slack_slow_ns is 15.1944 and
+flow.hold_slack_slow_ns 0.3452, both from the cold view.
+
+``signoff sim signoff/lasquen.toml startup_ctrl --corner tt -j 1`` at the
+corner's 1.80 V, with the d_cosim image rebuilt by ``make rtl`` from the
+new RTL, gave t90 16.403 ns, operating code 6, 2.4856 GHz, 1096.1 mV swing,
+en on the 135.07 ns edge, ready at 260.05 ns and a ready margin of
+108.58 ns, with tx_ok, code_ok and dr_ok all 1. The bench took 66 s.
+
+A full ``signoff run`` was not made, and neither was the fault check of
+signoff itself.
