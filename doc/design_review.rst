@@ -206,8 +206,9 @@ run; section numbers refer to runs.rst.
      - The trim window (60 to 90 ns) lay inside the listen start-up at
        fast_hot, 1.62 V, where t90 reached 95 ns.
      - hides a miss
-     - The window is 130 to 160 ns, and the run fails when the envelope
-       moves by more than 1% between the window's halves.
+     - The window is 150 to 200 ns after the enable edge (160 to 210 ns of
+       the run), and the run fails when the envelope moves by more than 1%
+       or the common mode by more than 5 mV between the window's halves.
      - trim bench at every corner and supply.
    * - F8
      - The results table said nothing of missing points and had no typical
@@ -271,3 +272,119 @@ run; section numbers refer to runs.rst.
        block's admittance at 0 to 0.8 V peak (datasheet, section 8).
      - model bench: 0.31% at tt, 0.32% at slow_hot, 0.34% at fast_hot and
        0.54% at slow_cold in ``signoff sim`` on commit c5cb966.
+
+Review of the built macro
+-------------------------
+
+The built macro was reviewed by reading and by runs on copies of main at
+b1a3d32. The findings H1 to H6 and H12 to H17 are this table's; H7 to H11
+(gate resistance, MIM overlap in the extraction, floorplan, mirrored
+wiring, tail-row dummies) are open and stand in signoff/pending. Section
+numbers refer to runs.rst, and the figures of the rows are in README.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - The bias did not settle within ready: the gate lines recharged the
+       coupling caps through 40 k with a time constant near 440 ns, and in
+       listen at tt the tank common mode moved by 21.7 mV from 150 to
+       200 ns to 500 to 550 ns after enable.
+     - blocks the part's use after ready
+     - Gate-line boost of 32 exact replica copies, boosted mirror units
+       drained through their switches, a short mirror pulse and a settle
+       pulse of about 35 ns at tt, lines parked at the rails
+       (doc/notes/bias-settle-after-ready.rst). Transmit still drifts by 10
+       to 19 mV at some points, through a gate shift that grows with the
+       swing and relaxes through the 40 k gate resistors; it stands in
+       signoff/pending.
+     - Rows settle_cm, settle_freq and settle_swing in both ranges at every
+       corner and both supplies; 2 us runs at tt and fast_hot, 1.62 V
+       (section 16).
+   * - H2
+     - The trim judged the common mode 70 to 100 ns after enable, inside
+       the creep, and picked DR 10 at tt where 8 was right; the record of
+       F7 named a window that trim.sp did not use.
+     - blocks tank_cm at the part's DR
+     - The trim searches by operating point and confirms at the chosen
+       code with a transient whose window is 150 to 200 ns after enable,
+       failing on an envelope drift over 1% or a common-mode drift over
+       5 mV between its halves. F7 now names that window.
+     - trim bench, rows tank_cm, tank_cm_typical and tank_cm_mismatch;
+       section 18.
+   * - H3
+     - Loop gain ran at DR 8 while the part runs at its trimmed DR.
+     - blocks loop_gain rows at the part's state
+     - Every bench reads the code and DR of its corner, supply and range
+       from benches/codes_table.txt, written by ``make codes``.
+     - loopgain_tx, loopgain_listen; the trim bench fails on a stale table.
+   * - H4
+     - The operating code came from the small-signal zero-phase frequency,
+       32 to 34 MHz below the running one, so the benches ran at or above
+       the band's top edge at two corners.
+     - blocks every row at the running code
+     - The operating code is the one whose running transmit frequency,
+       150 to 200 ns after enable, lies nearest 2.44175 GHz
+       (doc/notes/opcode-zero-phase-offset.rst).
+     - opcode bench, rows operating_code_centre and
+       operating_code_typical; it fails on a stale table.
+   * - H5
+     - Margins thinner than a chip's spread: gain goes about as iref^0.9.
+     - costs margin
+     - Design step: listen cascode replicas halved and the freed current
+       moved into the pairs (section 17). The aim of 5% over each limit
+       was not reached at every point; the tolerances are not yet stated.
+     - loopgain rows; section 17.
+   * - H6
+     - Stale reasons in lasquen_bias.spice and lasquen_ctap.spice.
+     - misleads the reader
+     - The boost, keeper and settle comments were rewritten from the runs
+       of section 16; the keeper's comment states its ff, 85 C levels.
+     - reading of the two files.
+   * - H12
+     - A code change while enabled left ready high while the tank left the
+       band by up to 174 MHz for 88 ns.
+     - blocks code changes while enabled
+     - lasquen_ctrl drops ready on a code change; the bank holds its switch
+       nodes at vss in both states with drivers scaled per unit, so a step
+       settles in 43 to 62 ns. A one-cycle excursion of up to 46 MHz at the
+       edge remains after three attempts and stands in signoff/pending.
+     - code_step bench, rows code_step_excursion and code_step_settle;
+       logic bench; section 19.
+   * - H13
+     - The logic bench never checked en; a copy whose en never falls passed.
+     - blocks logic_bench's coverage
+     - en is an expected pin, and the tank must be quiet before en rises
+       and after it falls.
+     - logic bench; that copy gives 5 failures (section 20).
+   * - H14
+     - One clean sequence only, and the reset test checked no values.
+     - blocks logic_bench's coverage
+     - en dropped and raised in the ready count, tx changed in the count,
+       reset between edges, code change while enabled; the reset test
+       asserts every reset value.
+     - logic bench and reset test (section 20).
+   * - H15
+     - The slow flow corner did not bound the cold end.
+     - costs margin
+     - The routed block is timed at ss_n40C_1v60 too, and the slow figures
+       are the worse of the two.
+     - flow rows (section 20).
+   * - H16
+     - The SDC's output load rested on a bench's 500 Ohm.
+     - costs margin
+     - Each output's load is the gate capacitance of its macro pin from the
+       schematics plus 20 fF of wire (flow/pin_loads.py).
+     - flow rows; a unit test fails when the SDC and the schematics part.
+   * - H17
+     - The logic bench failed from a path with capital letters.
+     - blocks use in such a checkout
+     - The d_cosim image is compiled into the run folder and named by a
+       lower-case file name.
+     - tests/test_logic_cosim.py runs from a folder named with capitals.
