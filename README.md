@@ -121,7 +121,7 @@ Two commands do all the set-up on a fresh machine of this kind:
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the layouts and their simulation netlists, runs the oscillator from the enable edge at tt and 1.80 V, and writes doc/plots/startup_tx_tt.png |
+| `make sim` | builds the layouts and their simulation netlists, runs the oscillator from the enable edge at tt and 1.80 V, and writes build/startup_tx_tt.png |
 | `make test` | builds every layout from its script, the OSDI model, the Icarus testbenches and lasquen_ctrl for d_cosim, runs the unit tests and `signoff run` on every configuration in signoff/; .ci/run calls it |
 
 Other targets:
@@ -130,13 +130,14 @@ Other targets:
 |---|---|
 | `make results` | prints the table above from the last sign-off run, and fails plainly when there is none |
 | `make plots` | draws the start-up, frequency against code, opened-loop and phase-noise plots into doc/plots/ from a sign-off run folder (RUN, default build/signoff/lasquen), each titled with the run's name (LABEL, default the checked-out commit) |
+| `make codes` | reruns the operating-code and DR searches at every corner and supply and writes benches/codes_table.txt, which every bench reads (a circuit change needs it; the opcode and trim benches fail on a stale table) |
 | `make typical` | runs the rows with a supply list at tt and 1.80 V alone, for the typical column |
 | `make mismatch` | the trim bench with 30 mismatch samples at tt and slow_cold (doc/runs.rst, section 10) |
 | `make layout`, `make layout-plot` | build build/gds/lasquen_gm.gds and lasquen_bank.gds, and draw their PNGs |
 | `make model` | compiles model/lasquen_osc.va with OpenVAF into build/model/lasquen_osc.osdi |
 | `make rtl` | compiles the reset testbench of lasquen_ctrl and its d_cosim image into build/rtl/ (the logic bench compiles its own again in its run folder) |
 | `make flow` | takes lasquen_ctrl through the stock OpenROAD flow into build/flow/ and prints its slack at the slow and fast corners and its routing violations |
-| `make extracted` | extracts both layouts with `signoff extract` and merges each device's fingers into build/merged/, the netlists that the oscillator's benches simulate (doc/notes/transient-memory.rst, section 4) |
+| `make extracted` | extracts both layouts with `signoff extract` (layout/extract.sh) and merges each device's fingers into build/merged/, the netlists that every configuration simulates (doc/notes/transient-memory.rst, section 4) |
 
 `signoff sim signoff/lasquen.toml BENCH --corner tt --at vdd=1.8 -j 1` runs
 one bench at one point while designing.
