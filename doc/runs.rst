@@ -732,6 +732,47 @@ first form that raised the pairs by 6% without halving the replicas gave
 1.548 and 2.097 at the same points but drew 4.53 mA in listen at the
 operating point, over the budget.
 
+18. Operating and DR codes
+--------------------------
+
+Every bench takes its bank code and DR code from benches/codes_table.txt,
+which ``make codes`` writes. The operating code is searched at the table's
+DR with transients that walk from the table's code until two codes bracket
+the band centre, measured 150 to 200 ns after the enable edge; the trim then
+searches DR at that code by operating point and confirms it with a transient
+in the same window; a second opcode run at the new DR checks the table. The
+first form of the search, on the circuit of b1a3d32 (branch codes), picked
+DR inside the bias creep of section 16, and every point failed its settling
+check; its figures are kept in that branch's record and not used.
+
+The table on commit 7c4630b (after sections 16 and 17 and the bank of
+section 19), from ``make codes`` with ``-j 8``, is listed below with the
+running frequency of the chosen code, its distance from 2441.75 MHz, the
+trim's common-mode error and the common mode's movement between the halves
+of the trim window (transmit and listen, the worse printed). The check run
+agreed with the table at all nine points.
+
+==========  ======  ====  ======  ======  =========  ======  =========  ========
+corner      vdd V   code  DR tx   DR lst  f (MHz)    error   cm error   cm drift
+                                                     (MHz)   (mV)       (mV)
+==========  ======  ====  ======  ======  =========  ======  =========  ========
+tt          1.62    8     6       6       2436.7     5.04    2.88       1.07
+tt          1.80    8     6       6       2443.3     1.54    9.47       1.17
+tt          1.98    8     6       6       2449.8     8.10    4.97       1.26
+slow_cold   1.62    4     0       1       2453.6     11.81   11.49      4.29
+slow_cold   1.98    5     1       0       2435.5     6.21    12.41      1.05
+slow_hot    1.62    3     4       6       2455.8     14.03   7.90       0.44
+slow_hot    1.98    4     10      8       2451.8     10.10   23.92      0.59
+fast_hot    1.62    12    12      11      2432.7     9.02    2.93       2.35
+fast_hot    1.98    12    12      11      2450.1     8.30    2.13       2.18
+==========  ======  ====  ======  ======  =========  ======  =========  ========
+
+All figures are transistor runs with the transconductor and bank extracted
+and the bias, centre tap and buffer schematic. The transmit trim at
+slow_cold, 1.62 V takes DR 0, the end of the range, and the transmit common
+mode still moves by 1 to 4 mV in 25 ns at several points, which the
+settle_cm_tx rows judge over the longer span.
+
 19. Bank code step
 ------------------
 
