@@ -18,7 +18,7 @@ set last = $&high
 while $code <= $last
   alter vcode = $code
   save v(tankp) v(tankn) v(vdd)
-  tran $tmf 90.003n 0 $tmf
+  tran $tmf 210.003n 0 $tmf
   wrdata band_{$code}.txt v(tankp) v(tankn) v(vdd)
   let next = $code + 1
   set code = $&next

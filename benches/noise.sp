@@ -14,12 +14,12 @@ set openloop_bench = benches/noise_openloop.inc
 
 * signal power from the steady differential swing
 save v(tankp) v(tankn)
-tran $tmf 90.003n 0 $tmf
+tran $tmf 210.003n 0 $tmf
 let vd = v(tankp) - v(tankn)
 let vmax = 0
 let vmin = 0
-meas tran vmax max vd from=60n to=90n
-meas tran vmin min vd from=60n to=90n
+meas tran vmax max vd from=180n to=210n
+meas tran vmin min vd from=180n to=210n
 let amp = (vmax - vmin) / 2
 if amp <= 0
   echo "tank swing was not measured"

@@ -13,7 +13,7 @@ foreach supply 1.62 1.98
   alter vcode = $opcode
   alter vdrcode = $drcode
   save v(tankp) v(tankn) v(vdd)
-  tran $tmf 90.003n 0 $tmf
+  tran $tmf 210.003n 0 $tmf
   wrdata push_{$supply}.txt v(tankp) v(tankn) v(vdd)
 end
 .endc

@@ -121,7 +121,7 @@ save v(tx) v(code0) v(code1) v(code2) v(code3) v(dr0) v(dr1) v(dr2) v(dr3)
 
 * kick at the onset of growth
 stop when time > 136n when v(kickdiff) > 0.3m
-tran $tm 285.003n 0 $tm
+tran $tm 385.003n 0 $tm
 let kickat = time[length(time) - 1]
 let kickend = kickat + 10p
 alter @vkick[pwl] = [ 0 0 $&kickat 0 $&kickend 1 ]

@@ -18,7 +18,7 @@ save v(tankp) v(tankn) v(outp) v(outn) v(vdd) v(kickdiff) vdd#branch
 
 * first start
 stop when time > 11n when v(kickdiff) > 0.3m
-tran $tm 291.25n 0 $tm
+tran $tm 391.25n 0 $tm
 let firstat = time[length(time) - 1]
 let firstend = firstat + 10p
 alter @vkick[pwl] = [ 0 0 $&firstat 0 $&firstend 1 109.002n 1 109.102n 0 ]
@@ -40,7 +40,7 @@ let tank = v(tankp) - v(tankn)
 let swing_before = -1
 let iavg = 1
 meas tran swing_before pp tank from=90n to=110n
-meas tran iavg avg i(vdd) from=251.25n to=291.25n
+meas tran iavg avg i(vdd) from=351.25n to=391.25n
 if swing_before < 0 or iavg > 0
   echo "swing before the low pulse or supply current was not measured"
   quit 1

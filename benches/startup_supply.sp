@@ -5,7 +5,7 @@
 * ----------------------------------------------------------------------------
 * Time marker
 * ----------------------------------------------------------------------------
-* The run ends on a stop at 5.15 us on this node, not at tstop. Near 5 us a
+* The run ends on a stop at 5.25 us on this node, not at tstop. Near 5 us a
 * train of fixed steps drifts by attoseconds, and a breakpoint that is left
 * that close ahead takes a step too short to converge.
 vmark mark 0 pwl(0 0 10u 10u)
@@ -34,7 +34,7 @@ alter @venb[pwl]  = [ 0 0 5u 0 5.0001u $vs ]
 save v(tankp) v(tankn) v(outp) v(outn) v(vdd) v(ctap) v(mark) v(kickdiff) vdd#branch
 set nostepsizelimit
 stop when time = 4.995001u
-tran $tm 5.2u 4.9u
+tran $tm 5.3u 4.9u
 delete all
 unset nostepsizelimit
 
@@ -47,7 +47,7 @@ alter @vkick[pwl] = [ 0 0 $&kickat 0 $&kickend 1 ]
 let kickns = 1e9 * kickat
 echo "kick_ns = $&kickns"
 delete all
-stop when v(mark) > 5.15u
+stop when v(mark) > 5.25u
 resume
 
 * A failed meas keeps the value set before it.

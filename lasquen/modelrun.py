@@ -165,7 +165,7 @@ def transistor_oscillator(folder, env):
             + flatten("benches/oscillator.inc") + "\n"
             + ".control\n"
               "save v(tankp) v(tankn)\n"
-              "tran $tmf 90.003n 0 $tmf\n"
+              "tran $tmf 210.003n 0 $tmf\n"
               "wrdata oscillator.txt v(tankp) v(tankn)\n"
               "echo \"transistor opcode = $opcode\"\n"
               ".endc\n")
