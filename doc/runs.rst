@@ -687,6 +687,19 @@ settled common mode lies 57 mV above half the supply, gave 13.4 mV, and
 listen at DR 13, 100 mV below, gave 20.2 mV. The start-up benches run at
 the trimmed DR of the code table, where the rows are judged.
 
+Two runs of 2 us on commit 70f3643 (the same deck, listen, at the code
+table's code and DR) show what is left. At tt, 1.80 V (code 8, DR 6) the
+tank common mode read 899.3, 895.3, 892.6 and 891.6 mV over 150 to 200 ns,
+500 to 550 ns, 1.10 to 1.19 us and 1.90 to 1.985 us after the enable edge,
+the frequency 2455.7, 2455.9, 2456.0 and 2456.1 MHz and the swing 690.8,
+691.9, 692.4 and 692.7 mV pp. At fast_hot, 1.62 V (code 12, DR 11) the
+same windows gave 812.8, 800.2, 793.7 and 791.9 mV, 2452.9, 2453.6, 2454.0
+and 2454.1 MHz, and 704.5, 707.7, 709.1 and 709.4 mV pp. vgn rose by 16 mV
+at tt and 43 mV at fast_hot between 160 ns and 1.1 us: this is the
+slow shift of doc/notes/settle-drift-at-large-swing.rst. On b1a3d32 the
+common mode had moved by 53 mV at tt over the same span (DR 8, run here),
+and the review of that commit measured 58.5 mV at fast_hot, 1.62 V.
+
 17. Loop gain at the running code, design step
 ----------------------------------------------
 
