@@ -254,32 +254,38 @@ judged at 85 C alone.
 
 Each step of the bank code lowers the transmit frequency by 19 to 40 MHz,
 more at the low codes than at the high ones (model, CI run of cebe300).
-The operating code is the one whose transmit frequency lies nearest the
-band centre, 2.44175 GHz, and it moves with the process and the
-temperature. It is 6 at tt, 3 at slow_cold and slow_hot, and 10 at
-fast_hot, each at its own supply, in the same run. Every bench finds it by
-an .ac search on the opened loop, and a product would find it once with the
-frequency-locked loop that is planned around the bank. In the model at tt
-the listen range runs 16 to 19 MHz above transmit at the same code. The model's frequency
+The operating code is the one whose running transmit frequency, 150 to
+200 ns after the enable edge, lies nearest the band centre, 2.44175 GHz,
+and it moves with the process, the supply and the temperature. It is 8 at
+tt, 4 and 5 at slow_cold (1.62 and 1.98 V), 3 and 4 at slow_hot and 12 at
+fast_hot, from ``make codes`` on commit 7c4630b (doc/runs.rst, section 18),
+and it lies 1.5 to 14 MHz from the centre. The small-signal zero-phase
+frequency of the opened loop lies 32 to 34 MHz below the running one, so it
+is not used (doc/notes/opcode-zero-phase-offset.rst). Every bench reads the
+code and the DR codes of its corner and supply from benches/codes_table.txt,
+and a product would find the code once with the frequency-locked loop that
+is planned around the bank. In the model at tt the listen range runs 16 to
+19 MHz above transmit at the same code. The model's frequency
 against code at each corner is shown below, with the transistor
 frequencies at the codes that bracket the band.
 
 .. image:: plots/band_codes.png
    :width: 90%
 
-DR sets the tank common mode. The cascode gates come from a 1/10 replica of
-the folding legs, which nulls the systematic common-mode current by design,
-and DR trims the rest. Each step of DR adds or removes a res_high_po segment
-in parallel with the listen R2 legs, which carry current in both ranges,
-and moves the common mode by about 23 mV in transmit and 29 mV in listen at
-tt. The best code of each range
-is found in steady oscillation by reading the centre tap against half the
-supply, because the nmos and pmos cascodes shift their average currents
-differently once they swing into triode. The trim bench does this by an
-.op search and a transient confirmation in each range, and lasquen_ctrl
-holds both codes. The range of 7.5 steps on either side of code 8 covers the
-corners and 2.5 to 3.5 sigma of mismatch, not four (doc/runs.rst,
-section 8).
+DR sets the tank common mode. The cascode gates come from a replica of the
+folding legs (1/20 of the listen legs, 1/10 of the transmit legs), which
+nulls most of the systematic common-mode current, and DR trims the rest.
+Each step of DR adds or removes a res_high_po segment in parallel with the
+listen R2 legs, which carry current in both ranges, and moves the common
+mode by about 21 mV at tt. The best code of each range is found by an
+operating-point search over the 16 codes and confirmed by a transient at
+the operating code, whose common mode is read 150 to 200 ns after the
+enable edge, once the bias has settled. The oscillation shifts the common
+mode from its operating-point value, so a code that the transient moves is
+run once more. lasquen_ctrl holds both codes. At the corners the trimmed
+codes run from 0 (transmit at slow_cold, 1.62 V, the end of the range) to
+12 (fast_hot); the range covers the corners' systematic common mode and
+2.5 to 3.5 sigma of mismatch, not four (doc/runs.rst, sections 8 and 18).
 
 7. Circuit and layout
 ---------------------
@@ -384,17 +390,19 @@ two sources in series with the coil (0.5 mV at each end) step the tank's
 differential voltage by 1 mV at the onset of growth, the moment the tank's
 own residue from the enable edge first exceeds 0.3 mV, so the loop starts
 from a 1 mV imbalance when its gain is established. That moment falls
-11 to 19 ns after the enable edge, inside the settle pulse, and each
+39 to 65 ns after the enable edge, at the end of the settle pulse, and each
 start-up bench prints it as kick_ns (doc/notes/startup-kick.rst). Each bench
-finds the operating code itself by an .ac search on the opened loop, which
-runs in a circuit of its own and is removed before any transient.
-The benches are listed below.
+reads the operating code and the DR code of its corner, supply and range
+from benches/codes_table.txt. The opened loop of the loop-gain and noise
+benches runs in a circuit of its own. The benches are listed below.
 
 ================  =============================================================
 bench             what it measures
 ================  =============================================================
 startup_tx        t90, swing, envelope ripple, frequency, supply current and
-                  buffer output swing from the enable edge, transmit
+                  buffer output swing from the enable edge, and the movement
+                  of common mode, frequency and swing from 150 to 200 ns to
+                  500 to 550 ns after it, transmit
 startup_listen    the same in listen
 startup_supply    t90 with en rising 5 us after a 1 us supply ramp
 startup_reenable  t90 after en is low for one 32 MHz clock period
@@ -405,8 +413,14 @@ loopgain_tx       opened-loop gain, tank resistance and Gm at the zero-phase
 loopgain_listen   the same in listen
 band              frequency at the codes bracketing the band, margin and step
 pushing           frequency change over 1.62 to 1.98 V
+opcode            running transmit frequency 150 to 200 ns after enable at
+                  the table's code and its neighbours; fails on a stale table
 trim              tank common mode at the best DR code in each range, judged
-                  in oscillation
+                  in oscillation 150 to 200 ns after enable; fails on a
+                  stale table
+code_step         per-cycle frequency through bank code steps 8 to 6, 6 to
+                  8, 8 to 7 and 7 to 8 while enabled: excursion outside the
+                  two codes' span and settling to within 2 MHz
 noise             phase noise at 1 MHz, a Leeson estimate from the tank Q and
                   a noise factor from .noise on the opened loop
 powerdown         supply current with en low
@@ -421,14 +435,17 @@ flow              setup and hold slack at the slow and fast corners with a
                   the stock OpenROAD flow on sky130hd
 ================  =============================================================
 
-The logic bench runs one sequence: enable in transmit at code 5, a change
-to listen, a change to code 11, a change back to transmit and power-down.
-It counts a failure for every ready edge that is not exactly four clocks
-after the edge that raised en or changed tx, for ready rising while the
-envelope is more than 10% from its final value, for every pin that does not
-carry its request, and for every phase whose frequency or swing differs
-from the model run alone at that code and range (0.2% and 3%). The planted
-logic fault, ready three clocks after the edge, gives three failures.
+The logic bench runs one sequence: enable in transmit at code 5, en
+dropped and raised inside the ready count, a change to listen inside the
+next count, a code change to 11 while enabled, a change back to transmit,
+a reset between two clock edges and power-down. It counts a failure for
+every ready edge that is not exactly four clocks after the last change of
+en, tx or code, for ready rising while the envelope is more than 10% from
+its final value, for every pin (en included) that does not carry its
+request, for a tank that is not quiet while en is low, and for every phase
+whose frequency or swing differs from the model run alone at that code and
+range (0.2% and 3%). The reset test asserts every reset value. The planted
+logic fault, ready three clocks after the edge, gives eight failures.
 
 Four faults are planted in copies of the project by the sign-off's fault
 check and must each fail their row: the pairs wired to their own tank
@@ -463,16 +480,26 @@ simulation of the running oscillator.
 10. Open items
 --------------
 
-signoff/pending lists every row that is not met. Two items stand there.
-The power-down current is 2.48 uA at fast_hot and 85 C against the stretch
+signoff/pending lists every row that is not met. The tank common mode
+still moves by more than the own limit of 10 mV after ready in transmit at
+fast_hot (both supplies), slow_cold (1.62 V) and tt (1.98 V), and in listen
+at fast_hot, by up to 19.6 mV: the pair gates' mean voltage shifts as the
+swing grows and relaxes through the 40 kOhm gate resistors
+(doc/notes/settle-drift-at-large-swing.rst). The frequency and the swing
+hold their limits there. A bank code step leaves the span of the two
+codes for about one cycle at the edge by up to 27 MHz, against the own
+limit of 10 MHz, after three attempts (doc/runs.rst, section 19). The
+power-down current is 3.48 uA at fast_hot and 85 C against the stretch
 row's 1 uA, and its leakage has not been broken down by device. The DR
 range covers the corners but only 2.5 to 3.5 sigma of mismatch, not four
 (doc/runs.rst, section 8); a fifth DR bit or a common-mode loop would be
-needed.
+needed. The loop gain clears its limits by 1 to 4% at fast_hot, 1.62 V
+(section 5), short of the 5% aimed at, and the reference and coil
+tolerances over which every row holds have not been stated yet.
 
 The tank's MOS capacitors against supply pushing are simulated without
 channel resistance, which the kit's model does not give them. A channel Q
-near 40 would cost about 2% of the tank's Q, more than the 0.5% by which
+near 40 would cost about 2% of the tank's Q, about the 1.1% by which
 the listen loop gain at fast_hot and 1.62 V clears its limit
 (doc/runs.rst, section 12). With a winding temperature coefficient of
 3.3e-3 per K the listen loop gain at fast_hot and 1.62 V falls from 1.59 to
