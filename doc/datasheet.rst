@@ -12,7 +12,7 @@ current with the buffer held static.
 
 A complementary folded transconductor closes positive feedback around a tank
 of an external centre-tapped coil (2.42 nH, Q of 9.3 at 2.4 GHz), a fixed
-cap_mim_m3_1 capacitor of 0.44 pF and a four-bit bank. Resistor legs R1 and R2
+cap_mim_m3_1 capacitor of 0.425 pF and a four-bit bank. Resistor legs R1 and R2
 take the place of the folded current sources, which leaves headroom for the
 cascodes at 1.62 V, and the trim segments DR in the R2 legs null the tank's
 common-mode current. Each input pair is coupled to the tank through
@@ -301,13 +301,16 @@ lasquen_gm      listen and tx slices, each an nmos and a pmos pair folding
                 into cascodes through R1 and R2 legs; DR segments; coupling
                 capacitors; gate bias resistors with their settle bypass;
                 a MOS capacitor on each tank node against supply pushing
-lasquen_bias    nmos and pmos mirrors from iref, a diode replica for each
-                pair's gate line, the 1/10 leg replica for the cascode gates,
-                enable and range gating, and the settle pulse
+lasquen_bias    nmos and pmos mirrors from iref (tails 7.5% over the iref
+                law), a diode replica for each pair's gate line with 32
+                copies switched in during settle, leg replicas for the
+                cascode gates (1/20 listen, 1/10 transmit), enable and range
+                gating, and the settle and mirror pulses
 lasquen_ctap    7.2 kOhm divider, 1.2 kOhm settle divider, 7.6 pF bypass and
                 the power-down keeper
-lasquen_bank    fixed 0.44 pF capacitor and four binary units switched by
-                nfet_01v8
+lasquen_bank    fixed 0.425 pF capacitor and four binary units switched by
+                nfet_01v8, switch nodes held at vss, gate drivers scaled to
+                each bit's units
 lasquen_buf     current-biased nfet pair, then AC-coupled self-biased
                 inverters, driving 50 fF per side in transmit
 lasquen         top level, wiring only
@@ -325,7 +328,7 @@ column. The drawings are shown below (``make layout-plot``).
 block           size                check
 ==============  ==================  =============================================
 lasquen_gm      213.3 x 222.9 um    ``signoff run signoff/lasquen_gm.toml``
-lasquen_bank    60.5 x 222.0 um     ``signoff run signoff/lasquen_bank.toml``
+lasquen_bank    60.5 x 233.5 um     ``signoff run signoff/lasquen_bank.toml``
 ==============  ==================  =============================================
 
 .. image:: plots/lasquen_gm.png
