@@ -8,11 +8,14 @@ DR), closed in positive feedback around an external centre-tapped coil, a
 fixed MIM capacitor and a four-bit capacitor bank. A differential buffer
 delivers the carrier to the modulator driver in transmit. The control block
 lasquen_ctrl, in SystemVerilog, sequences the macro's pins on the tag clock
-and raises ready once the oscillation has settled, and a Verilog-A model
+and raises ready four clocks after every change of en, tx or code, once the
+oscillation and its bias have settled, and a Verilog-A model
 for OpenVAF, fitted from block runs, carries the bank-code sweep. The
 transconductor and the bank are drawn in Magic and signed off clean in DRC
 and LVS. The other blocks are schematics. doc/datasheet.rst is the
-datasheet.
+datasheet. Every bench runs the macro as a tag does: at the operating code
+and trimmed DR of its corner and supply, read from benches/codes_table.txt
+(`make codes`), and from the settled power-down state.
 
 ## Block diagram
 
@@ -31,83 +34,98 @@ datasheet.
 
 ## Results
 
-The table below is from the CI run of commit cebe300 on a clean clone
-(`.ci/run`, 15.5 minutes), which ended `SIGNOFF PASS` for
-signoff/lasquen.toml, signoff/lasquen_gm.toml and signoff/lasquen_bank.toml
-and caught all four planted faults. Its typical column, where that run has
-no tt point at 1.80 V, is from `make typical` on the same commit. It was
-typed out by `python3 -m lasquen.results table` from the figures in those
-runs' folders. In the transistor rows the transconductor and the bank are
-their extracted layouts (capacitance only, fingers merged as in `make
-extracted`) and the bias, centre-tap and buffer blocks are schematics. The
-model rows are the Verilog-A model fitted from block runs at each corner,
-the logic rows are lasquen_ctrl in Icarus, and the flow rows are its routed
-netlist. Each corner cell is the worst figure at that corner over its
-supplies (1.62 and 1.98 V where the row names them), temperatures and
-mismatch samples. Every row is met except the power-down stretch row at
-fast_hot, which gates nothing and stands in signoff/pending.
+The table below is from a sign-off run of commit 70f3643 on a clean clone
+(`make test` with an empty HOME, beside ../shared), whose configuration run
+of signoff/lasquen.toml ended with only the pending rows failing, and its
+typical column, where that run has no tt point at 1.80 V, from the benches
+of `make typical` on the same circuit (``signoff sim ... --corner tt --at
+vdd=1.8 -j 4``). It was typed out by `python3 -m lasquen.results table`
+from the figures in those runs' folders. In the transistor rows the
+transconductor and the bank are their extracted layouts (capacitance only,
+fingers merged as in `make extracted`) and the bias, centre-tap and buffer
+blocks are schematics. The model rows are the Verilog-A model fitted from
+block runs at each corner, the logic rows are lasquen_ctrl in Icarus, and
+the flow rows are its routed netlist. Each corner cell is the worst figure
+at that corner over its supplies (1.62 and 1.98 V where the row names
+them), temperatures and mismatch samples, at the operating code and trimmed
+DR of benches/codes_table.txt. Every row of the specification is met. The
+own rows settle_cm_tx, settle_cm_listen and code_step_excursion are missed
+at the points named, and the power-down stretch row at fast_hot; all four
+stand in signoff/pending with their reasons.
 
 | row | limit | unit | netlist | typical | from | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | function_typical | at least 90 | % of vdd | extracted | 104.8 | sign-off | 104.8 |  |  |  | met |
-| function_tx | at least 90 | % of vdd | extracted | 104.8 | sign-off | 104.3 | 102.4 | 104.2 | 103.5 | met |
-| startup_tx | at most 100 | ns | extracted | 16.52 | typical | 16.57 | 18.75 | 21.84 | 18.23 | met |
-| startup_listen | at most 100 | ns | extracted | 23.12 | typical | 22.18 | 20.52 | 30.56 | 33.21 | met |
-| swing_tx | at least 600 | mV pp diff | extracted | 1094 | typical | 1006 | 762.3 | 1082 | 1079 | met |
-| swing_listen | at least 250 | mV pp diff | extracted | 678.1 | typical | 616.4 | 469.6 | 704.2 | 676.1 | met |
-| envelope_tx | at most 5 | % | extracted | 0.1994 | typical | 0.1835 | 0.7588 | 0.2401 | 0.4586 | met |
-| envelope_listen | at most 5 | % | extracted | 0.2098 | typical | 0.2038 | 0.2482 | 0.2872 | 0.44 | met |
-| loop_gain_tx | at least 2 |  | extracted | 2.296 | sign-off | 2.17 | 2.129 | 2.248 | 2.042 | met |
-| loop_gain_listen | at least 1.5 |  | extracted | 1.675 | sign-off | 1.584 | 1.554 | 1.651 | 1.507 | met |
-| band | at least 0 | MHz | extracted | 20.8 | typical | 28.48 | 30.35 | 31.14 | 28.08 | met |
-| band_step | at most 40 | MHz | extracted | 26.93 | typical | 28.49 | 37.2 | 35.91 | 25.1 | met |
-| band_model | at least 0 | MHz | model | 41.29 | sign-off | 41.29 | 32.87 | 25.49 | 41.27 | met |
-| band_step_model | at most 40 | MHz | model | 36.66 | sign-off | 36.66 | 39.45 | 36.08 | 33.82 | met |
-| tank_cm | at most 60 | mV | extracted | 4.383 | typical | 19.89 | 19.93 | 30.62 | 35.17 | met |
-| tank_cm_mismatch | at most 60 | mV | extracted | 4.383 | typical | 27.7 |  |  |  | met |
-| pushing | at most 80 | MHz/V | extracted | 43.46 | sign-off | 43.46 | 26.12 | 53.41 | 64.63 | met |
-| supply_current_tx | at most 8 | mA | extracted | 7.849 | sign-off | 7.849 |  |  |  | met |
-| supply_current_listen | at most 4.5 | mA | extracted | 4.431 | sign-off | 4.431 |  |  |  | met |
-| model_agreement | at most 1 | % | model against extracted | 0.3089 | sign-off | 0.3089 | 0.5386 | 0.3157 | 0.339 | met |
-| phase_noise_tx | at most -110 (stretch) | dBc/Hz | extracted | -116.2 | sign-off | -116.2 | -114 | -114.7 | -116.8 | met |
-| powerdown_current | at most 1 (stretch) | uA | extracted |  | none | 0.2899 | 0.03334 | 0.03334 | 2.477 | missed at fast_hot |
+| function_tx | at least 90 | % of vdd | extracted | 104.8 | sign-off | 104.2 | 99.57 | 104.3 | 103.4 | met |
+| startup_tx | at most 100 | ns | extracted | 43.43 | typical | 46.15 | 63.12 | 58.58 | 46.54 | met |
+| startup_listen | at most 100 | ns | extracted | 58.39 | typical | 62.7 | 69.49 | 61.49 | 58.68 | met |
+| swing_tx | at least 600 | mV pp diff | extracted | 1127 | typical | 1037 | 819.9 | 1130 | 1149 | met |
+| swing_listen | at least 250 | mV pp diff | extracted | 691.9 | typical | 630.6 | 498.3 | 745.3 | 707.7 | met |
+| envelope_tx | at most 5 | % | extracted | 0.09276 | typical | 0.105 | 0.1175 | 0.0564 | 0.1182 | met |
+| envelope_listen | at most 5 | % | extracted | 0.0651 | typical | 0.07802 | 0.0901 | 0.1675 | 0.09124 | met |
+| loop_gain_tx | at least 2 |  | extracted | 2.343 | sign-off | 2.214 | 2.214 | 2.357 | 2.075 | met |
+| loop_gain_listen | at least 1.5 |  | extracted | 1.697 | sign-off | 1.606 | 1.607 | 1.715 | 1.517 | met |
+| band | at least 0 | MHz | extracted | 39.82 | typical | 33.28 | 29.63 | 27.41 | 33.06 | met |
+| band_step | at most 40 | MHz | extracted | 26.67 | typical | 26.78 | 34.55 | 33.05 | 20.82 | met |
+| band_model | at least 0 | MHz | model | 37.11 | sign-off | 37.11 | 40.78 | 39.44 | 35.38 | met |
+| band_step_model | at most 40 | MHz | model | 33.79 | sign-off | 33.79 | 36.84 | 32.38 | 30.61 | met |
+| tank_cm | at most 60 | mV | extracted | 9.295 | sign-off | 4.869 | 12.37 | 23.89 | 2.819 | met |
+| tank_cm_mismatch | at most 60 | mV | extracted | 9.295 | sign-off | 12.41 |  |  |  | met |
+| pushing | at most 80 | MHz/V | extracted | 36.45 | sign-off | 36.45 | 31.95 | 51.06 | 48.17 | met |
+| supply_current_tx | at most 8 | mA | extracted | 7.965 | sign-off | 7.965 |  |  |  | met |
+| supply_current_listen | at most 4.5 | mA | extracted | 4.494 | sign-off | 4.494 |  |  |  | met |
+| model_agreement | at most 1 | % | model against extracted | 0.1109 | sign-off | 0.1109 | 0.6898 | 0.6777 | 0.0941 | met |
+| phase_noise_tx | at most -110 (stretch) | dBc/Hz | extracted | -116.7 | sign-off | -116.7 | -115 | -115.2 | -117.4 | met |
+| powerdown_current | at most 1 (stretch) | uA | extracted |  | none | 0.3776 | 0.04065 | 0.04065 | 3.477 | missed at fast_hot |
 | logic_bench | at most 0 |  | RTL and model | 0 | sign-off | 0 |  |  |  | met |
 | logic_reset | at most 0 |  | RTL | 0 | sign-off | 0 |  |  |  | met |
-| flow_setup_slow | at least 0 | ns | routed netlist | 15.94 | sign-off | 15.94 |  |  |  | met |
-| flow_hold_slow | at least 0 | ns | routed netlist | 0.5005 | sign-off | 0.5005 |  |  |  | met |
-| flow_setup_fast | at least 0 | ns | routed netlist | 17.68 | sign-off | 17.68 |  |  |  | met |
-| flow_hold_fast | at least 0 | ns | routed netlist | 0.2078 | sign-off | 0.2078 |  |  |  | met |
+| flow_setup_slow | at least 0 | ns | routed netlist | 15.18 | sign-off | 15.18 |  |  |  | met |
+| flow_hold_slow | at least 0 | ns | routed netlist | 0.3452 | sign-off | 0.3452 |  |  |  | met |
+| flow_setup_fast | at least 0 | ns | routed netlist | 17.46 | sign-off | 17.46 |  |  |  | met |
+| flow_hold_fast | at least 0 | ns | routed netlist | 0.1971 | sign-off | 0.1971 |  |  |  | met |
 | flow_route | at most 0 |  | routed netlist | 0 | sign-off | 0 |  |  |  | met |
-| oscillation_tx | at least 1 |  | extracted | 2.296 | sign-off | 2.296 | 2.129 | 2.248 | 2.303 | met |
-| oscillation_listen | at least 1 |  | extracted | 1.675 | sign-off | 1.675 | 1.554 | 1.651 | 1.692 | met |
-| startup_after_supply | at most 100 | ns | extracted | 16.46 | sign-off | 16.46 | 18.67 | 21.7 | 16.49 | met |
-| startup_reenable | at most 100 | ns | extracted | 16.57 | sign-off | 16.57 | 18.59 | 21.56 | 16.36 | met |
-| startup_ctrl_tx | at most 100 | ns | extracted | 16.4 | sign-off | 16.4 | 18.7 | 21.76 | 16.51 | met |
-| ready_after_start | at least 0 | ns | extracted | 108.6 | sign-off | 108.6 | 106.3 | 103.2 | 108.5 | met |
+| oscillation_tx | at least 1 |  | extracted | 2.343 | sign-off | 2.343 | 2.214 | 2.357 | 2.337 | met |
+| oscillation_listen | at least 1 |  | extracted | 1.697 | sign-off | 1.697 | 1.607 | 1.715 | 1.703 | met |
+| operating_code_centre | at most 20 | MHz | extracted | 1.897 | sign-off | 8.442 | 12.21 | 14.3 | 8.734 | met |
+| operating_code_typical | at most 20 | MHz | extracted | 1.897 | sign-off | 1.897 |  |  |  | met |
+| tank_cm_typical | at most 60 | mV | extracted | 9.295 | sign-off | 9.295 |  |  |  | met |
+| startup_after_supply | at most 100 | ns | extracted | 43.12 | sign-off | 43.12 | 62.12 | 58.56 | 38.85 | met |
+| startup_reenable | at most 100 | ns | extracted | 44.31 | sign-off | 44.31 | 59.68 | 58.52 | 37.34 | met |
+| startup_ctrl_tx | at most 100 | ns | extracted | 43.34 | sign-off | 43.34 | 62.93 | 58.52 | 40.01 | met |
+| ready_after_start | at least 0 | ns | extracted | 81.65 | sign-off | 81.65 | 62.06 | 66.46 | 84.97 | met |
+| settle_cm_tx | at most 10 | mV | extracted | 9.979 | typical | 11.06 | 10.61 | 4.377 | 19.53 | missed at tt, slow_cold, fast_hot |
+| settle_freq_tx | at most 2 | MHz | extracted | 0.5889 | typical | 0.7389 | 0.7055 | 0.3332 | 0.692 | met |
+| settle_swing_tx | at most 2 | % | extracted | 0.371 | typical | 0.3531 | 0.8911 | 0.1305 | 0.5526 | met |
+| settle_cm_listen | at most 10 | mV | extracted | 3.988 | typical | 5.221 | 0.8892 | 1.673 | 13.79 | missed at fast_hot |
+| settle_freq_listen | at most 2 | MHz | extracted | 0.2091 | typical | 0.2587 | 0.09228 | 0.2259 | 0.694 | met |
+| settle_swing_listen | at most 2 | % | extracted | 0.1526 | typical | 0.1664 | 0.03434 | 0.06795 | 0.4455 | met |
+| code_step_excursion | at most 10 | MHz | extracted | 26.27 | sign-off | 26.27 | 16.01 | 23.64 | 33.5 | missed at tt, slow_cold, slow_hot, fast_hot |
+| code_step_settle | at most 125 | ns | extracted | 43.43 | sign-off | 43.43 | 31.81 | 43.1 | 43.44 | met |
 
 ## Supply current and the reference
 
 The iref pin must carry 50 uA x T / 300.15 K (41.4 uA at -40 C, 50 uA at
 27 C, 59.7 uA at 85 C), sunk into a diode-connected nfet whose gate is one
 gate-source voltage above vss. Every bench drives it that way through 1 MOhm
-in parallel with 0.2 pF. Supply current is the current of the vdd pin in
-steady oscillation, from 120 to 160 ns after the enable edge; it does not
-include iref. The specification holds it at the typical corner, and it
-follows the reference at the others. The CI run of c1e87f2 gave the
-figures below, in mA, on the extracted transconductor and bank. The circuit
-is unchanged since, and the run of cebe300 gave the same typical figures.
+in parallel with 0.2 pF. The reference diode is 7.5% narrower than a mirror
+unit, so the tails carry 7.5% over that law. Supply current is the current
+of the vdd pin in steady oscillation, from 120 to 160 ns after the enable
+edge; it does not include iref. The specification holds it at the typical
+corner, and it follows the reference at the others. The clean-clone run of
+70f3643 gave the figures below, in mA, on the extracted transconductor and
+bank, at each point's operating code and trimmed DR.
 
 | point | transmit | listen |
 |---|---|---|
-| tt, 1.80 V | 7.85 | 4.43 |
-| tt, 1.62 V | 7.47 | 4.26 |
-| tt, 1.98 V | 8.18 | 4.58 |
-| slow_cold, 1.62 V | 5.78 | 3.29 |
-| slow_cold, 1.98 V | 6.49 | 3.55 |
-| slow_hot, 1.62 V | 8.37 | 4.87 |
-| slow_hot, 1.98 V | 9.28 | 5.26 |
-| fast_hot, 1.62 V | 8.82 | 5.10 |
-| fast_hot, 1.98 V | 9.73 | 5.50 |
+| tt, 1.80 V | 7.96 | 4.49 |
+| tt, 1.62 V | 7.59 | 4.33 |
+| tt, 1.98 V | 8.32 | 4.64 |
+| slow_cold, 1.62 V | 5.85 | 3.36 |
+| slow_cold, 1.98 V | 6.61 | 3.64 |
+| slow_hot, 1.62 V | 8.58 | 4.97 |
+| slow_hot, 1.98 V | 9.38 | 5.32 |
+| fast_hot, 1.62 V | 8.93 | 5.14 |
+| fast_hot, 1.98 V | 9.85 | 5.52 |
 
 ## Set-up and use
 
@@ -144,29 +162,20 @@ one bench at one point while designing.
 
 ## CI time and memory
 
-The CI run of commit cebe300 on a clean clone, with an empty HOME, took
-15.5 minutes (930 s) on the machine's 8 cores, within the aim of 30
-minutes. Of that, the OpenROAD flow of lasquen_ctrl took 56 s, and the fault
-check, which reruns each fault's row in a copy, 128 s for
-signoff/lasquen.toml. The run of 5da755d, which changed only documents and
-the labels of the results table, took 16.2 minutes (970 s) and gave the
-same figure in every corner cell. The CI run of c1e87f2, before the model, the logic
-and the flow were built, took 12.3 minutes.
-
-The oscillator's benches simulate the extracted transconductor and bank
-with the fingers of each device merged into one device with m (`make
-extracted`, doc/notes/transient-memory.rst, section 4), which gives the
-same figures as the single fingers and runs about six times faster. Memory
-was not sampled in the run of cebe300. Measured with `/usr/bin/time` in
-`signoff sim`, a start-up run, startup_ctrl, the model benches and the
-logic bench each hold about 236 MB. In the CI run of c1e87f2, sampled every
-5 s, the largest ngspice process of signoff/lasquen.toml held 305 MB, and
-the largest of the whole run, 1.21 GB, was the loopgain_listen bench of
-signoff/lasquen_gm.toml, which simulates the transconductor finger by
-finger from signoff's own extraction, twice in the opened loop, for about
-35 s at each of three corners. It is over the aim of 500 MB. The machine
-never had more than 4.1 GB in use in that run. The flow's memory was not
-measured.
+A sign-off run of commit 70f3643 on a clean clone (`make test` with an empty
+HOME) took about 40 minutes on the machine's 8 cores, while `make typical`
+ran beside it for 7 minutes of that: 28 minutes for the benches of
+signoff/lasquen.toml and 7 for its fault check, which reruns each fault's
+row in a copy. That is over the aim of 30 minutes. The start-up benches now
+run to 560 ns to judge the bias after ready, the opcode and trim benches
+search at every corner and supply, and the band, pushing, noise and model
+benches run to 210 ns so that slow_cold has settled. The final `.ci/run`
+prints its own time and the largest resident set of any ngspice process,
+sampled every 5 s; the figures of the last such run are in the closing
+record of this work and not repeated here. Measured with `/usr/bin/time`,
+the transconductor's loop-gain bench of signoff/lasquen_gm.toml, which now
+simulates the merged extraction, held 286 MB against 1.21 GB on signoff's
+per-finger extraction.
 
 ## Repository
 
