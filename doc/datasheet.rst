@@ -170,7 +170,7 @@ mirror units to each mirror line. settle lasts about 35 ns at tt, 30 ns at
 ff and 85 C and 50 ns at ss and -40 C, so that every bias line, the
 coupling capacitors and the centre tap stand at their running levels when
 the gate resistors are released. The oscillation then grows from the
-1 mV imbalance, and t90 is 44 to 71 ns (section 5). outp and outn sit high
+1 mV imbalance, and t90 is 40 to 70 ns (section 5). outp and outn sit high
 until the settle pulse ends, then low, and follow the tank once its swing
 has grown, so the carrier should be taken after ready.
 
@@ -186,68 +186,85 @@ settle divider brings it to half the supply within the pulse.
 5. Electrical characteristics
 -----------------------------
 
-The figures below are from the CI run of commit cebe300 on a clean clone
-(``.ci/run``, which ended ``SIGNOFF PASS`` on every configuration), and the
-typical column, where that run has no tt point at 1.80 V, from ``make
-typical`` on the same commit. The table is printed by ``python3 -m
+The figures below are from a sign-off run of commit 70f3643 on a clean
+clone (``make test`` with an empty HOME, which ended ``SIGNOFF OPEN`` for
+signoff/lasquen.toml, with only the rows of signoff/pending failing, and
+``SIGNOFF PASS`` for the two block configurations), and the typical
+column, where that run has no tt point at 1.80 V, from the same benches run
+at tt and 1.80 V on the same circuit. The table is printed by ``python3 -m
 lasquen.results datasheet`` from those runs' values.csv files. Min and max
 are the least and greatest figure over the four corners, the supplies of
 1.62 and 1.98 V where the row names them, and the mismatch samples. Typical
-is tt, 1.80 V and 27 C. The limit is the specification's, and st. marks a
+is tt, 1.80 V and 27 C. Every transistor row is judged at the operating
+code and trimmed DR of its corner, supply and range. The limit is the
+specification's or, for the project's own rows, its own, and st. marks a
 stretch row. The last column says what the figure was simulated on:
 extracted means the transconductor and the bank as extracted layouts with
 the other blocks at schematic level. Supply current is that of the vdd
 pin in steady oscillation and excludes iref. README.md gives every row at
 every corner.
 
-=====================  ==========  =======  =======  ======  ===========  =======================
-row                    unit        min      typical  max     limit        simulated on
-=====================  ==========  =======  =======  ======  ===========  =======================
-function_typical       % of vdd    104.8    104.8    104.8   >= 90        extracted
-function_tx            % of vdd    102.4    104.8    105.2   >= 90        extracted
-startup_tx             ns          16.43    16.52    21.84   <= 100       extracted
-startup_listen         ns          18.9     23.12    33.21   <= 100       extracted
-swing_tx               mV pp diff  762.3    1094     1313    >= 600       extracted
-swing_listen           mV pp diff  469.6    678.1    869.2   >= 250       extracted
-envelope_tx            %           0.08947  0.1994   0.7588  <= 5         extracted
-envelope_listen        %           0.1517   0.2098   0.44    <= 5         extracted
-loop_gain_tx                       2.042    2.296    2.508   >= 2         extracted
-loop_gain_listen                   1.507    1.675    1.846   >= 1.5       extracted
-band                   MHz         28.08    20.8     41.72   >= 0         extracted
-band_step              MHz         24.29    26.93    37.2    <= 40        extracted
-band_model             MHz         25.49    41.29    41.29   >= 0         model
-band_step_model        MHz         33.82    36.66    39.45   <= 40        model
-tank_cm                mV          6.685    4.383    35.17   <= 60        extracted
-tank_cm_mismatch       mV          5.636    4.383    27.7    <= 60        extracted
-pushing                MHz/V       26.12    43.46    64.63   <= 80        extracted
-supply_current_tx      mA          7.849    7.849    7.849   <= 8         extracted
-supply_current_listen  mA          4.431    4.431    4.431   <= 4.5       extracted
-model_agreement        %           0.3089   0.3089   0.5386  <= 1         model against extracted
-phase_noise_tx         dBc/Hz      -116.8   -116.2   -114    <= -110 st.  extracted
-powerdown_current      uA          0.03334           2.477   <= 1 st.     extracted
-logic_bench                        0        0        0       <= 0         RTL and model
-logic_reset                        0        0        0       <= 0         RTL
-flow_setup_slow        ns          15.94    15.94    15.94   >= 0         routed netlist
-flow_hold_slow         ns          0.5005   0.5005   0.5005  >= 0         routed netlist
-flow_setup_fast        ns          17.68    17.68    17.68   >= 0         routed netlist
-flow_hold_fast         ns          0.2078   0.2078   0.2078  >= 0         routed netlist
-flow_route                         0        0        0       <= 0         routed netlist
-oscillation_tx                     2.129    2.296    2.303   >= 1         extracted
-oscillation_listen                 1.554    1.675    1.692   >= 1         extracted
-startup_after_supply   ns          16.46    16.46    21.7    <= 100       extracted
-startup_reenable       ns          16.36    16.57    21.56   <= 100       extracted
-startup_ctrl_tx        ns          16.4     16.4     21.76   <= 100       extracted
-ready_after_start      ns          103.2    108.6    108.6   >= 0         extracted
-=====================  ==========  =======  =======  ======  ===========  =======================
+======================  ==========  ========  =======  ======  ===========  =======================
+row                     unit        min       typical  max     limit        simulated on
+======================  ==========  ========  =======  ======  ===========  =======================
+function_typical        % of vdd    104.8     104.8    104.8   >= 90        extracted
+function_tx             % of vdd    99.57     104.8    105.2   >= 90        extracted
+startup_tx              ns          40.16     43.43    63.12   <= 100       extracted
+startup_listen          ns          50.9      58.39    69.49   <= 100       extracted
+swing_tx                mV pp diff  819.9     1127     1364    >= 600       extracted
+swing_listen            mV pp diff  498.3     691.9    887.1   >= 250       extracted
+envelope_tx             %           0.02541   0.09276  0.1182  <= 5         extracted
+envelope_listen         %           0.05411   0.0651   0.1675  <= 5         extracted
+loop_gain_tx                        2.075     2.343    2.562   >= 2         extracted
+loop_gain_listen                    1.517     1.697    1.872   >= 1.5       extracted
+band                    MHz         27.41     39.82    37.1    >= 0         extracted
+band_step               MHz         20.3      26.67    34.55   <= 40        extracted
+band_model              MHz         35.38     37.11    40.78   >= 0         model
+band_step_model         MHz         30.61     33.79    36.84   <= 40        model
+tank_cm                 mV          2.275     9.295    23.89   <= 60        extracted
+tank_cm_mismatch        mV          2.131     9.295    12.41   <= 60        extracted
+pushing                 MHz/V       31.95     36.45    51.06   <= 80        extracted
+supply_current_tx       mA          7.965     7.965    7.965   <= 8         extracted
+supply_current_listen   mA          4.494     4.494    4.494   <= 4.5       extracted
+model_agreement         %           0.0941    0.1109   0.6898  <= 1         model against extracted
+phase_noise_tx          dBc/Hz      -117.4    -116.7   -115    <= -110 st.  extracted
+powerdown_current       uA          0.04065            3.477   <= 1 st.     extracted
+logic_bench                         0         0        0       <= 0         RTL and model
+logic_reset                         0         0        0       <= 0         RTL
+flow_setup_slow         ns          15.18     15.18    15.18   >= 0         routed netlist
+flow_hold_slow          ns          0.3452    0.3452   0.3452  >= 0         routed netlist
+flow_setup_fast         ns          17.46     17.46    17.46   >= 0         routed netlist
+flow_hold_fast          ns          0.1971    0.1971   0.1971  >= 0         routed netlist
+flow_route                          0         0        0       <= 0         routed netlist
+oscillation_tx                      2.214     2.343    2.357   >= 1         extracted
+oscillation_listen                  1.607     1.697    1.715   >= 1         extracted
+operating_code_centre   MHz         4.693     1.897    14.3    <= 20        extracted
+operating_code_typical  MHz         1.897     1.897    1.897   <= 20        extracted
+tank_cm_typical         mV          9.295     9.295    9.295   <= 60        extracted
+startup_after_supply    ns          38.85     43.12    62.12   <= 100       extracted
+startup_reenable        ns          37.34     44.31    59.68   <= 100       extracted
+startup_ctrl_tx         ns          40.01     43.34    62.93   <= 100       extracted
+ready_after_start       ns          62.06     81.65    84.97   >= 0         extracted
+settle_cm_tx            mV          2.821     9.979    19.53   <= 10        extracted
+settle_freq_tx          MHz         0.2026    0.5889   0.7389  <= 2         extracted
+settle_swing_tx         %           0.03963   0.371    0.8911  <= 2         extracted
+settle_cm_listen        mV          0.8598    3.988    13.79   <= 10        extracted
+settle_freq_listen      MHz         0.03912   0.2091   0.694   <= 2         extracted
+settle_swing_listen     %           0.004322  0.1526   0.4455  <= 2         extracted
+code_step_excursion     MHz         16.01     26.27    33.5    <= 10        extracted
+code_step_settle        ns          31.81     43.43    43.44   <= 125       extracted
+======================  ==========  ========  =======  ======  ===========  =======================
 
 The rows are those of the specification and of the project's own checks,
-named as in signoff/lasquen.toml. Every row is met at every point except
-the power-down stretch row, missed at fast_hot and 85 C (2.48 uA against
-1 uA), which stands in signoff/pending and gates nothing. The typical band
-margin (20.8 MHz) lies below the least figure because the band row is
-judged at 1.62 and 1.98 V only. At tt the operating code leaves 20.8 MHz at
-1.80 V. The typical power-down current was not run, because the row is
-judged at 85 C alone.
+named as in signoff/lasquen.toml. Every row of the specification is met at
+every point. Four rows stand in signoff/pending: settle_cm_tx (missed at
+tt, 1.98 V, slow_cold, 1.62 V and fast_hot), settle_cm_listen (missed at
+fast_hot), code_step_excursion (missed at every corner) and the power-down
+stretch row (3.48 uA at fast_hot and 85 C against 1 uA), which gates
+nothing. Section 10 gives the reasons. The typical band margin and
+operating-code error lie outside their min and max because those rows are
+judged at 1.62 and 1.98 V only. The typical power-down current was not
+run, because the row is judged at 85 C alone.
 
 6. Choosing the code and trimming DR
 ------------------------------------
