@@ -381,7 +381,8 @@ bank's capacitance and loss come from an .ac run of lasquen_bank at each
 code, and the centre-tap resistance from a .dc current sweep into
 lasquen_ctap. The model card of each run, with the run behind each value, is
 kept in its folder as lasquen_fit.model. The parameters fitted at tt in the CI run of
-cebe300 are listed below.
+cebe300, before the bias and bank changes of doc/runs.rst, sections 16 to
+19, are listed below; they were not printed again.
 
 ==============  ===========  ===========  ========================
 parameter       transmit     listen       meaning
@@ -477,8 +478,8 @@ ready count one clock short (logic_bench).
 ngspice has no periodic noise analysis, so the phase-noise figure is an
 estimate and not a simulation of the running oscillator.
 
-The start-up in both ranges at tt and 1.80 V is shown below, from the CI
-run of cebe300 (``make plots``).
+The start-up in both ranges at tt and 1.80 V is shown below, from the
+clean-clone run of 70f3643 (``make plots``).
 
 .. image:: plots/startup_tt.png
    :width: 80%
