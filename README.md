@@ -162,20 +162,22 @@ one bench at one point while designing.
 
 ## CI time and memory
 
-A sign-off run of commit 70f3643 on a clean clone (`make test` with an empty
-HOME) took about 40 minutes on the machine's 8 cores, while `make typical`
-ran beside it for 7 minutes of that: 28 minutes for the benches of
-signoff/lasquen.toml and 7 for its fault check, which reruns each fault's
-row in a copy. That is over the aim of 30 minutes. The start-up benches now
-run to 560 ns to judge the bias after ready, the opcode and trim benches
-search at every corner and supply, and the band, pushing, noise and model
-benches run to 210 ns so that slow_cold has settled. The final `.ci/run`
-prints its own time and the largest resident set of any ngspice process,
-sampled every 5 s; the figures of the last such run are in the closing
-record of this work and not repeated here. Measured with `/usr/bin/time`,
-the transconductor's loop-gain bench of signoff/lasquen_gm.toml, which now
+The last `.ci/run` on a clean clone of commit 5447e61, with an empty HOME,
+took 38.3 minutes (2294 s in `make test` and `make results`) on the
+machine's 8 cores, and ended `SIGNOFF OPEN` for signoff/lasquen.toml, with
+only the rows of signoff/pending failing, and `SIGNOFF PASS` for the two
+block configurations. The fault check of signoff/lasquen.toml, which
+reruns each fault's row in a copy, took 366 s of that. The run is over
+the aim of 30 minutes: the start-up benches run to 560 ns to judge the
+bias after ready, the opcode and trim benches search at every corner and
+supply, and the band, pushing, noise and model benches run to 210 ns so
+that slow_cold has settled. Sampled every 5 s by .ci/run, the largest
+ngspice process of that run held 320 MB (the noise bench at fast_hot),
+within the aim of 500 MB. Measured with `/usr/bin/time`, the
+transconductor's loop-gain bench of signoff/lasquen_gm.toml, which now
 simulates the merged extraction, held 286 MB against 1.21 GB on signoff's
-per-finger extraction.
+per-finger extraction. The flow's memory was not measured. The commits
+after 5447e61 change documents and plots only.
 
 ## Repository
 
