@@ -44,8 +44,6 @@ layout:
 # The oscillator's benches simulate Magic's extraction with each device's
 # fingers written as one device with m, which gives the same figures and
 # runs about six times faster than one model per finger.
-MERGED := build/merged
-
 extracted: setup layout
 	for cell in lasquen_bank lasquen_gm; do PYTHON=$(PYTHON) bash layout/extract.sh $$cell || exit 1; done
 

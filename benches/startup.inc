@@ -1,7 +1,9 @@
 * ============================================================================
 * startup.inc   start-up transient from the enable edge, shared body
 * ============================================================================
-* The including deck sets txlevel.
+* The including deck sets txlevel. The run goes on to 560 ns, so that the
+* drift windows of lasquen.measure (150 to 200 and 500 to 550 ns after the
+* enable edge) lie inside it.
 
 .include benches/oscillator.inc
 
