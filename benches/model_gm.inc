@@ -3,7 +3,9 @@
 * ============================================================================
 * The tank and sense ports hang from the centre-tap block through sources, so
 * the transconductor's common-mode current sets their level as in the macro.
-* Every file written below is read by lasquen/model.py.
+* Each range runs at its DR code from the table, because the tank's MOS
+* capacitors follow that level. Every file written below is read by
+* lasquen/model.py.
 
 vdd   vdd 0 {vdd}
 biref 0 iref i = 50u * (temper + 273.15) / 300.15
@@ -12,17 +14,16 @@ ciref iref 0 0.2p
 ven   en  0 {vdd}
 vtx   tx  0 {vdd}
 
-* DR code 8
-vdr0  dr0 0 0
-vdr1  dr1 0 0
-vdr2  dr2 0 0
-vdr3  dr3 0 {vdd}
+* DR pins from vdrcode
+.param txlevel = {vdd}
+.include benches/table.inc
+.include benches/codes.inc
 
 xbias vdd 0 en tx vgn vgp iref vtailn_tx vtailp vtailp_tx
 + vcasn vcasn_tx vcasp vcasp_tx settle lasquen_bias
 xgm   vdd 0 tankp tankn sensep sensen vgn vgp
 + iref vtailn_tx vtailp vtailp_tx vcasn vcasn_tx vcasp vcasp_tx
-+ settle dr0 dr1 dr2 dr3 lasquen_gm
++ settle dr0p dr1p dr2p dr3p lasquen_gm
 xbuf  vdd 0 tankp tankn iref outp outn en tx lasquen_buf
 cop   outp 0 50f
 con   outn 0 50f
@@ -35,11 +36,16 @@ vsp   sensep ctap dc 0 ac 0.5
 vsn   sensen ctap dc 0 ac 0.5 180
 
 .control
+echo "dr_tx = $drtx"
+echo "dr_listen = $drlisten"
 save i(vop) i(von) i(vsp) i(vsn)
 set pass = 0
 foreach range tx listen
   if $pass > 0
     alter vtx dc = 0
+    alter vdrcode = $drlisten
+  else
+    alter vdrcode = $drtx
   end
   set pass = 1
 

@@ -15,6 +15,17 @@ import pathlib
 import sys
 
 AREA_KEYS = ("ad", "as", "pd", "ps")
+SCALES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
+          ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15))
+
+
+def spice_number(text):
+    """A SPICE value such as 478.7, 3.14636k or 2e-3 as a float."""
+    lower = text.lower()
+    for suffix, scale in SCALES:
+        if lower.endswith(suffix):
+            return float(lower[:-len(suffix)]) * scale
+    return float(lower)
 
 
 def _parse_device(line):
@@ -56,7 +67,7 @@ def merge_fingers(lines):
         group["n"] += 1
         flipped = drain != low
         for name in AREA_KEYS:
-            value = float(params.get(name, 0.0))
+            value = spice_number(params.get(name, "0"))
             if flipped:
                 name = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[name]
             group[name] += value

@@ -92,8 +92,14 @@ def _complex(path, names):
 
 def block_parameters(folder, env):
     """Model parameters and the run behind each, from this corner's blocks."""
-    run_deck(folder / "gm", "model block runs, transconductor and buffer",
-             includes(env) + ".include benches/model_gm.inc\n", "model_gm done")
+    # The title is signoff's, so that the table gives this point's DR codes.
+    text = run_deck(folder / "gm",
+                    f"run at {env['SIGNOFF_CORNER']}, {env['SIGNOFF_VDD']} V, "
+                    f"{env['SIGNOFF_TEMP']} C, model block runs of the transconductor and buffer",
+                    includes(env) + flatten("benches/model_gm.inc") + "\n", "model_gm done")
+    dr_codes = dict(re.findall(r"^dr_(tx|listen) = (\d+)$", text, re.M))
+    if set(dr_codes) != set(model.RANGES):
+        raise RunError(f"gm: the run printed no DR code for {set(model.RANGES) - set(dr_codes)}")
     run_deck(folder / "bank", "model block runs, bank and centre tap",
              includes(env) + ".include benches/model_bank.inc\n", "model_bank done")
 
@@ -111,8 +117,8 @@ def block_parameters(folder, env):
             admittances.append(current / (-1j * amplitude))
         fit = model.fit_core(model.LARGE_FREQUENCY, (0,) + model.LARGE_AMPLITUDES, admittances)
 
-        run = (f"lasquen_gm, lasquen_bias, lasquen_buf, {name}, sense and outputs tied, "
-               ".ac and .tran at 2.44 GHz, 0.2 to 0.8 V peak")
+        run = (f"lasquen_gm, lasquen_bias, lasquen_buf, {name}, DR {dr_codes[name]}, "
+               "sense and outputs tied, .ac and .tran at 2.44 GHz, 0.2 to 0.8 V peak")
         for key, value in (("gm", fit["gm"]), ("tau", fit["tau"]), ("imax", fit["imax"]),
                            ("c_load", fit["c"]), ("g_load", fit["g"])):
             parameters[f"{key}_{name}"] = value

@@ -109,10 +109,13 @@ xmcntn tankp vcasn_tx fptn vss sky130_fd_pr__nfet_01v8 w=33.4 l=0.18 nf=20 ad=5.
 * Supply-pushing varactors
 * ----------------------------------------------------------------------------
 * The cascodes and the pair gates load the tank less as the supply and the
-* swing rise, which pushed the frequency by 96 MHz/V at ss and 85 C. Each gate
-* here rides its tank node, whose common mode follows the supply, so the pair
-* adds capacitance as the supply rises and takes back about 40 MHz/V of that.
-xvarp vss tankp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=18 ad=13.775 as=13.775 pd=100.51 ps=100.51    $ 170 fF differential, +16 fF from 1.62 to 1.98 V at ss and 85 C; l=0.5 for channel Q
-xvarn vss tankn vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=18 ad=13.775 as=13.775 pd=100.51 ps=100.51
+* swing rise, so the frequency climbs with the supply. Each gate here rides
+* its tank node, whose common mode follows the supply, so the pair adds
+* capacitance as the supply rises. They are sized for a common mode trimmed
+* at either end of the supply, and at ss and 85 C a 1.98 V trim leaves it
+* 100 mV low at 1.62 V. At l=0.15 the channel's RC, which the kit's model
+* leaves out, is about a tenth of that at l=0.5.
+xvarp vss tankp vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=91.84 as=91.84 pd=670.1 ps=670.1    $ 0.26 pF differential at ss, 85 C and 1.62 V
+xvarn vss tankn vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=91.84 as=91.84 pd=670.1 ps=670.1
 
 .ends lasquen_gm

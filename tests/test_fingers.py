@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from lasquen.fingers import merge_fingers
+from lasquen.fingers import merge_fingers, spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -49,6 +49,19 @@ def test_swapped_fingers_merge_with_their_areas():
     assert float(values["as"]) == pytest.approx((2 + 3) / 2)
     assert float(values["pd"]) == pytest.approx((4 + 0) / 2)
     assert float(values["ps"]) == pytest.approx((6 + 8) / 2)
+
+
+def test_suffixed_areas_are_scaled():
+    # Magic writes the area of a large shared diffusion with a k suffix
+    lines = ["X0 a g vss vss sky130_fd_pr__nfet_01v8 ad=0.8 pd=5 as=478.7 ps=3.14636k w=5 l=0.15",
+             "X1 a g vss vss sky130_fd_pr__nfet_01v8 ad=0.8 pd=5 as=0 ps=0 w=5 l=0.15"]
+    values = params(devices(merge_fingers(lines))[0])
+    assert float(values["ps"]) == pytest.approx(3146.36 / 2)
+    assert spice_number("2meg") == pytest.approx(2e6)
+    assert spice_number("3M") == pytest.approx(3e-3)
+    assert spice_number("15f") == pytest.approx(15e-15)
+    with pytest.raises(ValueError):
+        spice_number("1x")
 
 
 def test_other_length_or_net_stays_apart():
