@@ -53,7 +53,7 @@ FINGER_W = 2                                # every driver finger, um
 
 DEVICES = {
     "unit": ("sky130_fd_pr__cap_mim_m3_1", "w 6.62 l 6.62"),
-    "fixed": ("sky130_fd_pr__cap_mim_m3_1", "w 9.3 l 9.3"),
+    "fixed": ("sky130_fd_pr__cap_mim_m3_1", "w 7.9 l 7.9"),
     "switch": ("sky130_fd_pr__nfet_01v8",
                "w 4.5 l 0.15 nf 8 guard 1 viagl 100 viagr 100 viagt 0 viagb 0"),
 }

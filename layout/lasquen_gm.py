@@ -47,6 +47,7 @@ ROWS = [
     ("ncast", "mos", ["D", "xmcntp/0", "xmcntn/0", "xmcntn/1", "xmcntp/1", "D"], {"local": True}),
     ("nvar",  "mos", ["D", "xvarp/0", "xvarn/0", "D"], {}),
     ("nvar2", "mos", ["D", "xvarn/1", "xvarp/1", "D"], {}),
+    ("pvar",  "mos", ["D", "xvpp/0", "xvpn/0", "xvpn/1", "xvpp/1", "D"], {}),
     ("pcast", "mos", ["D", "xmcptn/0", "xmcptp/0", "xmcptp/1", "xmcptn/1", "D"],
      {"levels": {"fntp": 1, "tankn": 2, "tankp": 4, "fntn": 5}}),
     ("pcasl", "mos", ["D", "xmcpln/0", "xmcplp/0", "xmcplp/1", "xmcpln/1", "D"],

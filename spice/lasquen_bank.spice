@@ -32,7 +32,7 @@ xsw  inp gate inn vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8
 .subckt lasquen_bank vdd vss tankp tankn code0 code1 code2 code3
 
 * fixed part of the tank, sized from transistor runs so code 8 sits near band centre
-xcfix   tankp tankn    sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3    $ 0.18 pF differential, what the MOS capacitors on the tank leave for code 8 at band centre at tt
+xcfix   tankp tankn    sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9    $ 0.13 pF differential
 
 * Per unit: one 2 um finger in each inverter device and two in each driver
 * device, so every driver finger carries the same share of switch gate.

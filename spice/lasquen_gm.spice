@@ -109,13 +109,17 @@ xmcntn tankp vcasn_tx fptn vss sky130_fd_pr__nfet_01v8 w=33.4 l=0.18 nf=20 ad=5.
 * Supply-pushing varactors
 * ----------------------------------------------------------------------------
 * The cascodes and the pair gates load the tank less as the supply and the
-* swing rise, so the frequency climbs with the supply. Each gate here rides
-* its tank node, whose common mode follows the supply, so the pair adds
-* capacitance as the supply rises. They are sized for a common mode trimmed
-* at either end of the supply, and at ss and 85 C a 1.98 V trim leaves it
-* 100 mV low at 1.62 V. At l=0.15 the channel's RC, which the kit's model
-* leaves out, is about a tenth of that at l=0.5.
-xvarp vss tankp vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=91.84 as=91.84 pd=670.1 ps=670.1    $ 0.26 pF differential at ss, 85 C and 1.62 V
-xvarn vss tankn vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120 ad=91.84 as=91.84 pd=670.1 ps=670.1
+* swing rise, so the frequency climbs with the supply. The nmos capacitors
+* follow the tank's common mode and the pmos ones the supply less the common
+* mode, so both add capacitance as the supply rises and only their
+* difference follows the common mode. The nmos share holds pushing for a
+* part trimmed at 1.98 V, whose common mode at ss and 85 C sits 100 mV low
+* at 1.62 V. The pmos share keeps the common mode's settling after ready out
+* of the frequency. l=0.15 keeps the channel's RC low, which the kit's model
+* leaves out.
+xvarp vss tankp vss vss sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=110 ad=84.18 as=84.18 pd=614.2 ps=614.2    $ 0.24 pF differential at ss, 85 C and 1.62 V
+xvarn vss tankn vss vss sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=110 ad=84.18 as=84.18 pd=614.2 ps=614.2
+xvpp  vdd tankp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=22.96 as=22.96 pd=167.5 ps=167.5      $ 0.07 pF differential at ss, 85 C and 1.62 V
+xvpn  vdd tankn vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=22.96 as=22.96 pd=167.5 ps=167.5
 
 .ends lasquen_gm
