@@ -12,7 +12,7 @@ current with the buffer held static.
 
 A complementary folded transconductor closes positive feedback around a tank
 of an external centre-tapped coil (2.42 nH, Q of 9.3 at 2.4 GHz), a fixed
-cap_mim_m3_1 capacitor of 0.425 pF and a four-bit bank. Resistor legs R1 and R2
+cap_mim_m3_1 capacitor of 0.13 pF and a four-bit bank. Resistor legs R1 and R2
 take the place of the folded current sources, which leaves headroom for the
 cascodes at 1.62 V, and the trim segments DR in the R2 legs null the tank's
 common-mode current. Each input pair is coupled to the tank through
@@ -27,7 +27,7 @@ The features are listed below.
   settling.
 - A bank code puts the transmit frequency inside 2.400 to 2.4835 GHz at
   every corner, with steps of at most 40 MHz.
-- 7.8 mA in transmit and 4.4 mA in listen at the typical corner.
+- 7.94 mA in transmit and 4.49 mA in listen at the typical corner (section 5).
 - A behavioural Verilog-A model for OpenVAF whose parameters come from block
   runs, within 1% of the transistors on frequency.
 - The transconductor and the bank are drawn in Magic and clean in DRC and LVS.
@@ -123,11 +123,12 @@ the bias has settled, and after a code change the frequency lies within
 2 MHz of the new code's steady value. From 150 to 200 ns after the enable
 edge to 500 to 550 ns after it the tank common mode moves by at most 10 mV,
 the frequency by at most 2 MHz and the swing by at most 2%, at every corner,
-supply and range (rows settle_cm, settle_freq and settle_swing). A code
-change settles within 2 MHz in at most 125 ns (code_step_settle). During a
-code change the frequency leaves the span of the two codes' values for
-about one cycle at the edge, by up to 46 MHz, which is beyond the own limit
-of 10 MHz (section 10).
+supply and range (rows settle_cm, settle_freq and settle_swing), except
+the common mode at the points that section 10 lists, where it moves by up
+to 19.9 mV. A code change settles within 2 MHz in at most 125 ns
+(code_step_settle). During a code change the frequency leaves the span of
+the two codes' values for about one cycle at the edge, by up to 41.6 MHz,
+which is beyond the own limit of 10 MHz (section 10).
 
 The enable sequence is shown below. en_req is sampled on edge 2, which
 raises en, and ready follows on edge 6.
@@ -186,8 +187,8 @@ settle divider brings it to half the supply within the pulse.
 5. Electrical characteristics
 -----------------------------
 
-The figures below are from a sign-off run of commit 70f3643 on a clean
-clone (``make test`` with an empty HOME, which ended ``SIGNOFF OPEN`` for
+The figures below are from a sign-off run of commit 2b5d2e9 on a clean
+clone (``.ci/run`` with an empty HOME, which ended ``SIGNOFF OPEN`` for
 signoff/lasquen.toml, with only the rows of signoff/pending failing, and
 ``SIGNOFF PASS`` for the two block configurations), and the typical
 column, where that run has no tt point at 1.80 V, from the same benches run
@@ -204,85 +205,92 @@ the other blocks at schematic level. Supply current is that of the vdd
 pin in steady oscillation and excludes iref. README.md gives every row at
 every corner.
 
-======================  ==========  ========  =======  ======  ===========  =======================
-row                     unit        min       typical  max     limit        simulated on
-======================  ==========  ========  =======  ======  ===========  =======================
-function_typical        % of vdd    104.8     104.8    104.8   >= 90        extracted
-function_tx             % of vdd    99.57     104.8    105.2   >= 90        extracted
-startup_tx              ns          40.16     43.43    63.12   <= 100       extracted
-startup_listen          ns          50.9      58.39    69.49   <= 100       extracted
-swing_tx                mV pp diff  819.9     1127     1364    >= 600       extracted
-swing_listen            mV pp diff  498.3     691.9    887.1   >= 250       extracted
-envelope_tx             %           0.02541   0.09276  0.1182  <= 5         extracted
-envelope_listen         %           0.05411   0.0651   0.1675  <= 5         extracted
-loop_gain_tx                        2.075     2.343    2.562   >= 2         extracted
-loop_gain_listen                    1.517     1.697    1.872   >= 1.5       extracted
-band                    MHz         27.41     39.82    37.1    >= 0         extracted
-band_step               MHz         20.3      26.67    34.55   <= 40        extracted
-band_model              MHz         35.38     37.11    40.78   >= 0         model
-band_step_model         MHz         30.61     33.79    36.84   <= 40        model
-tank_cm                 mV          2.275     9.295    23.89   <= 60        extracted
-tank_cm_mismatch        mV          2.131     9.295    12.41   <= 60        extracted
-pushing                 MHz/V       31.95     36.45    51.06   <= 80        extracted
-supply_current_tx       mA          7.965     7.965    7.965   <= 8         extracted
-supply_current_listen   mA          4.494     4.494    4.494   <= 4.5       extracted
-model_agreement         %           0.0941    0.1109   0.6898  <= 1         model against extracted
-phase_noise_tx          dBc/Hz      -117.4    -116.7   -115    <= -110 st.  extracted
-powerdown_current       uA          0.04065            3.477   <= 1 st.     extracted
-logic_bench                         0         0        0       <= 0         RTL and model
-logic_reset                         0         0        0       <= 0         RTL
-flow_setup_slow         ns          15.18     15.18    15.18   >= 0         routed netlist
-flow_hold_slow          ns          0.3452    0.3452   0.3452  >= 0         routed netlist
-flow_setup_fast         ns          17.46     17.46    17.46   >= 0         routed netlist
-flow_hold_fast          ns          0.1971    0.1971   0.1971  >= 0         routed netlist
-flow_route                          0         0        0       <= 0         routed netlist
-oscillation_tx                      2.214     2.343    2.357   >= 1         extracted
-oscillation_listen                  1.607     1.697    1.715   >= 1         extracted
-operating_code_centre   MHz         4.693     1.897    14.3    <= 20        extracted
-operating_code_typical  MHz         1.897     1.897    1.897   <= 20        extracted
-tank_cm_typical         mV          9.295     9.295    9.295   <= 60        extracted
-startup_after_supply    ns          38.85     43.12    62.12   <= 100       extracted
-startup_reenable        ns          37.34     44.31    59.68   <= 100       extracted
-startup_ctrl_tx         ns          40.01     43.34    62.93   <= 100       extracted
-ready_after_start       ns          62.06     81.65    84.97   >= 0         extracted
-settle_cm_tx            mV          2.821     9.979    19.53   <= 10        extracted
-settle_freq_tx          MHz         0.2026    0.5889   0.7389  <= 2         extracted
-settle_swing_tx         %           0.03963   0.371    0.8911  <= 2         extracted
-settle_cm_listen        mV          0.8598    3.988    13.79   <= 10        extracted
-settle_freq_listen      MHz         0.03912   0.2091   0.694   <= 2         extracted
-settle_swing_listen     %           0.004322  0.1526   0.4455  <= 2         extracted
-code_step_excursion     MHz         16.01     26.27    33.5    <= 10        extracted
-code_step_settle        ns          31.81     43.43    43.44   <= 125       extracted
-======================  ==========  ========  =======  ======  ===========  =======================
+======================  ==========  =======  =======  ======  ===========  =======================
+row                     unit        min      typical  max     limit        simulated on
+======================  ==========  =======  =======  ======  ===========  =======================
+function_typical        % of vdd    104.8    104.8    104.8   >= 90        extracted
+function_tx             % of vdd    99.71    104.8    105.2   >= 90        extracted
+startup_tx              ns          40.45    43.63    63.32   <= 100       extracted
+startup_listen          ns          51.59    59.09    69.89   <= 100       extracted
+swing_tx                mV pp diff  800.9    1111     1357    >= 600       extracted
+swing_listen            mV pp diff  484.6    682.3    867.1   >= 250       extracted
+envelope_tx             %           0.04768  0.1176   0.1278  <= 5         extracted
+envelope_listen         %           0.01865  0.06604  0.1499  <= 5         extracted
+loop_gain_tx                        2.072    2.311    2.518   >= 2         extracted
+loop_gain_listen                    1.518    1.68     1.841   >= 1.5       extracted
+band                    MHz         29.25    34.47    40.07   >= 0         extracted
+band_step               MHz         22.52    26.59    33.04   <= 40        extracted
+band_model              MHz         31.44    37.58    40.18   >= 0         model
+band_step_model         MHz         28.76    33.54    39.01   <= 40        model
+tank_cm                 mV          2.124    6.389    24.88   <= 60        extracted
+pushing                 MHz/V       8.261    10.39    57.01   <= 80        extracted
+supply_current_tx       mA          7.942    7.942    7.942   <= 8         extracted
+supply_current_listen   mA          4.492    4.492    4.492   <= 4.5       extracted
+model_agreement         %           0.05115  0.1274   0.4052  <= 1         model against extracted
+phase_noise_tx          dBc/Hz      -117.5   -116.6   -114.8  <= -110 st.  extracted
+powerdown_current       uA          0.04064           3.48    <= 1 st.     extracted
+logic_bench                         0        0        0       <= 0         RTL and model
+logic_reset                         0        0        0       <= 0         RTL
+flow_setup_slow         ns          15.18    15.18    15.18   >= 0         routed netlist
+flow_hold_slow          ns          0.3452   0.3452   0.3452  >= 0         routed netlist
+flow_setup_fast         ns          17.46    17.46    17.46   >= 0         routed netlist
+flow_hold_fast          ns          0.1971   0.1971   0.1971  >= 0         routed netlist
+flow_route                          0        0        0       <= 0         routed netlist
+oscillation_tx                      2.174    2.311    2.322   >= 1         extracted
+oscillation_listen                  1.58     1.68     1.694   >= 1         extracted
+operating_code_centre   MHz         1.715    7.318    12.52   <= 20        extracted
+operating_code_typical  MHz         7.318    7.318    7.318   <= 20        extracted
+tank_cm_typical         mV          6.389    6.389    6.389   <= 60        extracted
+startup_after_supply    ns          38.78    43.39    62.8    <= 100       extracted
+startup_reenable        ns          37.92    44.54    59.78   <= 100       extracted
+startup_ctrl_tx         ns          40.35    43.53    62.83   <= 100       extracted
+ready_after_start       ns          62.15    81.46    84.63   >= 0         extracted
+settle_cm_tx            mV          2.981    11.72    19.94   <= 10        extracted
+settle_freq_tx          MHz         0.2528   0.8284   1.35    <= 2         extracted
+settle_swing_tx         %           0.03491  0.4072   0.9174  <= 2         extracted
+settle_cm_listen        mV          0.9354   3.95     14      <= 10        extracted
+settle_freq_listen      MHz         0.04489  0.2196   1.067   <= 2         extracted
+settle_swing_listen     %           0.03882  0.151    0.4883  <= 2         extracted
+code_step_excursion     MHz         9.018    28.4     41.59   <= 10        extracted
+code_step_settle        ns          34.47    44.67    45.05   <= 125       extracted
+======================  ==========  =======  =======  ======  ===========  =======================
 
 The rows are those of the specification and of the project's own checks,
-named as in signoff/lasquen.toml. Every row of the specification is met at
-every point. Four rows stand in signoff/pending: settle_cm_tx (missed at
-tt, 1.98 V, slow_cold, 1.62 V and fast_hot), settle_cm_listen (missed at
-fast_hot), code_step_excursion (missed at every corner) and the power-down
-stretch row (3.48 uA at fast_hot and 85 C against 1 uA), which gates
-nothing. Section 10 gives the reasons. The typical band margin and
-operating-code error lie outside their min and max because those rows are
-judged at 1.62 and 1.98 V only. The typical power-down current was not
-run, because the row is judged at 85 C alone.
+named as in signoff/lasquen.toml. The table has no tank_cm_mismatch row:
+two of its forty runs (slow_cold samples 1 and 8) failed the trim's
+settling check and wrote no value. The forty runs' logs give the worst
+common-mode error after trim as 13.4 mV at tt, 20.5 mV at slow_hot,
+15.7 mV at fast_hot and 89.6 mV at slow_cold (sample 1; sample 9 gives
+80.3 mV), against 60 mV. At slow_cold the nominal part already trims to
+DR 0 in transmit, so a sample whose mismatch lowers the common mode has no
+code left. This is the one row of the specification that is missed. Five
+rows stand in signoff/pending: tank_cm_mismatch, settle_cm_tx (missed at
+tt, 1.98 V, slow_cold, 1.62 V and fast_hot, and 11.7 mV at the typical
+point), settle_cm_listen (missed at fast_hot), code_step_excursion (missed
+at tt, slow_cold and fast_hot) and the power-down stretch row (3.48 uA at
+fast_hot and 85 C against 1 uA), which gates nothing. Section 10 gives the
+reasons. The typical power-down current was not run, because the row is judged at 85 C alone.
 
 6. Choosing the code and trimming DR
 ------------------------------------
 
-Each step of the bank code lowers the transmit frequency by 19 to 40 MHz,
-more at the low codes than at the high ones (model, CI run of cebe300).
-The operating code is the one whose running transmit frequency, 150 to
-200 ns after the enable edge, lies nearest the band centre, 2.44175 GHz,
-and it moves with the process, the supply and the temperature. It is 8 at
-tt, 4 and 5 at slow_cold (1.62 and 1.98 V), 3 and 4 at slow_hot and 12 at
-fast_hot, from ``make codes`` on commit 7c4630b (doc/runs.rst, section 18),
-and it lies 1.5 to 14 MHz from the centre. The small-signal zero-phase
-frequency of the opened loop lies 32 to 34 MHz below the running one, so it
-is not used (doc/notes/opcode-zero-phase-offset.rst). Every bench reads the
-code and the DR codes of its corner and supply from benches/codes_table.txt,
-and a product would find the code once with the frequency-locked loop that
-is planned around the bank. In the model at tt the listen range runs 16 to
-19 MHz above transmit at the same code. The model's frequency
+Each step of the bank code lowers the transmit frequency by 16 to 39 MHz,
+more at the low codes than at the high ones (model, clean-clone CI run of
+2b5d2e9). The operating code is the one whose running transmit frequency,
+150 to 200 ns after the enable edge, lies nearest the band centre,
+2.44175 GHz, and it moves with the process, the supply and the
+temperature. It is 8 at tt, 6 at slow_cold, 4 and 5 at slow_hot (1.62
+and 1.98 V) and 10 at fast_hot, from ``make codes`` on the circuit of
+commit 2b5d2e9, and it lies 1.7 to 12.5 MHz from the centre. The
+small-signal zero-phase frequency of the opened loop lies 16 to 43 MHz
+below the running one at the operating code (clean-clone CI run of
+2b5d2e9), so it is not used (doc/notes/opcode-zero-phase-offset.rst).
+Every bench reads the code and the DR codes of its corner and supply from
+benches/codes_table.txt, and a product would find the code once with the
+frequency-locked loop that is planned around the bank. In the model at tt
+the listen range runs 13 to 20 MHz above transmit at the same code, more
+at the low codes (model runs outside CI with the card that run fitted at
+tt). The model's frequency
 against code at each corner is shown below, with the transistor
 frequencies at the codes that bracket the band.
 
@@ -300,7 +308,7 @@ the operating code, whose common mode is read 150 to 200 ns after the
 enable edge, once the bias has settled. The oscillation shifts the common
 mode from its operating-point value, so a code that the transient moves is
 run once more. lasquen_ctrl holds both codes. At the corners the trimmed
-codes run from 0 (transmit at slow_cold, 1.62 V, the end of the range) to
+codes run from 0 (transmit at slow_cold, the end of the range) to
 12 (fast_hot); the range covers the corners' systematic common mode and
 2.5 to 3.5 sigma of mismatch, not four (doc/runs.rst, sections 8 and 18).
 
@@ -317,7 +325,8 @@ block           contents
 lasquen_gm      listen and tx slices, each an nmos and a pmos pair folding
                 into cascodes through R1 and R2 legs; DR segments; coupling
                 capacitors; gate bias resistors with their settle bypass;
-                a MOS capacitor on each tank node against supply pushing
+                nmos and pmos capacitors on each tank node against supply
+                pushing
 lasquen_bias    nmos and pmos mirrors from iref (tails 7.5% over the iref
                 law), a diode replica for each pair's gate line with 32
                 copies switched in during settle, leg replicas for the
@@ -325,7 +334,7 @@ lasquen_bias    nmos and pmos mirrors from iref (tails 7.5% over the iref
                 gating, and the settle and mirror pulses
 lasquen_ctap    7.2 kOhm divider, 1.2 kOhm settle divider, 7.6 pF bypass and
                 the power-down keeper
-lasquen_bank    fixed 0.425 pF capacitor and four binary units switched by
+lasquen_bank    fixed 0.13 pF capacitor and four binary units switched by
                 nfet_01v8, switch nodes held at vss, gate drivers scaled to
                 each bit's units
 lasquen_buf     current-biased nfet pair, then AC-coupled self-biased
@@ -344,7 +353,7 @@ column. The drawings are shown below (``make layout-plot``).
 ==============  ==================  =============================================
 block           size                check
 ==============  ==================  =============================================
-lasquen_gm      213.3 x 222.9 um    ``signoff run signoff/lasquen_gm.toml``
+lasquen_gm      213.3 x 238.9 um    ``signoff run signoff/lasquen_gm.toml``
 lasquen_bank    60.5 x 233.5 um     ``signoff run signoff/lasquen_bank.toml``
 ==============  ==================  =============================================
 
@@ -372,33 +381,35 @@ Every parameter comes from block runs at the corner being modelled, which
 benches/model.py makes and fits each time it runs. The five transconductor
 parameters of a range are fitted together to the differential admittance of
 lasquen_gm with lasquen_bias and lasquen_buf, with the sense and output
-ports tied as in the macro, from an .ac run and the fundamentals of .tran
-runs at 0.2, 0.4, 0.6 and 0.8 V peak, all at 2.44 GHz. A tau fitted to the
-small-signal phase alone left the model 1.5% low in frequency at tt,
-because the transconductor's capacitance falls by about 200 fF as the swing
-grows; the joint fit follows it within 4 fF over the amplitudes. The
-bank's capacitance and loss come from an .ac run of lasquen_bank at each
+ports tied as in the macro and DR at the range's code from the table, from
+an .ac run and the fundamentals of .tran runs at 0.2, 0.4, 0.6 and 0.8 V
+peak, all at 2.44 GHz. The DR code matters because the MOS capacitors on
+the tank follow its common mode. A tau fitted to the small-signal phase
+alone left the model 1.5% low in frequency at tt, because the
+transconductor's capacitance falls as the swing grows, by 150 to 300 fF
+from the .ac run to 0.8 V peak in the CI run of 2b5d2e9; the joint fit
+follows it within 7 fF over the amplitudes at every corner. The bank's
+capacitance and loss come from an .ac run of lasquen_bank at each
 code, and the centre-tap resistance from a .dc current sweep into
 lasquen_ctap. The model card of each run, with the run behind each value, is
-kept in its folder as lasquen_fit.model. The parameters fitted at tt in the CI run of
-cebe300, before the bias and bank changes of doc/runs.rst, sections 16 to
-19, are listed below; they were not printed again.
+kept in its folder as lasquen_fit.model. The parameters fitted at tt in the
+clean-clone CI run of 2b5d2e9 are listed below.
 
 ==============  ===========  ===========  ========================
 parameter       transmit     listen       meaning
 ==============  ===========  ===========  ========================
-gm              11.10 mS     7.55 mS      small-signal Gm
-tau             48.2 ps      47.4 ps      excess-phase lag
-imax            1.661 mA     1.123 mA     tanh limit
-c_load          610.9 fF     589.6 fF     block capacitance
-g_load          22.3 uS      43.4 uS      block loss
+gm              11.96 mS     8.19 mS      small-signal Gm
+tau             49.4 ps      49.0 ps      excess-phase lag
+imax            1.819 mA     1.240 mA     tanh limit
+c_load          931.0 fF     912.2 fF     block capacitance
+g_load          139.6 uS     135.5 uS     block loss
 ==============  ===========  ===========  ========================
 
-The bank gives 695 fF and 22 uS at code 0, 980 fF and 111 uS at code 8 and
-1216 fF and 177 uS at code 15, and the centre tap 1.00 kOhm. The agreement
-with the transistors at the operating code is 0.31% at tt and at most
-0.54% (slow_cold) over the corners, within the specification's 1%
-(doc/runs.rst, section 15).
+The bank gives 389 fF and 21 uS at code 0, 655 fF and 110 uS at code 8 and
+877 fF and 177 uS at code 15, and the centre tap 1.00 kOhm. The agreement
+with the transistors at the operating code is 0.13% at tt and at most
+0.41% (slow_hot) over the corners, within the specification's 1%
+(same run).
 
 9. Verification
 ---------------
@@ -433,7 +444,9 @@ loopgain_tx       opened-loop gain, tank resistance and Gm at the zero-phase
                   frequency, transmit
 loopgain_listen   the same in listen
 band              frequency at the codes bracketing the band, margin and step
-pushing           frequency change over 1.62 to 1.98 V
+pushing           frequency change over 1.62 to 1.98 V, holding the codes
+                  of the point's own supply (a part trimmed at 1.62 or at
+                  1.98 V)
 opcode            running transmit frequency 150 to 200 ns after enable at
                   the table's code and its neighbours; fails on a stale table
 trim              tank common mode at the best DR code in each range, judged
@@ -479,7 +492,7 @@ ngspice has no periodic noise analysis, so the phase-noise figure is an
 estimate and not a simulation of the running oscillator.
 
 The start-up in both ranges at tt and 1.80 V is shown below, from the
-clean-clone run of 70f3643 (``make plots``).
+clean-clone run of 2b5d2e9 (``make plots``).
 
 .. image:: plots/startup_tt.png
    :width: 80%
@@ -504,31 +517,41 @@ simulation of the running oscillator.
 signoff/pending lists every row that is not met. The tank common mode
 still moves by more than the own limit of 10 mV after ready in transmit at
 fast_hot (both supplies), slow_cold (1.62 V) and tt (1.98 V), and in listen
-at fast_hot, by up to 19.6 mV: the pair gates' mean voltage shifts as the
+at fast_hot, by up to 19.9 mV: the pair gates' mean voltage shifts as the
 swing grows and relaxes through the 40 kOhm gate resistors
 (doc/notes/settle-drift-at-large-swing.rst). The frequency and the swing
 hold their limits there. A bank code step leaves the span of the two
-codes for about one cycle at the edge by up to 27 MHz, against the own
+codes for about one cycle at the edge by up to 41.6 MHz, against the own
 limit of 10 MHz, after three attempts (doc/runs.rst, section 19). The
 power-down current is 3.48 uA at fast_hot and 85 C against the stretch
 row's 1 uA, and its leakage has not been broken down by device. The DR
 range covers the corners but only 2.5 to 3.5 sigma of mismatch, not four
-(doc/runs.rst, section 8); a fifth DR bit or a common-mode loop would be
-needed. The loop gain clears its limits by 1 to 4% at fast_hot, 1.62 V
+(doc/runs.rst, section 8). At slow_cold, where the nominal part already
+trims to DR 0 in transmit, two of the ten mismatch samples are left 80 and
+90 mV from half the supply, against the specification's 60 mV (section 5).
+A fifth DR bit or a common-mode loop would be needed. The loop gain clears its limits by 1 to 4% at fast_hot, 1.62 V
 (section 5), short of the 5% aimed at, and the reference and coil
 tolerances over which every row holds have not been stated yet.
 
 The tank's MOS capacitors against supply pushing are simulated without
-channel resistance, which the kit's model does not give them. A channel Q
-near 40 would cost about 2% of the tank's Q, about the 1.1% by which
-the listen loop gain at fast_hot and 1.62 V clears its limit
-(doc/runs.rst, section 12). With a winding temperature coefficient of
-3.3e-3 per K the listen loop gain at fast_hot and 1.62 V falls from 1.59 to
-1.40 on the schematic transconductor, and the oscillator still starts in
-26.7 ns (doc/runs.rst, section 9).
+channel or gate resistance, which the kit's model does not give them.
+Estimated at fast_hot and 1.62 V from the model's channel conductance at
+the operating point and from 48.2 Ohm per square of poly in fingers
+contacted at both ends, their Q at 2.44 GHz is about 63 for the nmos and 30
+for the pmos capacitors; together they would take about 3% of the tank's
+conductance and about as much loop gain, against the 1.2% by which the
+listen loop gain there clears its limit (section 5). At ss and 85 C the
+pmos Q falls to about 20 (about 3.7% in all); at ss and -40 C the pmos
+capacitors sit below threshold and the estimate does not apply. These are
+hand estimates; no bench includes the loss.
+
+With a winding temperature coefficient of 3.3e-3 per K the listen loop gain
+at fast_hot and 1.62 V falls from 1.59 to 1.40 on the schematic
+transconductor, and the oscillator still starts in 26.7 ns (doc/runs.rst,
+section 9).
 
 The kit has no Liberty view above 1.95 V, so the flow's fast corner is
 ff_n40C_1v95 and the last 30 mV of the supply are left to the 5% derate.
 Both corners are timed on the platform's one set of extraction rules. The
-model's largest code step at slow_cold, 39.45 MHz, lies within 0.55 MHz of
+model's largest code step at slow_cold, 39.01 MHz, lies within 0.99 MHz of
 the specification's 40 MHz.

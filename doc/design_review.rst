@@ -277,10 +277,12 @@ Review of the built macro
 -------------------------
 
 The built macro was reviewed by reading and by runs on copies of main at
-b1a3d32. The findings H1 to H6 and H12 to H17 are this table's; H7 to H11
-(gate resistance, MIM overlap in the extraction, floorplan, mirrored
-wiring, tail-row dummies) are open and stand in signoff/pending. Section
-numbers refer to runs.rst, and the figures of the rows are in README.md.
+b1a3d32. H18 was found later, when the pushing row first ran at both
+supply ends on main at 63e0881. The findings H1 to H6 and H12 to H18 are
+this table's; H7 to H11 (gate resistance, MIM overlap in the extraction,
+floorplan, mirrored wiring, tail-row dummies) are open and stand in
+signoff/pending. Section numbers refer to runs.rst, and the figures of the
+rows are in README.md.
 
 .. list-table::
    :header-rows: 1
@@ -388,3 +390,9 @@ numbers refer to runs.rst, and the figures of the rows are in README.md.
      - The d_cosim image is compiled into the run folder and named by a
        lower-case file name.
      - tests/test_logic_cosim.py runs from a folder named with capitals.
+   * - H18
+     - Pushing at slow_hot reached 95 MHz/V with DR trimmed at 1.98 V.
+     - blocks pushing
+     - nmos and pmos MOS capacitors sized for a common mode trimmed at
+       either supply end; fixed MIM 0.13 pF.
+     - pushing row at both supply points.

@@ -34,12 +34,12 @@ and trimmed DR of its corner and supply, read from benches/codes_table.txt
 
 ## Results
 
-The table below is from a sign-off run of commit 70f3643 on a clean clone
-(`make test` with an empty HOME, beside ../shared), whose configuration run
+The table below is from a sign-off run of commit 2b5d2e9 on a clean clone
+(`.ci/run` with an empty HOME, beside ../shared), whose configuration run
 of signoff/lasquen.toml ended with only the pending rows failing, and its
 typical column, where that run has no tt point at 1.80 V, from the benches
 of `make typical` on the same circuit (``signoff sim ... --corner tt --at
-vdd=1.8 -j 4``). It was typed out by `python3 -m lasquen.results table`
+vdd=1.8 -j 8``). It was typed out by `python3 -m lasquen.results table`
 from the figures in those runs' folders. In the transistor rows the
 transconductor and the bank are their extracted layouts (capacitance only,
 fingers merged as in `make extracted`) and the bias, centre-tap and buffer
@@ -48,35 +48,43 @@ block runs at each corner, the logic rows are lasquen_ctrl in Icarus, and
 the flow rows are its routed netlist. Each corner cell is the worst figure
 at that corner over its supplies (1.62 and 1.98 V where the row names
 them), temperatures and mismatch samples, at the operating code and trimmed
-DR of benches/codes_table.txt. Every row of the specification is met. The
-own rows settle_cm_tx, settle_cm_listen and code_step_excursion are missed
-at the points named, and the power-down stretch row at fast_hot; all four
-stand in signoff/pending with their reasons.
+DR of benches/codes_table.txt.
+
+One row of the specification is missed: tank_cm_mismatch at slow_cold. The
+table gives that row no figure, because two of its forty runs (slow_cold
+samples 1 and 8) failed the trim's settling check and wrote no value. Their
+run logs give the worst common-mode error after trim as 13.4 mV at tt,
+89.6 mV at slow_cold (sample 1, at DR 0, the end of the range; sample 9
+gives 80.3 mV), 20.5 mV at slow_hot and 15.7 mV at fast_hot, against
+60 mV. Every other row of the specification is met. The own rows
+settle_cm_tx, settle_cm_listen and code_step_excursion are missed at the
+points named, and the power-down stretch row at fast_hot. All five stand in
+signoff/pending with their reasons.
 
 | row | limit | unit | netlist | typical | from | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | function_typical | at least 90 | % of vdd | extracted | 104.8 | sign-off | 104.8 |  |  |  | met |
-| function_tx | at least 90 | % of vdd | extracted | 104.8 | sign-off | 104.2 | 99.57 | 104.3 | 103.4 | met |
-| startup_tx | at most 100 | ns | extracted | 43.43 | typical | 46.15 | 63.12 | 58.58 | 46.54 | met |
-| startup_listen | at most 100 | ns | extracted | 58.39 | typical | 62.7 | 69.49 | 61.49 | 58.68 | met |
-| swing_tx | at least 600 | mV pp diff | extracted | 1127 | typical | 1037 | 819.9 | 1130 | 1149 | met |
-| swing_listen | at least 250 | mV pp diff | extracted | 691.9 | typical | 630.6 | 498.3 | 745.3 | 707.7 | met |
-| envelope_tx | at most 5 | % | extracted | 0.09276 | typical | 0.105 | 0.1175 | 0.0564 | 0.1182 | met |
-| envelope_listen | at most 5 | % | extracted | 0.0651 | typical | 0.07802 | 0.0901 | 0.1675 | 0.09124 | met |
-| loop_gain_tx | at least 2 |  | extracted | 2.343 | sign-off | 2.214 | 2.214 | 2.357 | 2.075 | met |
-| loop_gain_listen | at least 1.5 |  | extracted | 1.697 | sign-off | 1.606 | 1.607 | 1.715 | 1.517 | met |
-| band | at least 0 | MHz | extracted | 39.82 | typical | 33.28 | 29.63 | 27.41 | 33.06 | met |
-| band_step | at most 40 | MHz | extracted | 26.67 | typical | 26.78 | 34.55 | 33.05 | 20.82 | met |
-| band_model | at least 0 | MHz | model | 37.11 | sign-off | 37.11 | 40.78 | 39.44 | 35.38 | met |
-| band_step_model | at most 40 | MHz | model | 33.79 | sign-off | 33.79 | 36.84 | 32.38 | 30.61 | met |
-| tank_cm | at most 60 | mV | extracted | 9.295 | sign-off | 4.869 | 12.37 | 23.89 | 2.819 | met |
-| tank_cm_mismatch | at most 60 | mV | extracted | 9.295 | sign-off | 12.41 |  |  |  | met |
-| pushing | at most 80 | MHz/V | extracted | 36.45 | sign-off | 36.45 | 31.95 | 51.06 | 48.17 | met |
-| supply_current_tx | at most 8 | mA | extracted | 7.965 | sign-off | 7.965 |  |  |  | met |
-| supply_current_listen | at most 4.5 | mA | extracted | 4.494 | sign-off | 4.494 |  |  |  | met |
-| model_agreement | at most 1 | % | model against extracted | 0.1109 | sign-off | 0.1109 | 0.6898 | 0.6777 | 0.0941 | met |
-| phase_noise_tx | at most -110 (stretch) | dBc/Hz | extracted | -116.7 | sign-off | -116.7 | -115 | -115.2 | -117.4 | met |
-| powerdown_current | at most 1 (stretch) | uA | extracted |  | none | 0.3776 | 0.04065 | 0.04065 | 3.477 | missed at fast_hot |
+| function_tx | at least 90 | % of vdd | extracted | 104.8 | sign-off | 104.2 | 99.71 | 104.2 | 103.4 | met |
+| startup_tx | at most 100 | ns | extracted | 43.63 | typical | 46.58 | 63.32 | 58.6 | 46.71 | met |
+| startup_listen | at most 100 | ns | extracted | 59.09 | typical | 62.5 | 69.89 | 62.22 | 58.82 | met |
+| swing_tx | at least 600 | mV pp diff | extracted | 1111 | typical | 1031 | 800.9 | 1112 | 1151 | met |
+| swing_listen | at least 250 | mV pp diff | extracted | 682.3 | typical | 626.5 | 484.6 | 728.4 | 710.1 | met |
+| envelope_tx | at most 5 | % | extracted | 0.1176 | typical | 0.1188 | 0.1278 | 0.08172 | 0.1209 | met |
+| envelope_listen | at most 5 | % | extracted | 0.06604 | typical | 0.07512 | 0.07759 | 0.1499 | 0.07082 | met |
+| loop_gain_tx | at least 2 |  | extracted | 2.311 | sign-off | 2.199 | 2.174 | 2.317 | 2.072 | met |
+| loop_gain_listen | at least 1.5 |  | extracted | 1.68 | sign-off | 1.598 | 1.58 | 1.688 | 1.518 | met |
+| band | at least 0 | MHz | extracted | 34.47 | typical | 33.95 | 29.25 | 30.24 | 33.42 | met |
+| band_step | at most 40 | MHz | extracted | 26.59 | typical | 26.71 | 28.68 | 33.04 | 22.76 | met |
+| band_model | at least 0 | MHz | model | 37.58 | sign-off | 37.58 | 31.44 | 40.18 | 38.85 | met |
+| band_step_model | at most 40 | MHz | model | 33.54 | sign-off | 33.54 | 39.01 | 34.15 | 28.76 | met |
+| tank_cm | at most 60 | mV | extracted | 6.389 | sign-off | 6.728 | 10.91 | 24.88 | 3.704 | met |
+| tank_cm_mismatch | at most 60 | mV |  | 6.389 | sign-off |  |  |  |  | no figure |
+| pushing | at most 80 | MHz/V | extracted | 10.39 | typical | 8.261 | 42.08 | 57.01 | 18.48 | met |
+| supply_current_tx | at most 8 | mA | extracted | 7.942 | sign-off | 7.942 |  |  |  | met |
+| supply_current_listen | at most 4.5 | mA | extracted | 4.492 | sign-off | 4.492 |  |  |  | met |
+| model_agreement | at most 1 | % | model against extracted | 0.1274 | sign-off | 0.1274 | 0.3499 | 0.4052 | 0.05115 | met |
+| phase_noise_tx | at most -110 (stretch) | dBc/Hz | extracted | -116.6 | sign-off | -116.6 | -114.8 | -115 | -117.5 | met |
+| powerdown_current | at most 1 (stretch) | uA | extracted |  | none | 0.3776 | 0.04064 | 0.04064 | 3.48 | missed at fast_hot |
 | logic_bench | at most 0 |  | RTL and model | 0 | sign-off | 0 |  |  |  | met |
 | logic_reset | at most 0 |  | RTL | 0 | sign-off | 0 |  |  |  | met |
 | flow_setup_slow | at least 0 | ns | routed netlist | 15.18 | sign-off | 15.18 |  |  |  | met |
@@ -84,23 +92,23 @@ stand in signoff/pending with their reasons.
 | flow_setup_fast | at least 0 | ns | routed netlist | 17.46 | sign-off | 17.46 |  |  |  | met |
 | flow_hold_fast | at least 0 | ns | routed netlist | 0.1971 | sign-off | 0.1971 |  |  |  | met |
 | flow_route | at most 0 |  | routed netlist | 0 | sign-off | 0 |  |  |  | met |
-| oscillation_tx | at least 1 |  | extracted | 2.343 | sign-off | 2.343 | 2.214 | 2.357 | 2.337 | met |
-| oscillation_listen | at least 1 |  | extracted | 1.697 | sign-off | 1.697 | 1.607 | 1.715 | 1.703 | met |
-| operating_code_centre | at most 20 | MHz | extracted | 1.897 | sign-off | 8.442 | 12.21 | 14.3 | 8.734 | met |
-| operating_code_typical | at most 20 | MHz | extracted | 1.897 | sign-off | 1.897 |  |  |  | met |
-| tank_cm_typical | at most 60 | mV | extracted | 9.295 | sign-off | 9.295 |  |  |  | met |
-| startup_after_supply | at most 100 | ns | extracted | 43.12 | sign-off | 43.12 | 62.12 | 58.56 | 38.85 | met |
-| startup_reenable | at most 100 | ns | extracted | 44.31 | sign-off | 44.31 | 59.68 | 58.52 | 37.34 | met |
-| startup_ctrl_tx | at most 100 | ns | extracted | 43.34 | sign-off | 43.34 | 62.93 | 58.52 | 40.01 | met |
-| ready_after_start | at least 0 | ns | extracted | 81.65 | sign-off | 81.65 | 62.06 | 66.46 | 84.97 | met |
-| settle_cm_tx | at most 10 | mV | extracted | 9.979 | typical | 11.06 | 10.61 | 4.377 | 19.53 | missed at tt, slow_cold, fast_hot |
-| settle_freq_tx | at most 2 | MHz | extracted | 0.5889 | typical | 0.7389 | 0.7055 | 0.3332 | 0.692 | met |
-| settle_swing_tx | at most 2 | % | extracted | 0.371 | typical | 0.3531 | 0.8911 | 0.1305 | 0.5526 | met |
-| settle_cm_listen | at most 10 | mV | extracted | 3.988 | typical | 5.221 | 0.8892 | 1.673 | 13.79 | missed at fast_hot |
-| settle_freq_listen | at most 2 | MHz | extracted | 0.2091 | typical | 0.2587 | 0.09228 | 0.2259 | 0.694 | met |
-| settle_swing_listen | at most 2 | % | extracted | 0.1526 | typical | 0.1664 | 0.03434 | 0.06795 | 0.4455 | met |
-| code_step_excursion | at most 10 | MHz | extracted | 26.27 | sign-off | 26.27 | 16.01 | 23.64 | 33.5 | missed at tt, slow_cold, slow_hot, fast_hot |
-| code_step_settle | at most 125 | ns | extracted | 43.43 | sign-off | 43.43 | 31.81 | 43.1 | 43.44 | met |
+| oscillation_tx | at least 1 |  | extracted | 2.311 | sign-off | 2.311 | 2.174 | 2.317 | 2.322 | met |
+| oscillation_listen | at least 1 |  | extracted | 1.68 | sign-off | 1.68 | 1.58 | 1.688 | 1.694 | met |
+| operating_code_centre | at most 20 | MHz | extracted | 7.318 | sign-off | 7.824 | 12.52 | 11.48 | 8.412 | met |
+| operating_code_typical | at most 20 | MHz | extracted | 7.318 | sign-off | 7.318 |  |  |  | met |
+| tank_cm_typical | at most 60 | mV | extracted | 6.389 | sign-off | 6.389 |  |  |  | met |
+| startup_after_supply | at most 100 | ns | extracted | 43.39 | sign-off | 43.39 | 62.8 | 58.56 | 38.78 | met |
+| startup_reenable | at most 100 | ns | extracted | 44.54 | sign-off | 44.54 | 59.78 | 58.52 | 37.92 | met |
+| startup_ctrl_tx | at most 100 | ns | extracted | 43.53 | sign-off | 43.53 | 62.83 | 58.53 | 40.35 | met |
+| ready_after_start | at least 0 | ns | extracted | 81.46 | sign-off | 81.46 | 62.15 | 66.45 | 84.63 | met |
+| settle_cm_tx | at most 10 | mV | extracted | 11.72 | typical | 11.26 | 10.66 | 4.703 | 19.94 | missed at tt, slow_cold, fast_hot |
+| settle_freq_tx | at most 2 | MHz | extracted | 0.8284 | typical | 0.8561 | 0.9462 | 0.3893 | 1.35 | met |
+| settle_swing_tx | at most 2 | % | extracted | 0.4072 | typical | 0.356 | 0.9174 | 0.1368 | 0.6471 | met |
+| settle_cm_listen | at most 10 | mV | extracted | 3.95 | typical | 5.182 | 2.75 | 1.63 | 14 | missed at fast_hot |
+| settle_freq_listen | at most 2 | MHz | extracted | 0.2196 | typical | 0.2998 | 0.1262 | 0.2341 | 1.067 | met |
+| settle_swing_listen | at most 2 | % | extracted | 0.151 | typical | 0.17 | 0.06408 | 0.06709 | 0.4883 | met |
+| code_step_excursion | at most 10 | MHz | extracted | 28.4 | sign-off | 28.4 | 23.11 | 9.018 | 41.59 | missed at tt, slow_cold, fast_hot |
+| code_step_settle | at most 125 | ns | extracted | 44.67 | sign-off | 44.67 | 34.47 | 45.05 | 43.91 | met |
 
 ## Supply current and the reference
 
@@ -112,20 +120,20 @@ unit, so the tails carry 7.5% over that law. Supply current is the current
 of the vdd pin in steady oscillation, from 120 to 160 ns after the enable
 edge; it does not include iref. The specification holds it at the typical
 corner, and it follows the reference at the others. The clean-clone run of
-70f3643 gave the figures below, in mA, on the extracted transconductor and
+2b5d2e9 gave the figures below, in mA, on the extracted transconductor and
 bank, at each point's operating code and trimmed DR.
 
 | point | transmit | listen |
 |---|---|---|
-| tt, 1.80 V | 7.96 | 4.49 |
+| tt, 1.80 V | 7.94 | 4.49 |
 | tt, 1.62 V | 7.59 | 4.33 |
-| tt, 1.98 V | 8.32 | 4.64 |
-| slow_cold, 1.62 V | 5.85 | 3.36 |
-| slow_cold, 1.98 V | 6.61 | 3.64 |
+| tt, 1.98 V | 8.31 | 4.64 |
+| slow_cold, 1.62 V | 5.84 | 3.36 |
+| slow_cold, 1.98 V | 6.60 | 3.62 |
 | slow_hot, 1.62 V | 8.58 | 4.97 |
-| slow_hot, 1.98 V | 9.38 | 5.32 |
+| slow_hot, 1.98 V | 9.37 | 5.31 |
 | fast_hot, 1.62 V | 8.93 | 5.14 |
-| fast_hot, 1.98 V | 9.85 | 5.52 |
+| fast_hot, 1.98 V | 9.84 | 5.52 |
 
 ## Set-up and use
 
@@ -162,22 +170,25 @@ one bench at one point while designing.
 
 ## CI time and memory
 
-The last `.ci/run` on a clean clone of commit 5447e61, with an empty HOME,
-took 38.3 minutes (2294 s in `make test` and `make results`) on the
-machine's 8 cores, and ended `SIGNOFF OPEN` for signoff/lasquen.toml, with
-only the rows of signoff/pending failing, and `SIGNOFF PASS` for the two
-block configurations. The fault check of signoff/lasquen.toml, which
-reruns each fault's row in a copy, took 366 s of that. The run is over
-the aim of 30 minutes: the start-up benches run to 560 ns to judge the
-bias after ready, the opcode and trim benches search at every corner and
-supply, and the band, pushing, noise and model benches run to 210 ns so
-that slow_cold has settled. Sampled every 5 s by .ci/run, the largest
-ngspice process of that run held 320 MB (the noise bench at fast_hot),
-within the aim of 500 MB. Measured with `/usr/bin/time`, the
-transconductor's loop-gain bench of signoff/lasquen_gm.toml, which now
-simulates the merged extraction, held 286 MB against 1.21 GB on signoff's
-per-finger extraction. The flow's memory was not measured. The commits
-after 5447e61 change documents and plots only.
+The last `.ci/run` on a clean clone of commit 2b5d2e9, with an empty HOME,
+took 77.1 minutes from start to end, 4620 s of it in `make test` and `make
+results`, on the machine's 8 cores, and ended `SIGNOFF OPEN` for
+signoff/lasquen.toml, with only the rows of signoff/pending failing, and
+`SIGNOFF PASS` for the two block configurations. The spec check of
+signoff/lasquen.toml took 3811 s and its fault check, which reruns each
+fault's row in a copy, 695 s. The run is well over the aim of 30 minutes:
+the mismatch row runs ten trim searches at each of the four corners, the
+pushing row runs at both supply ends of every corner, the start-up benches
+run to 560 ns to judge the bias after ready, the opcode and trim benches
+search at every corner and supply, and the band, pushing, noise and model
+benches run to 210 ns so that slow_cold has settled. Sampled every 5 s by
+.ci/run, the largest ngspice process of that run held 322 MB (the noise
+bench at slow_cold), within the aim of 500 MB. An earlier measurement with
+`/usr/bin/time`, on the clean-clone run of 5447e61, found the
+transconductor's loop-gain bench of signoff/lasquen_gm.toml at 286 MB on
+the merged extraction against 1.21 GB on signoff's per-finger extraction;
+it was not repeated. The flow's memory was not measured. The commit after
+2b5d2e9 changes documents and plots only.
 
 ## Repository
 
