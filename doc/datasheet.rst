@@ -269,7 +269,8 @@ tt, 1.98 V, slow_cold, 1.62 V and fast_hot, and 11.7 mV at the typical
 point), settle_cm_listen (missed at fast_hot), code_step_excursion (missed
 at tt, slow_cold and fast_hot) and the power-down stretch row (3.48 uA at
 fast_hot and 85 C against 1 uA), which gates nothing. Section 10 gives the
-reasons. The typical power-down current was not run, because the row is judged at 85 C alone.
+reasons. The typical power-down current was not run, because the row is
+judged at 85 C alone.
 
 6. Choosing the code and trimming DR
 ------------------------------------
@@ -283,8 +284,8 @@ temperature. It is 8 at tt, 6 at slow_cold, 4 and 5 at slow_hot (1.62
 and 1.98 V) and 10 at fast_hot, from ``make codes`` on the circuit of
 commit 2b5d2e9, and it lies 1.7 to 12.5 MHz from the centre. The
 small-signal zero-phase frequency of the opened loop lies 16 to 43 MHz
-below the running one at the operating code (clean-clone CI run of
-2b5d2e9), so it is not used (doc/notes/opcode-zero-phase-offset.rst).
+below the running one at the operating code (extracted, clean-clone CI
+run of 2b5d2e9), so it is not used (doc/notes/opcode-zero-phase-offset.rst).
 Every bench reads the code and the DR codes of its corner and supply from
 benches/codes_table.txt, and a product would find the code once with the
 frequency-locked loop that is planned around the bank. In the model at tt
@@ -529,8 +530,8 @@ range covers the corners but only 2.5 to 3.5 sigma of mismatch, not four
 (doc/runs.rst, section 8). At slow_cold, where the nominal part already
 trims to DR 0 in transmit, two of the ten mismatch samples are left 80 and
 90 mV from half the supply, against the specification's 60 mV (section 5).
-A fifth DR bit or a common-mode loop would be needed. The loop gain clears its limits by 1 to 4% at fast_hot, 1.62 V
-(section 5), short of the 5% aimed at, and the reference and coil
+A fifth DR bit or a common-mode loop would be needed. The loop gain clears
+its limits by 1 to 4% at fast_hot, 1.62 V (section 5), short of the 5% aimed at, and the reference and coil
 tolerances over which every row holds have not been stated yet.
 
 The tank's MOS capacitors against supply pushing are simulated without
@@ -543,7 +544,8 @@ conductance and about as much loop gain, against the 1.2% by which the
 listen loop gain there clears its limit (section 5). At ss and 85 C the
 pmos Q falls to about 20 (about 3.7% in all); at ss and -40 C the pmos
 capacitors sit below threshold and the estimate does not apply. These are
-hand estimates; no bench includes the loss.
+hand estimates on the circuit of 2b5d2e9, made outside CI; no bench
+includes the loss.
 
 With a winding temperature coefficient of 3.3e-3 per K the listen loop gain
 at fast_hot and 1.62 V falls from 1.59 to 1.40 on the schematic

@@ -170,25 +170,28 @@ one bench at one point while designing.
 
 ## CI time and memory
 
-The last `.ci/run` on a clean clone of commit 2b5d2e9, with an empty HOME,
-took 77.1 minutes from start to end, 4620 s of it in `make test` and `make
-results`, on the machine's 8 cores, and ended `SIGNOFF OPEN` for
-signoff/lasquen.toml, with only the rows of signoff/pending failing, and
-`SIGNOFF PASS` for the two block configurations. The spec check of
-signoff/lasquen.toml took 3811 s and its fault check, which reruns each
-fault's row in a copy, 695 s. The run is well over the aim of 30 minutes:
+The last `.ci/run` on a clean clone of main, at commit ccf3205, with an
+empty HOME, took 74.9 minutes from start to end, 4489 s of it in `make
+test` and `make results`, on the machine's 8 cores, exited 0, and ended
+`SIGNOFF OPEN` for signoff/lasquen.toml, with only the rows of
+signoff/pending failing, and `SIGNOFF PASS` for the two block
+configurations. The spec check of signoff/lasquen.toml took 3745 s and its
+fault check, which reruns each fault's row in a copy, 640 s. Its results
+table is the same, figure for figure, as that of the clean-clone run of
+2b5d2e9 above (77.1 minutes). The run is well over the aim of 30 minutes:
 the mismatch row runs ten trim searches at each of the four corners, the
 pushing row runs at both supply ends of every corner, the start-up benches
 run to 560 ns to judge the bias after ready, the opcode and trim benches
 search at every corner and supply, and the band, pushing, noise and model
 benches run to 210 ns so that slow_cold has settled. Sampled every 5 s by
 .ci/run, the largest ngspice process of that run held 322 MB (the noise
-bench at slow_cold), within the aim of 500 MB. An earlier measurement with
-`/usr/bin/time`, on the clean-clone run of 5447e61, found the
-transconductor's loop-gain bench of signoff/lasquen_gm.toml at 286 MB on
-the merged extraction against 1.21 GB on signoff's per-finger extraction;
-it was not repeated. The flow's memory was not measured. The commit after
-2b5d2e9 changes documents and plots only.
+bench at fast_hot; 322 MB at slow_cold in the run of 2b5d2e9), within the
+aim of 500 MB. An earlier measurement with `/usr/bin/time`, on the
+clean-clone run of 5447e61, found the transconductor's loop-gain bench of
+signoff/lasquen_gm.toml at 286 MB on the merged extraction against 1.21 GB
+on signoff's per-finger extraction; it was not repeated. The flow's memory
+was not measured. Commit ccf3205 and those after it change documents and
+plots only.
 
 ## Repository
 
