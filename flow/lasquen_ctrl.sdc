@@ -54,10 +54,10 @@ set_output_delay -clock clk -min 0.0  [all_outputs]
 #   code[1]   13.3      33.3
 #   code[2]   26.5      46.5
 #   code[3]   53.0      73.0
-#   dr[0]      5.3      25.3
-#   dr[1]     10.6      30.6
-#   dr[2]     21.3      41.3
-#   dr[3]     42.5      62.5
+#   dr[0]      8.5      28.5
+#   dr[1]     17.0      37.0
+#   dr[2]     34.0      54.0
+#   dr[3]     68.1      88.1
 set_load 0.0617 [get_ports {en}]
 set_load 0.0292 [get_ports {tx}]
 set_load 0.0293 [get_ports {ready}]
@@ -65,7 +65,7 @@ set_load 0.0266 [get_ports {code[0]}]
 set_load 0.0333 [get_ports {code[1]}]
 set_load 0.0465 [get_ports {code[2]}]
 set_load 0.0730 [get_ports {code[3]}]
-set_load 0.0253 [get_ports {dr[0]}]
-set_load 0.0306 [get_ports {dr[1]}]
-set_load 0.0413 [get_ports {dr[2]}]
-set_load 0.0625 [get_ports {dr[3]}]
+set_load 0.0285 [get_ports {dr[0]}]
+set_load 0.0370 [get_ports {dr[1]}]
+set_load 0.0540 [get_ports {dr[2]}]
+set_load 0.0881 [get_ports {dr[3]}]

@@ -172,7 +172,7 @@ xcps1c frp vgn sp1 vss sky130_fd_pr__nfet_01v8 w=5.8 l=0.15 nf=3 ad=1.121 as=1.1
 xcps1 sp1 vtailn vss vss sky130_fd_pr__nfet_01v8 w=3.625 l=0.5 nf=1 ad=1.052 as=1.052 pd=7.83 ps=7.83    $ In/40
 xcpd  cpdd vcasp frp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.72 ps=10.72    $ 1/20 of the cascode
 xcpl  cpdd vcasp vss sky130_fd_pr__res_high_po w=0.35 l=12.4                                         $ 14.4 k, drops 0.4 V so the replica sees the cascode's own Vds
-xcps2 vcasp vtailn vss vss sky130_fd_pr__nfet_01v8 w=3.024 l=0.5 nf=1 ad=0.877 as=0.877 pd=6.628 ps=6.628    $ Ic/40, 10% wider so the listen common mode sits near DR code 8
+xcps2 vcasp vtailn vss vss sky130_fd_pr__nfet_01v8 w=3.024 l=0.5 nf=1 ad=0.877 as=0.877 pd=6.628 ps=6.628    $ Ic/40, 10% wider so the listen common mode trims to DR code 9 at tt
 xcppu vcasp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xrcn  frn vss sky130_fd_pr__res_generic_po w=6 l=754
@@ -180,7 +180,7 @@ xcns1c frn vgp sn1 vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 nf=5 ad=2.175 as=2.
 xcns1 sn1 vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=0.25 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08    $ Ip/40
 xcnd  cndd vcasn frn vss sky130_fd_pr__nfet_01v8 w=6 l=0.18 nf=1 ad=1.305 as=1.305 pd=9.435 ps=9.435    $ 1/20 of the cascode
 xcnl  vcasn cndd vss sky130_fd_pr__res_high_po w=0.35 l=12.4
-xcns2 vcasn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=4.479 l=0.25 nf=1 ad=1.299 as=1.299 pd=9.538 ps=9.538    $ Ic/40, 10% narrower so the listen common mode sits near DR code 8
+xcns2 vcasn vtailp vdd vdd sky130_fd_pr__pfet_01v8 w=4.479 l=0.25 nf=1 ad=1.299 as=1.299 pd=9.538 ps=9.538    $ Ic/40, 10% narrower so the listen common mode trims to DR code 9 at tt
 xcnpd vcasn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xrcpt  vdd frpt sky130_fd_pr__res_generic_po w=3.33 l=387    $ 10x the 565 tx leg
@@ -196,7 +196,7 @@ xcnts1c frnt vgp snt1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.
 xcnts1 snt1 vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ Ip_tx/20
 xcntd  cntdd vcasn_tx frnt vss sky130_fd_pr__nfet_01v8 w=3.34 l=0.18 nf=1 ad=0.9686 as=0.9686 pd=7.26 ps=7.26    $ 1/10 of the tx cascode
 xcntl  vcasn_tx cntdd vss sky130_fd_pr__res_high_po w=0.35 l=11.4
-xcnts2 vcasn_tx vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=5.395 l=0.25 nf=1 ad=1.565 as=1.565 pd=11.37 ps=11.37    $ Ic_tx/20, sized so the transmit common mode sits near DR code 8
+xcnts2 vcasn_tx vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=5.395 l=0.25 nf=1 ad=1.565 as=1.565 pd=11.37 ps=11.37    $ Ic_tx/20, sized so the transmit common mode trims to DR code 9 or 10 at tt
 xcntpd vcasn_tx txenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------

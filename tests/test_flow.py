@@ -181,7 +181,8 @@ def test_the_sdc_carries_the_calculated_loads():
 def test_an_sdc_load_off_the_calculation_or_missing_is_found():
     loads, _ = pin_loads.output_loads(pin_loads.macro_subcircuits())
     text = pin_loads.SDC.read_text()
-    moved = text.replace("set_load 0.0625 [get_ports {dr[3]}]", "set_load 0.005 [get_ports {dr[3]}]")
+    moved = re.sub(r"set_load \S+ \[get_ports \{dr\[3\]\}\]", "set_load 0.005 [get_ports {dr[3]}]", text)
+    assert moved != text
     assert any("dr[3] with 5.0 fF" in line for line in pin_loads.sdc_differences(moved, loads))
     dropped = re.sub(r"set_load \S+ \[get_ports \{en\}\]\n", "", text)
     assert pin_loads.sdc_differences(dropped, loads) == ["the SDC sets no load on en"]

@@ -1,0 +1,64 @@
+DR range at slow_cold under mismatch
+====================================
+
+The mismatch row tank_cm_mismatch runs ten fixed-seed samples at every
+sign-off corner. In the clean-clone CI run of commit 2b5d2e9 (transconductor
+and bank extracted) slow_cold samples 1 and 9 ended at DR 0, the end of the
+range, 89.6 and 80.3 mV below half the supply in oscillation, against the
+specification's 60 mV. Run at both supply ends, the worst sample stayed
+126 mV low at DR 0 (1.98 V, transmit). At tt the same samples trimmed within
+13.4 mV.
+
+Each DR unit was a 15 k res_high_po segment, which moved the common mode
+by about 20 mV at slow_cold, and the nominal part at slow_cold already
+needed code 0 in transmit (all fifteen units in). The corners' systematic
+common mode at DR 8 ran from 158 mV below half the supply (slow_cold,
+1.62 V) to 92 mV above (fast_hot, 1.98 V), in the trim runs' operating
+points of that CI run. The samples at slow_cold lay 110 mV below to 52 mV
+above the nominal part. The range held the corners or the mismatch, not
+both.
+
+Behind the corner spread are the current sinks of the cascode-gate
+replicas in lasquen_bias. Against their share of the reference unit's
+current, the nmos sink of the listen pmos cascode (xcps2, w=3.024, l=0.5)
+carries 0.75 to 0.94 of it and the pmos sink of the listen nmos cascode
+(xcns2, w=4.479, l=0.25) 0.99 to 1.24, over the four corners at 1.62 and
+1.98 V (operating points, schematic, at DR 8). Their drain voltages are not
+the reference units', and their widths are not whole units. Mending them
+would take drain headroom that vcasp lacks at 1.62 V (see
+pushing-at-high-supply-trim.rst), or replica current that the listen budget
+lacks, so the range was widened instead.
+
+Scratch operating-point sweeps over the four corners, both supply ends,
+the nominal part and the ten samples, on the extracted netlists of the
+CI run with the DR resistors shortened (head resistance kept), gave the
+worst error at the best code and the codes used:
+
+=====================  =========  ===================  =================
+DR unit, conductance   worst, mV  lowest code, slow    highest code,
+against 15 k                      cold                 fast_hot
+=====================  =========  ===================  =================
+1 (before)             110.8      0 (range ends)       14
+1.3                    34.6       0                    14
+1.45                   35.4       0                    14
+1.6                    42.3       1                    14
+=====================  =========  ===================  =================
+
+The larger the unit, the coarser the trim: near the balance point at
+slow_hot, 1.98 V, a step moves the listen common mode by up to 80 mV.
+
+The fix makes each unit 8.3 k (w=0.35, l=8 against l=13.5) and scales each
+switch with its segment (w=3.2 to 25.6 against 2 to 16). Code 0 puts 15
+units of 8.3 k on each R2 leg, about 1.6 times the old span. ``make codes``
+then gave DR 5 and 6 at slow_cold (against 0 and 1), 9 and 10 at tt, 8 to
+12 at slow_hot and 12 and 13 at fast_hot; the operating codes did not move.
+The trim runs of ``signoff sim signoff/lasquen.toml trim --corner slow_cold
+--samples 10`` on the working tree (extracted) brought every sample at
+1.62 V within 16.4 mV, at codes 1 to 7. The settling check of the bench
+still fails for samples 1 and 8 in transmit: their common mode moves 6.5
+and 9.4 mV in the 25 ns window, against 5 mV, while the bias creeps after
+the settle pulse. A transient of sample 8 to 600 ns at DR 4 showed the
+common mode rising from 0.794 V (160 to 185 ns) to 0.840 V (560 to 585 ns).
+That creep is the one of the pending settle_cm rows
+(settle-drift-at-large-swing.rst), larger in these two samples than in the
+nominal part, and it is not mended here.
