@@ -172,7 +172,7 @@ xcps1c frp vgn sp1 vss sky130_fd_pr__nfet_01v8 w=5.8 l=0.15 nf=3 ad=1.121 as=1.1
 xcps1 sp1 vtailn vss vss sky130_fd_pr__nfet_01v8 w=3.625 l=0.5 nf=1 ad=1.052 as=1.052 pd=7.83 ps=7.83    $ In/40
 xcpd  cpdd vcasp frp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.72 ps=10.72    $ 1/20 of the cascode
 xcpl  cpdd vcasp vss sky130_fd_pr__res_high_po w=0.35 l=12.4                                         $ 14.4 k, drops 0.4 V so the replica sees the cascode's own Vds
-xcps2 vcasp vtailn vss vss sky130_fd_pr__nfet_01v8 w=3.024 l=0.5 nf=1 ad=0.877 as=0.877 pd=6.628 ps=6.628    $ Ic/40, 10% wider so the listen common mode trims to DR code 9 at tt
+xcps2 vcasp vtailn vss vss sky130_fd_pr__nfet_01v8 w=2.95 l=0.5 nf=1 ad=0.8555 as=0.8555 pd=6.48 ps=6.48    $ Ic/40, 7% wider, so the tt listen trim (DR 9) leaves the common mode a few mV below half the supply and the supply current under its limit
 xcppu vcasp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xrcn  frn vss sky130_fd_pr__res_generic_po w=6 l=754
@@ -196,7 +196,7 @@ xcnts1c frnt vgp snt1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.
 xcnts1 snt1 vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ Ip_tx/20
 xcntd  cntdd vcasn_tx frnt vss sky130_fd_pr__nfet_01v8 w=3.34 l=0.18 nf=1 ad=0.9686 as=0.9686 pd=7.26 ps=7.26    $ 1/10 of the tx cascode
 xcntl  vcasn_tx cntdd vss sky130_fd_pr__res_high_po w=0.35 l=11.4
-xcnts2 vcasn_tx vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=5.395 l=0.25 nf=1 ad=1.565 as=1.565 pd=11.37 ps=11.37    $ Ic_tx/20, sized so the transmit common mode trims to DR code 9 or 10 at tt
+xcnts2 vcasn_tx vtailp_tx vdd vdd sky130_fd_pr__pfet_01v8 w=5.395 l=0.25 nf=1 ad=1.565 as=1.565 pd=11.37 ps=11.37    $ Ic_tx/20, sized so the transmit common mode trims to DR code 9 at tt
 xcntpd vcasn_tx txenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------

@@ -64,7 +64,7 @@ xmcnln tankp vcasn fpln vss sky130_fd_pr__nfet_01v8 w=120 l=0.18 nf=24 ad=18.12 
 * ----------------------------------------------------------------------------
 * A low bit switches its segment in. Code 0 puts 15 units of 8.3 k on each
 * R2 leg and code 15 none; one unit moves the listen pmos cascode current by
-* about 22 uA at tt. The nominal part trims to codes 5 and 6 at ss and -40 C
+* about 22 uA at tt. The nominal part trims to code 5 at ss and -40 C
 * and to 12 and 13 at ff and 85 C, which leaves codes on either side for
 * mismatch. Each switch is scaled with its segment, so its drop stays the
 * same share of the segment's over the corners.

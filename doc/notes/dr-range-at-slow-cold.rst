@@ -47,18 +47,37 @@ against 15 k                      cold                 fast_hot
 The larger the unit, the coarser the trim: near the balance point at
 slow_hot, 1.98 V, a step moves the listen common mode by up to 80 mV.
 
-The fix makes each unit 8.3 k (w=0.35, l=8 against l=13.5) and scales each
-switch with its segment (w=3.2 to 25.6 against 2 to 16). Code 0 puts 15
-units of 8.3 k on each R2 leg, about 1.6 times the old span. ``make codes``
-then gave DR 5 and 6 at slow_cold (against 0 and 1), 9 and 10 at tt, 8 to
-12 at slow_hot and 12 and 13 at fast_hot; the operating codes did not move.
-The trim runs of ``signoff sim signoff/lasquen.toml trim --corner slow_cold
---samples 10`` on the working tree (extracted) brought every sample at
-1.62 V within 16.4 mV, at codes 1 to 7. The settling check of the bench
-still fails for samples 1 and 8 in transmit: their common mode moves 6.5
-and 9.4 mV in the 25 ns window, against 5 mV, while the bias creeps after
-the settle pulse. A transient of sample 8 to 600 ns at DR 4 showed the
-common mode rising from 0.794 V (160 to 185 ns) to 0.840 V (560 to 585 ns).
-That creep is the one of the pending settle_cm rows
+Attempt 1 (commit 8247024) made each unit 8.3 k (w=0.35, l=8 against
+l=13.5) and scaled each switch with its segment (w=3.2 to 25.6 against 2
+to 16). Code 0 puts 15 units of 8.3 k on each R2 leg, about 1.6 times the
+old span. Every slow_cold sample then trimmed within 16.4 mV at 1.62 V and
+17.3 mV at 1.98 V (``signoff sim signoff/lasquen.toml trim --corner
+slow_cold --samples 10``, and the same at 1.98 V, extracted). But the
+coarser steps left the tt listen trim (DR 9) 17 mV above half the supply,
+where the old one sat within 6 mV, and the listen supply current at tt,
+1.80 V rose from 4.492 to 4.502 mA, against the specification's 4.5 mA
+(typical run of 8247024). A common mode above half the supply means more
+pmos cascode current, all of it from vdd, about 0.55 uA per mV.
+
+Attempt 2 keeps the units and narrows the listen replica's nmos sink
+(xcps2) from w=3.024 to 2.95, which lowers the pmos cascode current and
+the common mode by about 25 mV at every code. Widening the pmos sink
+(xcns2) instead would have lowered the common mode as well, but raised the
+supply current by raising the nmos cascode current. ``make codes`` then
+gives DR 5 at slow_cold, 9 at tt, 8 to 11 at slow_hot and 12 and 13 at
+fast_hot, and operating code 6 at slow_cold, 1.98 V, where it had flipped
+between 5 and 6 as DR moved. In the typical run of the final circuit the
+tt listen trim sits 5 mV below half the supply and the supply current is
+4.487 mA in listen and 7.953 mA in transmit. The listen loop gain at
+fast_hot, 1.62 V, now trimmed to DR 12 (three units), is 1.511 against
+1.518 before and the limit of 1.5 (``signoff sim ... loopgain_listen
+--corner fast_hot --at vdd=1.62``).
+
+The settling check of the trim bench still fails for slow_cold samples 1
+and 8 at 1.62 V in transmit: their common mode moves 6.5 and 9.4 mV in
+the 25 ns window (attempt 1), against 5 mV, while the bias creeps after the
+settle pulse. A transient of sample 8 to 600 ns at DR 4 showed the common
+mode rising from 0.794 V (160 to 185 ns) to 0.840 V (560 to 585 ns). That
+creep is the one of the pending settle_cm rows
 (settle-drift-at-large-swing.rst), larger in these two samples than in the
 nominal part, and it is not mended here.
