@@ -27,7 +27,7 @@ The features are listed below.
   settling.
 - A bank code puts the transmit frequency inside 2.400 to 2.4835 GHz at
   every corner, with steps of at most 40 MHz.
-- 7.94 mA in transmit and 4.49 mA in listen at the typical corner (section 5).
+- 7.95 mA in transmit and 4.49 mA in listen at the typical corner (section 5).
 - A behavioural Verilog-A model for OpenVAF whose parameters come from block
   runs, within 1% of the transistors on frequency.
 - The transconductor and the bank are drawn in Magic and clean in DRC and LVS.
@@ -125,9 +125,9 @@ edge to 500 to 550 ns after it the tank common mode moves by at most 10 mV,
 the frequency by at most 2 MHz and the swing by at most 2%, at every corner,
 supply and range (rows settle_cm, settle_freq and settle_swing), except
 the common mode at the points that section 10 lists, where it moves by up
-to 19.9 mV. A code change settles within 2 MHz in at most 125 ns
+to 20.7 mV. A code change settles within 2 MHz in at most 125 ns
 (code_step_settle). During a code change the frequency leaves the span of
-the two codes' values for about one cycle at the edge, by up to 41.6 MHz,
+the two codes' values for about one cycle at the edge, by up to 53.2 MHz,
 which is beyond the own limit of 10 MHz (section 10).
 
 The enable sequence is shown below. en_req is sampled on edge 2, which
@@ -187,7 +187,7 @@ settle divider brings it to half the supply within the pulse.
 5. Electrical characteristics
 -----------------------------
 
-The figures below are from a sign-off run of commit 2b5d2e9 on a clean
+The figures below are from a sign-off run of commit 7c06aa3 on a clean
 clone (``.ci/run`` with an empty HOME, which ended ``SIGNOFF OPEN`` for
 signoff/lasquen.toml, with only the rows of signoff/pending failing, and
 ``SIGNOFF PASS`` for the two block configurations), and the typical
@@ -205,87 +205,90 @@ the other blocks at schematic level. Supply current is that of the vdd
 pin in steady oscillation and excludes iref. README.md gives every row at
 every corner.
 
-======================  ==========  =======  =======  ======  ===========  =======================
-row                     unit        min      typical  max     limit        simulated on
-======================  ==========  =======  =======  ======  ===========  =======================
-function_typical        % of vdd    104.8    104.8    104.8   >= 90        extracted
-function_tx             % of vdd    99.71    104.8    105.2   >= 90        extracted
-startup_tx              ns          40.45    43.63    63.32   <= 100       extracted
-startup_listen          ns          51.59    59.09    69.89   <= 100       extracted
-swing_tx                mV pp diff  800.9    1111     1357    >= 600       extracted
-swing_listen            mV pp diff  484.6    682.3    867.1   >= 250       extracted
-envelope_tx             %           0.04768  0.1176   0.1278  <= 5         extracted
-envelope_listen         %           0.01865  0.06604  0.1499  <= 5         extracted
-loop_gain_tx                        2.072    2.311    2.518   >= 2         extracted
-loop_gain_listen                    1.518    1.68     1.841   >= 1.5       extracted
-band                    MHz         29.25    34.47    40.07   >= 0         extracted
-band_step               MHz         22.52    26.59    33.04   <= 40        extracted
-band_model              MHz         31.44    37.58    40.18   >= 0         model
-band_step_model         MHz         28.76    33.54    39.01   <= 40        model
-tank_cm                 mV          2.124    6.389    24.88   <= 60        extracted
-pushing                 MHz/V       8.261    10.39    57.01   <= 80        extracted
-supply_current_tx       mA          7.942    7.942    7.942   <= 8         extracted
-supply_current_listen   mA          4.492    4.492    4.492   <= 4.5       extracted
-model_agreement         %           0.05115  0.1274   0.4052  <= 1         model against extracted
-phase_noise_tx          dBc/Hz      -117.5   -116.6   -114.8  <= -110 st.  extracted
-powerdown_current       uA          0.04064           3.48    <= 1 st.     extracted
-logic_bench                         0        0        0       <= 0         RTL and model
-logic_reset                         0        0        0       <= 0         RTL
-flow_setup_slow         ns          15.18    15.18    15.18   >= 0         routed netlist
-flow_hold_slow          ns          0.3452   0.3452   0.3452  >= 0         routed netlist
-flow_setup_fast         ns          17.46    17.46    17.46   >= 0         routed netlist
-flow_hold_fast          ns          0.1971   0.1971   0.1971  >= 0         routed netlist
-flow_route                          0        0        0       <= 0         routed netlist
-oscillation_tx                      2.174    2.311    2.322   >= 1         extracted
-oscillation_listen                  1.58     1.68     1.694   >= 1         extracted
-operating_code_centre   MHz         1.715    7.318    12.52   <= 20        extracted
-operating_code_typical  MHz         7.318    7.318    7.318   <= 20        extracted
-tank_cm_typical         mV          6.389    6.389    6.389   <= 60        extracted
-startup_after_supply    ns          38.78    43.39    62.8    <= 100       extracted
-startup_reenable        ns          37.92    44.54    59.78   <= 100       extracted
-startup_ctrl_tx         ns          40.35    43.53    62.83   <= 100       extracted
-ready_after_start       ns          62.15    81.46    84.63   >= 0         extracted
-settle_cm_tx            mV          2.981    11.72    19.94   <= 10        extracted
-settle_freq_tx          MHz         0.2528   0.8284   1.35    <= 2         extracted
-settle_swing_tx         %           0.03491  0.4072   0.9174  <= 2         extracted
-settle_cm_listen        mV          0.9354   3.95     14      <= 10        extracted
-settle_freq_listen      MHz         0.04489  0.2196   1.067   <= 2         extracted
-settle_swing_listen     %           0.03882  0.151    0.4883  <= 2         extracted
-code_step_excursion     MHz         9.018    28.4     41.59   <= 10        extracted
-code_step_settle        ns          34.47    44.67    45.05   <= 125       extracted
-======================  ==========  =======  =======  ======  ===========  =======================
+======================  ==========  ========  =======  ======  ===========  =======================
+row                     unit        min       typical  max     limit        simulated on
+======================  ==========  ========  =======  ======  ===========  =======================
+function_typical        % of vdd    104.8     104.8    104.8   >= 90        extracted
+function_tx             % of vdd    99.51     104.8    105.2   >= 90        extracted
+startup_tx              ns          40.86     43.79    63.28   <= 100       extracted
+startup_listen          ns          51.34     58.89    70.45   <= 100       extracted
+swing_tx                mV pp diff  792.9     1110     1348    >= 600       extracted
+swing_listen            mV pp diff  480       675.7    860     >= 250       extracted
+envelope_tx             %           0.05021   0.1151   0.1277  <= 5         extracted
+envelope_listen         %           0.05873   0.07193  0.1444  <= 5         extracted
+loop_gain_tx                        2.068     2.306    2.505   >= 2         extracted
+loop_gain_listen                    1.511     1.668    1.824   >= 1.5       extracted
+band                    MHz         29.11     33.88    40.61   >= 0         extracted
+band_step               MHz         22.5      26.56    33.06   <= 40        extracted
+band_model              MHz         32.13     36.72    40.2    >= 0         model
+band_step_model         MHz         28.78     33.5     39.02   <= 40        model
+tank_cm                 mV          4.009     7.284    33.4    <= 60        extracted
+pushing                 MHz/V       8.809     8.809    49.38   <= 80        extracted
+supply_current_tx       mA          7.953     7.953    7.953   <= 8         extracted
+supply_current_listen   mA          4.487     4.487    4.487   <= 4.5       extracted
+model_agreement         %           0.04459   0.1165   0.4097  <= 1         model against extracted
+phase_noise_tx          dBc/Hz      -117.4    -116.6   -114.7  <= -110 st.  extracted
+powerdown_current       uA          0.04064            3.48    <= 1 st.     extracted
+logic_bench                         0         0        0       <= 0         RTL and model
+logic_reset                         0         0        0       <= 0         RTL
+flow_setup_slow         ns          15.2      15.2     15.2    >= 0         routed netlist
+flow_hold_slow          ns          0.3703    0.3703   0.3703  >= 0         routed netlist
+flow_setup_fast         ns          17.49     17.49    17.49   >= 0         routed netlist
+flow_hold_fast          ns          0.2034    0.2034   0.2034  >= 0         routed netlist
+flow_route                          0         0        0       <= 0         routed netlist
+oscillation_tx                      2.154     2.306    2.307   >= 1         extracted
+oscillation_listen                  1.565     1.668    1.686   >= 1         extracted
+operating_code_centre   MHz         1.271     7.9      12.66   <= 20        extracted
+operating_code_typical  MHz         7.9       7.9      7.9     <= 20        extracted
+tank_cm_typical         mV          7.284     7.284    7.284   <= 60        extracted
+startup_after_supply    ns          38.88     43.53    64.87   <= 100       extracted
+startup_reenable        ns          38.01     45.98    60.63   <= 100       extracted
+startup_ctrl_tx         ns          40.71     43.69    63.12   <= 100       extracted
+ready_after_start       ns          61.86     81.3     84.27   >= 0         extracted
+settle_cm_tx            mV          3.067     10.32    20.72   <= 10        extracted
+settle_freq_tx          MHz         0.2262    0.6722   1.392   <= 2         extracted
+settle_swing_tx         %           0.04429   0.3762   0.9461  <= 2         extracted
+settle_cm_listen        mV          0.4112    4.279    14.1    <= 10        extracted
+settle_freq_listen      MHz         0.00483   0.2518   1.07    <= 2         extracted
+settle_swing_listen     %           0.003819  0.1654   0.4888  <= 2         extracted
+code_step_excursion     MHz         15.69     15.69    53.24   <= 10        extracted
+code_step_settle        ns          34.67     43.91    45.36   <= 125       extracted
+======================  ==========  ========  =======  ======  ===========  =======================
 
 The rows are those of the specification and of the project's own checks,
 named as in signoff/lasquen.toml. The table has no tank_cm_mismatch row:
-two of its forty runs (slow_cold samples 1 and 8) failed the trim's
-settling check and wrote no value. The forty runs' logs give the worst
-common-mode error after trim as 13.4 mV at tt, 20.5 mV at slow_hot,
-15.7 mV at fast_hot and 89.6 mV at slow_cold (sample 1; sample 9 gives
-80.3 mV), against 60 mV. At slow_cold the nominal part already trims to
-DR 0 in transmit, so a sample whose mismatch lowers the common mode has no
-code left. This is the one row of the specification that is missed. Five
-rows stand in signoff/pending: tank_cm_mismatch, settle_cm_tx (missed at
-tt, 1.98 V, slow_cold, 1.62 V and fast_hot, and 11.7 mV at the typical
+two of its forty runs (slow_cold samples 1 and 8) failed the trim bench's
+settling check in transmit, because their common mode still moved 6.5 and
+9.3 mV in the 25 ns window against 5 mV, and wrote no value. At their best
+DR codes they sat 9.6 and 14.8 mV from half the supply. The forty runs'
+logs give the worst common-mode error after trim as 20.2 mV at tt,
+14.8 mV at slow_cold, 29.4 mV at slow_hot and 23.4 mV at fast_hot, against
+60 mV. Runs outside CI at the other supply end, stopped before they
+ended, trimmed slow_cold samples 2 to 5 at 1.98 V within 15.9 mV and
+fast_hot samples 2 to 6 at 1.62 V within 19.6 mV; the other samples there
+were not finished. This is the one row of the specification that is missed.
+Five rows stand in signoff/pending: tank_cm_mismatch, settle_cm_tx (missed
+at tt, 1.98 V, slow_cold, 1.62 V and fast_hot, and 10.3 mV at the typical
 point), settle_cm_listen (missed at fast_hot), code_step_excursion (missed
-at tt, slow_cold and fast_hot) and the power-down stretch row (3.48 uA at
-fast_hot and 85 C against 1 uA), which gates nothing. Section 10 gives the
-reasons. The typical power-down current was not run, because the row is
-judged at 85 C alone.
+at every corner) and the power-down stretch row (3.48 uA at fast_hot and
+85 C against 1 uA), which gates nothing. Section 10 gives the reasons. The
+typical power-down current was not run, because the row is judged at 85 C
+alone.
 
 6. Choosing the code and trimming DR
 ------------------------------------
 
 Each step of the bank code lowers the transmit frequency by 16 to 39 MHz,
 more at the low codes than at the high ones (model, clean-clone CI run of
-2b5d2e9). The operating code is the one whose running transmit frequency,
+7c06aa3). The operating code is the one whose running transmit frequency,
 150 to 200 ns after the enable edge, lies nearest the band centre,
 2.44175 GHz, and it moves with the process, the supply and the
 temperature. It is 8 at tt, 6 at slow_cold, 4 and 5 at slow_hot (1.62
 and 1.98 V) and 10 at fast_hot, from ``make codes`` on the circuit of
-commit 2b5d2e9, and it lies 1.7 to 12.5 MHz from the centre. The
+commit 7c06aa3, and it lies 1.3 to 12.7 MHz from the centre. The
 small-signal zero-phase frequency of the opened loop lies 16 to 43 MHz
 below the running one at the operating code (extracted, clean-clone CI
-run of 2b5d2e9), so it is not used (doc/notes/opcode-zero-phase-offset.rst).
+run of 7c06aa3), so it is not used (doc/notes/opcode-zero-phase-offset.rst).
 Every bench reads the code and the DR codes of its corner and supply from
 benches/codes_table.txt, and a product would find the code once with the
 frequency-locked loop that is planned around the bank. In the model at tt
@@ -301,17 +304,23 @@ frequencies at the codes that bracket the band.
 DR sets the tank common mode. The cascode gates come from a replica of the
 folding legs (1/20 of the listen legs, 1/10 of the transmit legs), which
 nulls most of the systematic common-mode current, and DR trims the rest.
-Each step of DR adds or removes a res_high_po segment in parallel with the
-listen R2 legs, which carry current in both ranges, and moves the common
-mode by about 21 mV at tt. The best code of each range is found by an
+Each DR unit is an 8.9 kOhm res_high_po segment with its own switch; a low
+bit puts its units in parallel with the listen R2 legs, which carry current
+in both ranges, fifteen units on each leg at code 0 and none at code 15. A
+code step moves the common mode by 32 to 54 mV at tt and by up to 83 mV at
+slow_hot, 1.98 V, in listen, at the trimmed codes (operating points of
+``make codes``). The best code of each range is found by an
 operating-point search over the 16 codes and confirmed by a transient at
 the operating code, whose common mode is read 150 to 200 ns after the
 enable edge, once the bias has settled. The oscillation shifts the common
 mode from its operating-point value, so a code that the transient moves is
-run once more. lasquen_ctrl holds both codes. At the corners the trimmed
-codes run from 0 (transmit at slow_cold, the end of the range) to
-12 (fast_hot); the range covers the corners' systematic common mode and
-2.5 to 3.5 sigma of mismatch, not four (doc/runs.rst, sections 8 and 18).
+run once more. lasquen_ctrl holds both codes. On the circuit of commit
+7c06aa3 the nominal part trims to 5 at slow_cold, 9 at tt, 8 to 11 at slow_hot
+and 12 and 13 at fast_hot, and the range reaches 135 to 197 mV above the
+slow_cold trim and 91 to 191 mV below the fast_hot trim, which holds the
+ten mismatch samples of every corner (section 5). The steps are coarser
+than the plan's 30 mV: the range was widened to reach the corners and the
+mismatch at once (doc/notes/dr-range-at-slow-cold.rst).
 
 7. Circuit and layout
 ---------------------
@@ -354,7 +363,7 @@ column. The drawings are shown below (``make layout-plot``).
 ==============  ==================  =============================================
 block           size                check
 ==============  ==================  =============================================
-lasquen_gm      213.3 x 238.9 um    ``signoff run signoff/lasquen_gm.toml``
+lasquen_gm      213.3 x 232.0 um    ``signoff run signoff/lasquen_gm.toml``
 lasquen_bank    60.5 x 233.5 um     ``signoff run signoff/lasquen_bank.toml``
 ==============  ==================  =============================================
 
@@ -394,21 +403,21 @@ capacitance and loss come from an .ac run of lasquen_bank at each
 code, and the centre-tap resistance from a .dc current sweep into
 lasquen_ctap. The model card of each run, with the run behind each value, is
 kept in its folder as lasquen_fit.model. The parameters fitted at tt in the
-clean-clone CI run of 2b5d2e9 are listed below.
+clean-clone CI run of 7c06aa3 are listed below.
 
 ==============  ===========  ===========  ========================
 parameter       transmit     listen       meaning
 ==============  ===========  ===========  ========================
-gm              11.96 mS     8.19 mS      small-signal Gm
-tau             49.4 ps      49.0 ps      excess-phase lag
-imax            1.819 mA     1.240 mA     tanh limit
-c_load          931.0 fF     912.2 fF     block capacitance
-g_load          139.6 uS     135.5 uS     block loss
+gm              11.94 mS     8.20 mS      small-signal Gm
+tau             49.4 ps      49.6 ps      excess-phase lag
+imax            1.815 mA     1.238 mA     tanh limit
+c_load          932.4 fF     911.3 fF     block capacitance
+g_load          133.2 uS     134.9 uS     block loss
 ==============  ===========  ===========  ========================
 
 The bank gives 389 fF and 21 uS at code 0, 655 fF and 110 uS at code 8 and
 877 fF and 177 uS at code 15, and the centre tap 1.00 kOhm. The agreement
-with the transistors at the operating code is 0.13% at tt and at most
+with the transistors at the operating code is 0.12% at tt and at most
 0.41% (slow_hot) over the corners, within the specification's 1%
 (same run).
 
@@ -493,7 +502,7 @@ ngspice has no periodic noise analysis, so the phase-noise figure is an
 estimate and not a simulation of the running oscillator.
 
 The start-up in both ranges at tt and 1.80 V is shown below, from the
-clean-clone run of 2b5d2e9 (``make plots``).
+clean-clone run of 7c06aa3 (``make plots``).
 
 .. image:: plots/startup_tt.png
    :width: 80%
@@ -518,20 +527,23 @@ simulation of the running oscillator.
 signoff/pending lists every row that is not met. The tank common mode
 still moves by more than the own limit of 10 mV after ready in transmit at
 fast_hot (both supplies), slow_cold (1.62 V) and tt (1.98 V), and in listen
-at fast_hot, by up to 19.9 mV: the pair gates' mean voltage shifts as the
+at fast_hot, by up to 20.7 mV: the pair gates' mean voltage shifts as the
 swing grows and relaxes through the 40 kOhm gate resistors
 (doc/notes/settle-drift-at-large-swing.rst). The frequency and the swing
 hold their limits there. A bank code step leaves the span of the two
-codes for about one cycle at the edge by up to 41.6 MHz, against the own
+codes for about one cycle at the edge by up to 53.2 MHz, against the own
 limit of 10 MHz, after three attempts (doc/runs.rst, section 19). The
 power-down current is 3.48 uA at fast_hot and 85 C against the stretch
 row's 1 uA, and its leakage has not been broken down by device. The DR
-range covers the corners but only 2.5 to 3.5 sigma of mismatch, not four
-(doc/runs.rst, section 8). At slow_cold, where the nominal part already
-trims to DR 0 in transmit, two of the ten mismatch samples are left 80 and
-90 mV from half the supply, against the specification's 60 mV (section 5).
-A fifth DR bit or a common-mode loop would be needed. The loop gain clears
-its limits by 1 to 4% at fast_hot, 1.62 V (section 5), short of the 5% aimed at, and the reference and coil
+range holds the corners and the ten mismatch samples of each, but its
+steps, up to 83 mV, are coarser than the plan's 30 mV, and the replica
+sinks behind the corners' systematic common mode are not mended
+(doc/notes/dr-range-at-slow-cold.rst). At slow_cold two samples fail the
+trim bench's settling check in transmit, because their bias creeps after
+the settle pulse as in settle_cm_tx, so the mismatch row has no figure
+there (section 5). The loop gain clears
+its limits by 0.7 to 3.4% at fast_hot, 1.62 V (section 5), short of the 5%
+aimed at, and the reference and coil
 tolerances over which every row holds have not been stated yet.
 
 The tank's MOS capacitors against supply pushing are simulated without
@@ -540,7 +552,7 @@ Estimated at fast_hot and 1.62 V from the model's channel conductance at
 the operating point and from 48.2 Ohm per square of poly in fingers
 contacted at both ends, their Q at 2.44 GHz is about 63 for the nmos and 30
 for the pmos capacitors; together they would take about 3% of the tank's
-conductance and about as much loop gain, against the 1.2% by which the
+conductance and about as much loop gain, against the 0.7% by which the
 listen loop gain there clears its limit (section 5). At ss and 85 C the
 pmos Q falls to about 20 (about 3.7% in all); at ss and -40 C the pmos
 capacitors sit below threshold and the estimate does not apply. These are
@@ -555,5 +567,5 @@ section 9).
 The kit has no Liberty view above 1.95 V, so the flow's fast corner is
 ff_n40C_1v95 and the last 30 mV of the supply are left to the 5% derate.
 Both corners are timed on the platform's one set of extraction rules. The
-model's largest code step at slow_cold, 39.01 MHz, lies within 0.99 MHz of
+model's largest code step at slow_cold, 39.02 MHz, lies within 0.98 MHz of
 the specification's 40 MHz.

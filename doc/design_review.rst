@@ -277,8 +277,9 @@ Review of the built macro
 -------------------------
 
 The built macro was reviewed by reading and by runs on copies of main at
-b1a3d32. H18 was found later, when the pushing row first ran at both
-supply ends on main at 63e0881. The findings H1 to H6 and H12 to H18 are
+b1a3d32. H18 and H19 were found later, when the pushing row first ran at
+both supply ends (main at 63e0881) and the mismatch row at every corner
+(main at 2b5d2e9). The findings H1 to H6 and H12 to H19 are
 this table's; H7 to H11 (gate resistance, MIM overlap in the extraction,
 floorplan, mirrored wiring, tail-row dummies) are open and stand in
 signoff/pending. Section numbers refer to runs.rst, and the figures of the
@@ -396,3 +397,9 @@ rows are in README.md.
      - nmos and pmos MOS capacitors sized for a common mode trimmed at
        either supply end; fixed MIM 0.13 pF.
      - pushing row at both supply points.
+   * - H19
+     - The nominal part trimmed to DR 0 at slow_cold, so low mismatch
+       samples stayed 80 to 126 mV off.
+     - blocks tank_cm_mismatch
+     - DR units of 8.9 k with scaled switches; listen replica sink resized.
+     - mismatch row at every corner.

@@ -40,7 +40,7 @@ xmnlp fnlp gnp tnl vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=18.12 as=18
 xmnln fnln gnn tnl vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=18.12 as=18.12 pd=132.2 ps=132.2
 xmtnl tnl vtailn vss vss sky130_fd_pr__nfet_01v8 w=145 l=0.5 nf=29 ad=21.75 as=21.75 pd=158.7 ps=158.7    $ 29 mirror units, 1.41 mA at tt, drain at 0.43 V against 0.81 V on the diode
 
-xr2lp vdd fnlp sky130_fd_pr__res_generic_po w=6 l=44.1    $ 358; with the five or six DR units of the tt trim, 284 to 295 for about 0.4 V at 1.3 mA
+xr2lp vdd fnlp sky130_fd_pr__res_generic_po w=6 l=44.1    $ 358; with the six DR units of the tt trim (code 9), 288 for about 0.4 V at 1.3 mA
 xr2ln vdd fnln sky130_fd_pr__res_generic_po w=6 l=44.1
 
 xmcplp tankn vcasp fnlp vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.925 as=23.925 pd=174.57 ps=174.57    $ 0.61 mA at tt, l=0.15 keeps vcasp above the replica sink's saturation at ss and 85 C
@@ -62,7 +62,7 @@ xmcnln tankp vcasn fpln vss sky130_fd_pr__nfet_01v8 w=120 l=0.18 nf=24 ad=18.12 
 * ----------------------------------------------------------------------------
 * DR trim, parallel conductance on the listen R2 legs
 * ----------------------------------------------------------------------------
-* A low bit switches its segment in. Code 0 puts 15 units of 8.3 k on each
+* A low bit switches its segment in. Code 0 puts 15 units of 8.9 k on each
 * R2 leg and code 15 none; one unit moves the listen pmos cascode current by
 * about 22 uA at tt. The nominal part trims to code 5 at ss and -40 C
 * and to 12 and 13 at ff and 85 C, which leaves codes on either side for
@@ -77,7 +77,7 @@ xsd2n vdd dr2 dd2n vdd sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 nf=4 ad=2.32 as=2.3
 xsd3p vdd dr3 dd3p vdd sky130_fd_pr__pfet_01v8 w=25.6 l=0.15 nf=8 ad=4.176 as=4.176 pd=31.41 ps=31.41
 xsd3n vdd dr3 dd3n vdd sky130_fd_pr__pfet_01v8 w=25.6 l=0.15 nf=8 ad=4.176 as=4.176 pd=31.41 ps=31.41
 
-xrd0p dd0p fnlp vss sky130_fd_pr__res_high_po w=0.35 l=8      $ 8.3 k
+xrd0p dd0p fnlp vss sky130_fd_pr__res_high_po w=0.35 l=8      $ 8.9 k at tt
 xrd0n dd0n fnln vss sky130_fd_pr__res_high_po w=0.35 l=8
 xrd1p dd1p fnlp vss sky130_fd_pr__res_high_po w=0.7 l=8       $ 4.2 k
 xrd1n dd1n fnln vss sky130_fd_pr__res_high_po w=0.7 l=8

@@ -34,12 +34,12 @@ and trimmed DR of its corner and supply, read from benches/codes_table.txt
 
 ## Results
 
-The table below is from a sign-off run of commit 2b5d2e9 on a clean clone
+The table below is from a sign-off run of commit 7c06aa3 on a clean clone
 (`.ci/run` with an empty HOME, beside ../shared), whose configuration run
 of signoff/lasquen.toml ended with only the pending rows failing, and its
 typical column, where that run has no tt point at 1.80 V, from the benches
 of `make typical` on the same circuit (``signoff sim ... --corner tt --at
-vdd=1.8 -j 8``). It was typed out by `python3 -m lasquen.results table`
+vdd=1.8 -j 4``). It was typed out by `python3 -m lasquen.results table`
 from the figures in those runs' folders. In the transistor rows the
 transconductor and the bank are their extracted layouts (capacitance only,
 fingers merged as in `make extracted`) and the bias, centre-tap and buffer
@@ -52,63 +52,65 @@ DR of benches/codes_table.txt.
 
 One row of the specification is missed: tank_cm_mismatch at slow_cold. The
 table gives that row no figure, because two of its forty runs (slow_cold
-samples 1 and 8) failed the trim's settling check and wrote no value. Their
-run logs give the worst common-mode error after trim as 13.4 mV at tt,
-89.6 mV at slow_cold (sample 1, at DR 0, the end of the range; sample 9
-gives 80.3 mV), 20.5 mV at slow_hot and 15.7 mV at fast_hot, against
-60 mV. Every other row of the specification is met. The own rows
-settle_cm_tx, settle_cm_listen and code_step_excursion are missed at the
-points named, and the power-down stretch row at fast_hot. All five stand in
-signoff/pending with their reasons.
+samples 1 and 8) failed the trim bench's settling check in transmit: their
+common mode still moved 6.5 and 9.3 mV in the 25 ns window, against 5 mV,
+as the bias creeps after the settle pulse. At their best DR codes they sat
+9.6 and 14.8 mV from half the supply. The forty runs' logs give the worst
+common-mode error after trim as 20.2 mV at tt, 14.8 mV at slow_cold,
+29.4 mV at slow_hot and 23.4 mV at fast_hot, against 60 mV. Every other row
+of the specification is met. The own rows settle_cm_tx, settle_cm_listen
+and code_step_excursion are missed at the points named, and the power-down
+stretch row at fast_hot. All five stand in signoff/pending with their
+reasons.
 
 | row | limit | unit | netlist | typical | from | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | function_typical | at least 90 | % of vdd | extracted | 104.8 | sign-off | 104.8 |  |  |  | met |
-| function_tx | at least 90 | % of vdd | extracted | 104.8 | sign-off | 104.2 | 99.71 | 104.2 | 103.4 | met |
-| startup_tx | at most 100 | ns | extracted | 43.63 | typical | 46.58 | 63.32 | 58.6 | 46.71 | met |
-| startup_listen | at most 100 | ns | extracted | 59.09 | typical | 62.5 | 69.89 | 62.22 | 58.82 | met |
-| swing_tx | at least 600 | mV pp diff | extracted | 1111 | typical | 1031 | 800.9 | 1112 | 1151 | met |
-| swing_listen | at least 250 | mV pp diff | extracted | 682.3 | typical | 626.5 | 484.6 | 728.4 | 710.1 | met |
-| envelope_tx | at most 5 | % | extracted | 0.1176 | typical | 0.1188 | 0.1278 | 0.08172 | 0.1209 | met |
-| envelope_listen | at most 5 | % | extracted | 0.06604 | typical | 0.07512 | 0.07759 | 0.1499 | 0.07082 | met |
-| loop_gain_tx | at least 2 |  | extracted | 2.311 | sign-off | 2.199 | 2.174 | 2.317 | 2.072 | met |
-| loop_gain_listen | at least 1.5 |  | extracted | 1.68 | sign-off | 1.598 | 1.58 | 1.688 | 1.518 | met |
-| band | at least 0 | MHz | extracted | 34.47 | typical | 33.95 | 29.25 | 30.24 | 33.42 | met |
-| band_step | at most 40 | MHz | extracted | 26.59 | typical | 26.71 | 28.68 | 33.04 | 22.76 | met |
-| band_model | at least 0 | MHz | model | 37.58 | sign-off | 37.58 | 31.44 | 40.18 | 38.85 | met |
-| band_step_model | at most 40 | MHz | model | 33.54 | sign-off | 33.54 | 39.01 | 34.15 | 28.76 | met |
-| tank_cm | at most 60 | mV | extracted | 6.389 | sign-off | 6.728 | 10.91 | 24.88 | 3.704 | met |
-| tank_cm_mismatch | at most 60 | mV |  | 6.389 | sign-off |  |  |  |  | no figure |
-| pushing | at most 80 | MHz/V | extracted | 10.39 | typical | 8.261 | 42.08 | 57.01 | 18.48 | met |
-| supply_current_tx | at most 8 | mA | extracted | 7.942 | sign-off | 7.942 |  |  |  | met |
-| supply_current_listen | at most 4.5 | mA | extracted | 4.492 | sign-off | 4.492 |  |  |  | met |
-| model_agreement | at most 1 | % | model against extracted | 0.1274 | sign-off | 0.1274 | 0.3499 | 0.4052 | 0.05115 | met |
-| phase_noise_tx | at most -110 (stretch) | dBc/Hz | extracted | -116.6 | sign-off | -116.6 | -114.8 | -115 | -117.5 | met |
+| function_tx | at least 90 | % of vdd | extracted | 104.8 | sign-off | 104.2 | 99.51 | 104.3 | 103.4 | met |
+| startup_tx | at most 100 | ns | extracted | 43.79 | typical | 46.74 | 63.28 | 58.61 | 46.7 | met |
+| startup_listen | at most 100 | ns | extracted | 58.89 | typical | 63.48 | 70.45 | 63.84 | 58.99 | met |
+| swing_tx | at least 600 | mV pp diff | extracted | 1110 | typical | 1026 | 792.9 | 1108 | 1150 | met |
+| swing_listen | at least 250 | mV pp diff | extracted | 675.7 | typical | 619.9 | 480 | 723.8 | 704.7 | met |
+| envelope_tx | at most 5 | % | extracted | 0.1151 | typical | 0.119 | 0.1076 | 0.09065 | 0.1277 | met |
+| envelope_listen | at most 5 | % | extracted | 0.07193 | typical | 0.07057 | 0.07447 | 0.1444 | 0.07278 | met |
+| loop_gain_tx | at least 2 |  | extracted | 2.306 | sign-off | 2.188 | 2.154 | 2.304 | 2.068 | met |
+| loop_gain_listen | at least 1.5 |  | extracted | 1.668 | sign-off | 1.586 | 1.565 | 1.676 | 1.511 | met |
+| band | at least 0 | MHz | extracted | 33.88 | typical | 33.42 | 29.11 | 30.14 | 32.24 | met |
+| band_step | at most 40 | MHz | extracted | 26.56 | typical | 26.72 | 28.68 | 33.06 | 22.78 | met |
+| band_model | at least 0 | MHz | model | 36.72 | sign-off | 36.72 | 32.13 | 40.2 | 38.62 | met |
+| band_step_model | at most 40 | MHz | model | 33.5 | sign-off | 33.5 | 39.02 | 34.18 | 28.78 | met |
+| tank_cm | at most 60 | mV | extracted | 7.284 | sign-off | 9.004 | 14.08 | 33.4 | 16.23 | met |
+| tank_cm_mismatch | at most 60 | mV |  | 7.284 | sign-off |  |  |  |  | no figure |
+| pushing | at most 80 | MHz/V | extracted | 8.809 | typical | 8.809 | 38.28 | 49.38 | 19.94 | met |
+| supply_current_tx | at most 8 | mA | extracted | 7.953 | sign-off | 7.953 |  |  |  | met |
+| supply_current_listen | at most 4.5 | mA | extracted | 4.487 | sign-off | 4.487 |  |  |  | met |
+| model_agreement | at most 1 | % | model against extracted | 0.1165 | sign-off | 0.1165 | 0.3472 | 0.4097 | 0.04459 | met |
+| phase_noise_tx | at most -110 (stretch) | dBc/Hz | extracted | -116.6 | sign-off | -116.6 | -114.7 | -115 | -117.4 | met |
 | powerdown_current | at most 1 (stretch) | uA | extracted |  | none | 0.3776 | 0.04064 | 0.04064 | 3.48 | missed at fast_hot |
 | logic_bench | at most 0 |  | RTL and model | 0 | sign-off | 0 |  |  |  | met |
 | logic_reset | at most 0 |  | RTL | 0 | sign-off | 0 |  |  |  | met |
-| flow_setup_slow | at least 0 | ns | routed netlist | 15.18 | sign-off | 15.18 |  |  |  | met |
-| flow_hold_slow | at least 0 | ns | routed netlist | 0.3452 | sign-off | 0.3452 |  |  |  | met |
-| flow_setup_fast | at least 0 | ns | routed netlist | 17.46 | sign-off | 17.46 |  |  |  | met |
-| flow_hold_fast | at least 0 | ns | routed netlist | 0.1971 | sign-off | 0.1971 |  |  |  | met |
+| flow_setup_slow | at least 0 | ns | routed netlist | 15.2 | sign-off | 15.2 |  |  |  | met |
+| flow_hold_slow | at least 0 | ns | routed netlist | 0.3703 | sign-off | 0.3703 |  |  |  | met |
+| flow_setup_fast | at least 0 | ns | routed netlist | 17.49 | sign-off | 17.49 |  |  |  | met |
+| flow_hold_fast | at least 0 | ns | routed netlist | 0.2034 | sign-off | 0.2034 |  |  |  | met |
 | flow_route | at most 0 |  | routed netlist | 0 | sign-off | 0 |  |  |  | met |
-| oscillation_tx | at least 1 |  | extracted | 2.311 | sign-off | 2.311 | 2.174 | 2.317 | 2.322 | met |
-| oscillation_listen | at least 1 |  | extracted | 1.68 | sign-off | 1.68 | 1.58 | 1.688 | 1.694 | met |
-| operating_code_centre | at most 20 | MHz | extracted | 7.318 | sign-off | 7.824 | 12.52 | 11.48 | 8.412 | met |
-| operating_code_typical | at most 20 | MHz | extracted | 7.318 | sign-off | 7.318 |  |  |  | met |
-| tank_cm_typical | at most 60 | mV | extracted | 6.389 | sign-off | 6.389 |  |  |  | met |
-| startup_after_supply | at most 100 | ns | extracted | 43.39 | sign-off | 43.39 | 62.8 | 58.56 | 38.78 | met |
-| startup_reenable | at most 100 | ns | extracted | 44.54 | sign-off | 44.54 | 59.78 | 58.52 | 37.92 | met |
-| startup_ctrl_tx | at most 100 | ns | extracted | 43.53 | sign-off | 43.53 | 62.83 | 58.53 | 40.35 | met |
-| ready_after_start | at least 0 | ns | extracted | 81.46 | sign-off | 81.46 | 62.15 | 66.45 | 84.63 | met |
-| settle_cm_tx | at most 10 | mV | extracted | 11.72 | typical | 11.26 | 10.66 | 4.703 | 19.94 | missed at tt, slow_cold, fast_hot |
-| settle_freq_tx | at most 2 | MHz | extracted | 0.8284 | typical | 0.8561 | 0.9462 | 0.3893 | 1.35 | met |
-| settle_swing_tx | at most 2 | % | extracted | 0.4072 | typical | 0.356 | 0.9174 | 0.1368 | 0.6471 | met |
-| settle_cm_listen | at most 10 | mV | extracted | 3.95 | typical | 5.182 | 2.75 | 1.63 | 14 | missed at fast_hot |
-| settle_freq_listen | at most 2 | MHz | extracted | 0.2196 | typical | 0.2998 | 0.1262 | 0.2341 | 1.067 | met |
-| settle_swing_listen | at most 2 | % | extracted | 0.151 | typical | 0.17 | 0.06408 | 0.06709 | 0.4883 | met |
-| code_step_excursion | at most 10 | MHz | extracted | 28.4 | sign-off | 28.4 | 23.11 | 9.018 | 41.59 | missed at tt, slow_cold, fast_hot |
-| code_step_settle | at most 125 | ns | extracted | 44.67 | sign-off | 44.67 | 34.47 | 45.05 | 43.91 | met |
+| oscillation_tx | at least 1 |  | extracted | 2.306 | sign-off | 2.306 | 2.154 | 2.304 | 2.307 | met |
+| oscillation_listen | at least 1 |  | extracted | 1.668 | sign-off | 1.668 | 1.565 | 1.676 | 1.686 | met |
+| operating_code_centre | at most 20 | MHz | extracted | 7.9 | sign-off | 8.359 | 12.66 | 11.57 | 9.593 | met |
+| operating_code_typical | at most 20 | MHz | extracted | 7.9 | sign-off | 7.9 |  |  |  | met |
+| tank_cm_typical | at most 60 | mV | extracted | 7.284 | sign-off | 7.284 |  |  |  | met |
+| startup_after_supply | at most 100 | ns | extracted | 43.53 | sign-off | 43.53 | 64.87 | 58.56 | 38.88 | met |
+| startup_reenable | at most 100 | ns | extracted | 45.98 | sign-off | 45.98 | 60.63 | 58.53 | 38.01 | met |
+| startup_ctrl_tx | at most 100 | ns | extracted | 43.69 | sign-off | 43.69 | 63.12 | 58.54 | 40.71 | met |
+| ready_after_start | at least 0 | ns | extracted | 81.3 | sign-off | 81.3 | 61.86 | 66.44 | 84.27 | met |
+| settle_cm_tx | at most 10 | mV | extracted | 10.32 | typical | 11.53 | 10.41 | 3.612 | 20.72 | missed at tt, slow_cold, fast_hot |
+| settle_freq_tx | at most 2 | MHz | extracted | 0.6722 | typical | 0.8813 | 0.9094 | 0.3486 | 1.392 | met |
+| settle_swing_tx | at most 2 | % | extracted | 0.3762 | typical | 0.356 | 0.9461 | 0.1374 | 0.7264 | met |
+| settle_cm_listen | at most 10 | mV | extracted | 4.279 | typical | 5.508 | 2.643 | 0.8831 | 14.1 | missed at fast_hot |
+| settle_freq_listen | at most 2 | MHz | extracted | 0.2518 | typical | 0.338 | 0.3383 | 0.1338 | 1.07 | met |
+| settle_swing_listen | at most 2 | % | extracted | 0.1654 | typical | 0.1835 | 0.1235 | 0.03839 | 0.4888 | met |
+| code_step_excursion | at most 10 | MHz | extracted | 15.69 | sign-off | 15.69 | 17.99 | 24.29 | 53.24 | missed at tt, slow_cold, slow_hot, fast_hot |
+| code_step_settle | at most 125 | ns | extracted | 43.91 | sign-off | 43.91 | 34.67 | 45.36 | 43.78 | met |
 
 ## Supply current and the reference
 
@@ -120,20 +122,20 @@ unit, so the tails carry 7.5% over that law. Supply current is the current
 of the vdd pin in steady oscillation, from 120 to 160 ns after the enable
 edge; it does not include iref. The specification holds it at the typical
 corner, and it follows the reference at the others. The clean-clone run of
-2b5d2e9 gave the figures below, in mA, on the extracted transconductor and
+7c06aa3 gave the figures below, in mA, on the extracted transconductor and
 bank, at each point's operating code and trimmed DR.
 
 | point | transmit | listen |
 |---|---|---|
-| tt, 1.80 V | 7.94 | 4.49 |
-| tt, 1.62 V | 7.59 | 4.33 |
-| tt, 1.98 V | 8.31 | 4.64 |
-| slow_cold, 1.62 V | 5.84 | 3.36 |
-| slow_cold, 1.98 V | 6.60 | 3.62 |
-| slow_hot, 1.62 V | 8.58 | 4.97 |
-| slow_hot, 1.98 V | 9.37 | 5.31 |
-| fast_hot, 1.62 V | 8.93 | 5.14 |
-| fast_hot, 1.98 V | 9.84 | 5.52 |
+| tt, 1.80 V | 7.95 | 4.49 |
+| tt, 1.62 V | 7.58 | 4.32 |
+| tt, 1.98 V | 8.31 | 4.63 |
+| slow_cold, 1.62 V | 5.83 | 3.37 |
+| slow_cold, 1.98 V | 6.61 | 3.63 |
+| slow_hot, 1.62 V | 8.57 | 4.97 |
+| slow_hot, 1.98 V | 9.38 | 5.32 |
+| fast_hot, 1.62 V | 8.94 | 5.14 |
+| fast_hot, 1.98 V | 9.83 | 5.52 |
 
 ## Set-up and use
 
@@ -170,28 +172,26 @@ one bench at one point while designing.
 
 ## CI time and memory
 
-The last `.ci/run` on a clean clone of main, at commit ccf3205, with an
-empty HOME, took 74.9 minutes from start to end, 4489 s of it in `make
+The last `.ci/run` on a clean clone of main, at commit 7c06aa3, with an
+empty HOME, took 68.8 minutes from start to end, 4122 s of it in `make
 test` and `make results`, on the machine's 8 cores, exited 0, and ended
 `SIGNOFF OPEN` for signoff/lasquen.toml, with only the rows of
 signoff/pending failing, and `SIGNOFF PASS` for the two block
-configurations. The spec check of signoff/lasquen.toml took 3745 s and its
-fault check, which reruns each fault's row in a copy, 640 s. Its results
-table is the same, figure for figure, as that of the clean-clone run of
-2b5d2e9 above (77.1 minutes). The run is well over the aim of 30 minutes:
-the mismatch row runs ten trim searches at each of the four corners, the
-pushing row runs at both supply ends of every corner, the start-up benches
-run to 560 ns to judge the bias after ready, the opcode and trim benches
-search at every corner and supply, and the band, pushing, noise and model
-benches run to 210 ns so that slow_cold has settled. Sampled every 5 s by
-.ci/run, the largest ngspice process of that run held 322 MB (the noise
-bench at fast_hot; 322 MB at slow_cold in the run of 2b5d2e9), within the
-aim of 500 MB. An earlier measurement with `/usr/bin/time`, on the
-clean-clone run of 5447e61, found the transconductor's loop-gain bench of
+configurations. The spec check of signoff/lasquen.toml took 3408 s and its
+fault check, which reruns each fault's row in a copy, 603 s. The run is
+well over the aim of 30 minutes: the mismatch row runs ten trim searches at
+each of the four corners, the pushing row runs at both supply ends of every
+corner, the start-up benches run to 560 ns to judge the bias after ready,
+the opcode and trim benches search at every corner and supply, and the
+band, pushing, noise and model benches run to 210 ns so that slow_cold has
+settled. Sampled every 5 s by .ci/run, the largest ngspice process of that
+run held 322 MB (the noise bench at fast_hot), within the aim of 500 MB. An
+earlier measurement with `/usr/bin/time`, on the clean-clone run of
+5447e61, found the transconductor's loop-gain bench of
 signoff/lasquen_gm.toml at 286 MB on the merged extraction against 1.21 GB
 on signoff's per-finger extraction; it was not repeated. The flow's memory
-was not measured. Commit ccf3205 and those after it change documents and
-plots only.
+was not measured. The commit after 7c06aa3 changes documents, comments
+and plots only.
 
 ## Repository
 
