@@ -8,8 +8,11 @@
 * lasquen/model.py.
 
 vdd   vdd 0 {vdd}
+* iref carries the datasheet's law exactly, from an ideal source with the
+* largest capacitance the datasheet allows. A source's own shunt of 1 MOhm
+* would take about 0.8 uA of it at the pin's level; the datasheet's source
+* delivers the law into the pin, so the benches carry no shunt.
 biref 0 iref i = 50u * (temper + 273.15) / 300.15
-riref iref 0 1meg
 ciref iref 0 0.2p
 ven   en  0 {vdd}
 vtx   tx  0 {vdd}

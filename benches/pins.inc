@@ -5,9 +5,12 @@
 * and benches/codes.inc or from lasquen_ctrl. Every logic pin sees 500 ohm.
 
 vdd   vdd 0 {vdd}
+* iref carries the datasheet's law exactly, from an ideal source with the
+* largest capacitance the datasheet allows. A source's own shunt of 1 MOhm
+* would take about 0.8 uA of it at the pin's level; the datasheet's source
+* delivers the law into the pin, so the benches carry no shunt.
 vrefon refon 0 1
 biref  0 iref i = 50u * (temper + 273.15) / 300.15 * v(refon)
-riref iref 0 1meg
 ciref iref 0 0.2p
 
 rtx   txp tx 500

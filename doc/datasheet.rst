@@ -425,9 +425,9 @@ with the transistors at the operating code is 0.12% at tt and at most
 ---------------
 
 Every bench starts from the settled power-down state, drives the digital
-pins through 500 Ohm with 100 ps edges, and feeds iref from a current
-proportional to absolute temperature (50 uA at 27 C) with 1 MOhm in
-parallel with 0.2 pF. In every bench that enables the oscillator,
+pins through 500 Ohm with 100 ps edges, and feeds iref from an ideal
+source of 50 uA x T / 300.15 K with 0.2 pF to vss, so the pin carries the
+law of section 2 exactly. In every bench that enables the oscillator,
 two sources in series with the coil (0.5 mV at each end) step the tank's
 differential voltage by 1 mV at the onset of growth, the moment the tank's
 own residue from the enable edge first exceeds 0.3 mV, so the loop starts
