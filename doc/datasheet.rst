@@ -61,7 +61,9 @@ outp, outn      output     full-swing carrier in transmit, low otherwise       5
 
 The iref pin must carry 50 uA x T / 300.15 K, with T the junction
 temperature in kelvin (41.4 uA at -40 C, 50 uA at 27 C, 59.7 uA at 85 C),
-from a source of at least 1 MOhm in parallel with at most 0.2 pF. Every
+from a source of at least 1 MOhm in parallel with at most 0.2 pF. That
+is the current into the pin: a source with 1 MOhm of its own must deliver
+about 0.8 uA more, which its shunt takes at the pin's level. Every
 current in the macro scales with it, which holds the pairs' gm nearly
 constant over temperature. The pin sits one nfet gate-source voltage above
 vss (0.81 V at tt).
@@ -96,7 +98,8 @@ supply vdd                    1.62 to 1.98 V
 junction temperature          -40 to 85 C
 process corners               tt; ss with high resistors and capacitors;
                               ff with low resistors and capacitors
-reference current             50 uA x T / 300.15 K, 1 MOhm parallel 0.2 pF
+reference current             50 uA x T / 300.15 K into iref, from at
+                              least 1 MOhm parallel at most 0.2 pF
 coil                          2.42 nH, Q of 9.3 at 2.4 GHz, centre tapped
 output load                   50 fF on each of outp and outn
 tag clock                     32 MHz at most
@@ -337,7 +340,7 @@ lasquen_gm      listen and tx slices, each an nmos and a pmos pair folding
                 capacitors; gate bias resistors with their settle bypass;
                 nmos and pmos capacitors on each tank node against supply
                 pushing
-lasquen_bias    nmos and pmos mirrors from iref (tails 7.5% over the iref
+lasquen_bias    nmos and pmos mirrors from iref (tails 5.8% over the iref
                 law), a diode replica for each pair's gate line with 32
                 copies switched in during settle, leg replicas for the
                 cascode gates (1/20 listen, 1/10 transmit), enable and range

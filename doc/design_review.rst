@@ -279,8 +279,8 @@ Review of the built macro
 The built macro was reviewed by reading and by runs on copies of main at
 b1a3d32. H18 and H19 were found later, when the pushing row first ran at
 both supply ends (main at 63e0881) and the mismatch row at every corner
-(main at 2b5d2e9). The findings H1 to H6 and H12 to H19 are
-this table's; H7 to H11 (gate resistance, MIM overlap in the extraction,
+(main at 2b5d2e9), and H20 with iref carrying its documented current (main
+at 9e73cb6). The findings H1 to H6 and H12 to H20 are this table's; H7 to H11 (gate resistance, MIM overlap in the extraction,
 floorplan, mirrored wiring, tail-row dummies) are open and stand in
 signoff/pending. Section numbers refer to runs.rst, and the figures of the
 rows are in README.md.
@@ -403,3 +403,10 @@ rows are in README.md.
      - blocks tank_cm_mismatch
      - DR units of 8.9 k with scaled switches; listen replica sink resized.
      - mismatch row at every corner.
+   * - H20
+     - With iref at its documented 50 uA, tt supply current was 8.063 mA
+       (transmit) and 4.556 mA (listen); the benches' 1 MOhm shunt took
+       1.6%.
+     - blocks supply current
+     - Benches carry the law; reference diode widened to 4.728 um.
+     - supply_current rows.

@@ -2,11 +2,12 @@
 * lasquen_bias.spice   mirrors, replicas, gating and settle pulse
 * ============================================================================
 * Mirror units, shared with lasquen_gm and lasquen_buf:
-*   nmos  w=5  l=0.5        carries 53.75 uA with its gate at vtailn
-*   pmos  w=10 l=0.25       carries 53.75 uA with its gate at vtailp
-* The reference diode is 7.5% narrower than a unit, so every tail carries
-* 7.5% over the iref law. The bias's own sinks of cascode current are 7.5%
-* narrower to match, so only the pairs take the extra current.
+*   nmos  w=5  l=0.5        carries 52.9 uA with its gate at vtailn
+*   pmos  w=10 l=0.25       carries 52.9 uA with its gate at vtailp
+* The reference diode is 5.4% narrower than a unit, so every tail carries
+* 5.8% over the iref law that the pin carries. The bias's own sinks of
+* cascode current are narrower than their share of the units, each as its
+* comment says, so that mostly the pairs take the extra current.
 
 .subckt lasquen_bias vdd vss en tx vgn vgp vtailn vtailn_tx vtailp vtailp_tx
 + vcasn vcasn_tx vcasp vcasp_tx settle
@@ -65,14 +66,14 @@ xmop mboost mboostb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1
 * ----------------------------------------------------------------------------
 * Reference and mirror lines
 * ----------------------------------------------------------------------------
-xdref vtailn vtailn vss vss sky130_fd_pr__nfet_01v8 w=4.651 l=0.5 nf=1 ad=1.349 as=1.349 pd=9.901 ps=9.901   $ 50 uA, vtailn is the iref pin
+xdref vtailn vtailn vss vss sky130_fd_pr__nfet_01v8 w=4.728 l=0.5 nf=1 ad=1.371 as=1.371 pd=10.056 ps=10.056   $ 50 uA, vtailn is the iref pin
 xpdn  vtailn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xtgtn vtailn txen  vtailn_tx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtgtp vtailn txenb vtailn_tx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdt  vtailn_tx txenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xnpr  vtailp vtailn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6    $ 53.75 uA into the pmos reference unit
+xnpr  vtailp vtailn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6    $ 52.9 uA into the pmos reference unit
 * The pmos reference unit runs with its drain where the tails' drains sit,
 * under a pair-finger stack on vgp, instead of as a plain diode. At l=0.25 the
 * unit's output conductance is high, and a diode at 1.07 V left the pmos tails
@@ -138,7 +139,7 @@ xgppd vgp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * pair fingers over the reference and replica units fully on during the
 * pulse; parked near half the supply, vgp starved the pmos reference at ss
 * and -40 C and the mirrors ran away for the whole pulse.
-xbgns  bgn bgng vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.25 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08 mult=32 m=32    $ 32 copies of xgns, 645 uA
+xbgns  bgn bgng vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.25 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08 mult=32 m=32    $ 32 copies of xgns, 635 uA
 xbggn  vtailp settle  bgng vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
 xbggp  vtailp settleb bgng vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
 xbggu  bgng settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -148,7 +149,7 @@ xbgntn bgn settle vgn vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.04 as=3.
 xbgntp bgn settleb vgn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=3.04 as=3.04 pd=23 ps=23
 xbgnpd bgn settleb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xbgps  bgp bgpg vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.5437 as=0.5437 pd=4.33 ps=4.33 mult=32 m=32    $ 32 copies of xgps, 645 uA
+xbgps  bgp bgpg vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 nf=1 ad=0.5437 as=0.5437 pd=4.33 ps=4.33 mult=32 m=32    $ 32 copies of xgps, 635 uA
 xbgpgn vtailn settle  bgpg vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
 xbgpgp vtailn settleb bgpg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
 xbgpgd bgpg settleb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -35,7 +35,7 @@ cwire_gn     gate_n vss  1f                                                    $
 * ----------------------------------------------------------------------------
 * The tail is switched in its drain so that vtailn, shared with the
 * transconductor, never sees the charge of a gate being reconnected.
-xtail      mirror  vtailn  vss     vss  sky130_fd_pr__nfet_01v8 w=23.26 l=0.5  nf=5 ad=4.23 as=4.23 pd=30.9 ps=30.9    $ five copies of the reference diode, 250 uA
+xtail      mirror  vtailn  vss     vss  sky130_fd_pr__nfet_01v8 w=23.26 l=0.5  nf=5 ad=4.23 as=4.23 pd=30.9 ps=30.9    $ 4.92 times the reference diode, 246 uA at tt
 xtail_sw   tail    run     mirror  vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87   $ drops about 30 mV
 xpair_p    drain_p gate_p  tail    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87   $ 5 um fingers, narrower ones have a higher threshold
 xpair_n    drain_n gate_n  tail    vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87

@@ -116,9 +116,11 @@ reasons.
 
 The iref pin must carry 50 uA x T / 300.15 K (41.4 uA at -40 C, 50 uA at
 27 C, 59.7 uA at 85 C), sunk into a diode-connected nfet whose gate is one
-gate-source voltage above vss. Every bench feeds it from an ideal source of
-that law with 0.2 pF to vss, so the pin carries the law exactly. The reference diode is 7.5% narrower than a mirror
-unit, so the tails carry 7.5% over that law. Supply current is the current
+gate-source voltage above vss. A source with 1 MOhm of its own must deliver
+about 0.8 uA more, which its shunt takes. Every bench feeds the pin from an
+ideal source of that law with 0.2 pF to vss, so the pin carries the law
+exactly. The reference diode is 5.4% narrower than a mirror unit, so the
+tails carry 5.8% over that law. Supply current is the current
 of the vdd pin in steady oscillation, from 120 to 160 ns after the enable
 edge; it does not include iref. The specification holds it at the typical
 corner, and it follows the reference at the others. The clean-clone run of
