@@ -27,7 +27,7 @@ The features are listed below.
   settling.
 - A bank code puts the transmit frequency inside 2.400 to 2.4835 GHz at
   every corner, with steps of at most 40 MHz.
-- 7.95 mA in transmit and 4.49 mA in listen at the typical corner (section 5).
+- 7.94 mA in transmit and 4.48 mA in listen at the typical corner (section 5).
 - A behavioural Verilog-A model for OpenVAF whose parameters come from block
   runs, within 1% of the transistors on frequency.
 - The transconductor and the bank are drawn in Magic and clean in DRC and LVS.
@@ -128,9 +128,9 @@ edge to 500 to 550 ns after it the tank common mode moves by at most 10 mV,
 the frequency by at most 2 MHz and the swing by at most 2%, at every corner,
 supply and range (rows settle_cm, settle_freq and settle_swing), except
 the common mode at the points that section 10 lists, where it moves by up
-to 20.7 mV. A code change settles within 2 MHz in at most 125 ns
+to 20.8 mV. A code change settles within 2 MHz in at most 125 ns
 (code_step_settle). During a code change the frequency leaves the span of
-the two codes' values for about one cycle at the edge, by up to 53.2 MHz,
+the two codes' values for about one cycle at the edge, by up to 37.7 MHz,
 which is beyond the own limit of 10 MHz (section 10).
 
 The enable sequence is shown below. en_req is sampled on edge 2, which
@@ -190,7 +190,7 @@ settle divider brings it to half the supply within the pulse.
 5. Electrical characteristics
 -----------------------------
 
-The figures below are from a sign-off run of commit 7c06aa3 on a clean
+The figures below are from a sign-off run of commit 3ea9095 on a clean
 clone (``.ci/run`` with an empty HOME, which ended ``SIGNOFF OPEN`` for
 signoff/lasquen.toml, with only the rows of signoff/pending failing, and
 ``SIGNOFF PASS`` for the two block configurations), and the typical
@@ -212,24 +212,24 @@ every corner.
 row                     unit        min       typical  max     limit        simulated on
 ======================  ==========  ========  =======  ======  ===========  =======================
 function_typical        % of vdd    104.8     104.8    104.8   >= 90        extracted
-function_tx             % of vdd    99.51     104.8    105.2   >= 90        extracted
-startup_tx              ns          40.86     43.79    63.28   <= 100       extracted
-startup_listen          ns          51.34     58.89    70.45   <= 100       extracted
-swing_tx                mV pp diff  792.9     1110     1348    >= 600       extracted
-swing_listen            mV pp diff  480       675.7    860     >= 250       extracted
-envelope_tx             %           0.05021   0.1151   0.1277  <= 5         extracted
-envelope_listen         %           0.05873   0.07193  0.1444  <= 5         extracted
-loop_gain_tx                        2.068     2.306    2.505   >= 2         extracted
-loop_gain_listen                    1.511     1.668    1.824   >= 1.5       extracted
-band                    MHz         29.11     33.88    40.61   >= 0         extracted
-band_step               MHz         22.5      26.56    33.06   <= 40        extracted
-band_model              MHz         32.13     36.72    40.2    >= 0         model
-band_step_model         MHz         28.78     33.5     39.02   <= 40        model
-tank_cm                 mV          4.009     7.284    33.4    <= 60        extracted
-pushing                 MHz/V       8.809     8.809    49.38   <= 80        extracted
-supply_current_tx       mA          7.953     7.953    7.953   <= 8         extracted
-supply_current_listen   mA          4.487     4.487    4.487   <= 4.5       extracted
-model_agreement         %           0.04459   0.1165   0.4097  <= 1         model against extracted
+function_tx             % of vdd    99.68     104.8    105.2   >= 90        extracted
+startup_tx              ns          40.88     43.78    63.17   <= 100       extracted
+startup_listen          ns          51.77     59.35    70.37   <= 100       extracted
+swing_tx                mV pp diff  795.2     1107     1340    >= 600       extracted
+swing_listen            mV pp diff  481.8     673.2    855.3   >= 250       extracted
+envelope_tx             %           0.05205   0.1139   0.1322  <= 5         extracted
+envelope_listen         %           0.06186   0.07597  0.1437  <= 5         extracted
+loop_gain_tx                        2.052     2.301    2.496   >= 2         extracted
+loop_gain_listen                    1.505     1.664    1.817   >= 1.5       extracted
+band                    MHz         29.31     33.72    40.42   >= 0         extracted
+band_step               MHz         22.57     26.55    33.11   <= 40        extracted
+band_model              MHz         32.03     36.64    39.88   >= 0         model
+band_step_model         MHz         28.79     33.5     39.02   <= 40        model
+tank_cm                 mV          4.196     7.005    32.91   <= 60        extracted
+pushing                 MHz/V       8.881     8.881    48.01   <= 80        extracted
+supply_current_tx       mA          7.939     7.939    7.939   <= 8         extracted
+supply_current_listen   mA          4.478     4.478    4.478   <= 4.5       extracted
+model_agreement         %           0.03878   0.1199   0.4088  <= 1         model against extracted
 phase_noise_tx          dBc/Hz      -117.4    -116.6   -114.7  <= -110 st.  extracted
 powerdown_current       uA          0.04064            3.48    <= 1 st.     extracted
 logic_bench                         0         0        0       <= 0         RTL and model
@@ -239,65 +239,66 @@ flow_hold_slow          ns          0.3703    0.3703   0.3703  >= 0         rout
 flow_setup_fast         ns          17.49     17.49    17.49   >= 0         routed netlist
 flow_hold_fast          ns          0.2034    0.2034   0.2034  >= 0         routed netlist
 flow_route                          0         0        0       <= 0         routed netlist
-oscillation_tx                      2.154     2.306    2.307   >= 1         extracted
-oscillation_listen                  1.565     1.668    1.686   >= 1         extracted
-operating_code_centre   MHz         1.271     7.9      12.66   <= 20        extracted
-operating_code_typical  MHz         7.9       7.9      7.9     <= 20        extracted
-tank_cm_typical         mV          7.284     7.284    7.284   <= 60        extracted
-startup_after_supply    ns          38.88     43.53    64.87   <= 100       extracted
-startup_reenable        ns          38.01     45.98    60.63   <= 100       extracted
-startup_ctrl_tx         ns          40.71     43.69    63.12   <= 100       extracted
-ready_after_start       ns          61.86     81.3     84.27   >= 0         extracted
-settle_cm_tx            mV          3.067     10.32    20.72   <= 10        extracted
-settle_freq_tx          MHz         0.2262    0.6722   1.392   <= 2         extracted
-settle_swing_tx         %           0.04429   0.3762   0.9461  <= 2         extracted
-settle_cm_listen        mV          0.4112    4.279    14.1    <= 10        extracted
-settle_freq_listen      MHz         0.00483   0.2518   1.07    <= 2         extracted
-settle_swing_listen     %           0.003819  0.1654   0.4888  <= 2         extracted
-code_step_excursion     MHz         15.69     15.69    53.24   <= 10        extracted
-code_step_settle        ns          34.67     43.91    45.36   <= 125       extracted
+oscillation_tx                      2.158     2.301    2.301   >= 1         extracted
+oscillation_listen                  1.568     1.664    1.679   >= 1         extracted
+operating_code_centre   MHz         1.464     8.067    12.46   <= 20        extracted
+operating_code_typical  MHz         8.067     8.067    8.067   <= 20        extracted
+tank_cm_typical         mV          7.005     7.005    7.005   <= 60        extracted
+startup_after_supply    ns          38.95     43.5     63.45   <= 100       extracted
+startup_reenable        ns          38.08     44.94    60.15   <= 100       extracted
+startup_ctrl_tx         ns          40.77     43.69    63.01   <= 100       extracted
+ready_after_start       ns          61.98     81.3     84.21   >= 0         extracted
+settle_cm_tx            mV          3.023     10.33    20.79   <= 10        extracted
+settle_freq_tx          MHz         0.2228    0.6742   1.258   <= 2         extracted
+settle_swing_tx         %           0.04607   0.3774   0.949   <= 2         extracted
+settle_cm_listen        mV          0.483     4.307    14.14   <= 10        extracted
+settle_freq_listen      MHz         0.004427  0.2544   1.074   <= 2         extracted
+settle_swing_listen     %           0.002376  0.1665   0.4933  <= 2         extracted
+code_step_excursion     MHz         5.55      25.57    37.74   <= 10        extracted
+code_step_settle        ns          34.99     43.87    45.6    <= 125       extracted
 ======================  ==========  ========  =======  ======  ===========  =======================
 
 The rows are those of the specification and of the project's own checks,
 named as in signoff/lasquen.toml. The table has no tank_cm_mismatch row:
 two of its forty runs (slow_cold samples 1 and 8) failed the trim bench's
-settling check in transmit, because their common mode still moved 6.5 and
-9.3 mV in the 25 ns window against 5 mV, and wrote no value. At their best
-DR codes they sat 9.6 and 14.8 mV from half the supply. The forty runs'
-logs give the worst common-mode error after trim as 20.2 mV at tt,
-14.8 mV at slow_cold, 29.4 mV at slow_hot and 23.4 mV at fast_hot, against
-60 mV. Runs outside CI at the other supply end, stopped before they
-ended, trimmed slow_cold samples 2 to 5 at 1.98 V within 15.9 mV and
-fast_hot samples 2 to 6 at 1.62 V within 19.6 mV; the other samples there
-were not finished. This is the one row of the specification that is missed.
-Five rows stand in signoff/pending: tank_cm_mismatch, settle_cm_tx (missed
-at tt, 1.98 V, slow_cold, 1.62 V and fast_hot, and 10.3 mV at the typical
-point), settle_cm_listen (missed at fast_hot), code_step_excursion (missed
-at every corner) and the power-down stretch row (3.48 uA at fast_hot and
-85 C against 1 uA), which gates nothing. Section 10 gives the reasons. The
-typical power-down current was not run, because the row is judged at 85 C
-alone.
+settling check in transmit, because their common mode still moved 6.6 and
+9.8 mV in the 25 ns window against 5 mV, and wrote no value. At their best
+DR codes they sat 9.8 and 15.1 mV from half the supply. The forty runs'
+logs give the worst common-mode error after trim as 20.0 mV at tt, 15.1 mV
+at slow_cold, 31.4 mV at slow_hot and 23.1 mV at fast_hot, against 60 mV.
+At the other supply end the samples were run only outside CI, on the
+circuit of commit 7c06aa3, whose reference diode was narrower, and stopped
+before they ended: slow_cold samples 2 to 5 at 1.98 V trimmed within 15.9
+mV and fast_hot samples 2 to 6 at 1.62 V within 19.6 mV. They were not
+rerun on this circuit. This is the one row of the specification that is
+missed. Five rows stand in signoff/pending: tank_cm_mismatch, settle_cm_tx
+(missed at tt, 1.98 V, slow_cold, 1.62 V and fast_hot, and 10.3 mV at the
+typical point), settle_cm_listen (missed at fast_hot), code_step_excursion
+(missed at tt, slow_hot and fast_hot) and the power-down stretch row (3.48
+uA at fast_hot and 85 C against 1 uA), which gates nothing. Section 10
+gives the reasons. The typical power-down current was not run, because the
+row is judged at 85 C alone.
 
 6. Choosing the code and trimming DR
 ------------------------------------
 
 Each step of the bank code lowers the transmit frequency by 16 to 39 MHz,
 more at the low codes than at the high ones (model, clean-clone CI run of
-7c06aa3). The operating code is the one whose running transmit frequency,
+3ea9095). The operating code is the one whose running transmit frequency,
 150 to 200 ns after the enable edge, lies nearest the band centre,
 2.44175 GHz, and it moves with the process, the supply and the
 temperature. It is 8 at tt, 6 at slow_cold, 4 and 5 at slow_hot (1.62
 and 1.98 V) and 10 at fast_hot, from ``make codes`` on the circuit of
-commit 7c06aa3, and it lies 1.3 to 12.7 MHz from the centre. The
-small-signal zero-phase frequency of the opened loop lies 16 to 43 MHz
+commit 3ea9095, and it lies 1.5 to 12.5 MHz from the centre. The
+small-signal zero-phase frequency of the opened loop lies 17 to 43 MHz
 below the running one at the operating code (extracted, clean-clone CI
-run of 7c06aa3), so it is not used (doc/notes/opcode-zero-phase-offset.rst).
+run of 3ea9095), so it is not used (doc/notes/opcode-zero-phase-offset.rst).
 Every bench reads the code and the DR codes of its corner and supply from
 benches/codes_table.txt, and a product would find the code once with the
 frequency-locked loop that is planned around the bank. In the model at tt
 the listen range runs 13 to 20 MHz above transmit at the same code, more
-at the low codes (model runs outside CI with the card that run fitted at
-tt). The model's frequency
+at the low codes (model runs outside CI with the card that the clean-clone
+CI run of 7c06aa3 fitted at tt). The model's frequency
 against code at each corner is shown below, with the transistor
 frequencies at the codes that bracket the band.
 
@@ -318,9 +319,9 @@ the operating code, whose common mode is read 150 to 200 ns after the
 enable edge, once the bias has settled. The oscillation shifts the common
 mode from its operating-point value, so a code that the transient moves is
 run once more. lasquen_ctrl holds both codes. On the circuit of commit
-7c06aa3 the nominal part trims to 5 at slow_cold, 9 at tt, 8 to 11 at slow_hot
-and 12 and 13 at fast_hot, and the range reaches 135 to 197 mV above the
-slow_cold trim and 91 to 191 mV below the fast_hot trim, which holds the
+3ea9095 the nominal part trims to 5 at slow_cold, 9 at tt, 8 to 11 at slow_hot
+and 12 and 13 at fast_hot, and the range reaches 138 to 191 mV above the
+slow_cold trim and 73 to 174 mV below the fast_hot trim, which holds the
 ten mismatch samples of every corner (section 5). The steps are coarser
 than the plan's 30 mV: the range was widened to reach the corners and the
 mismatch at once (doc/notes/dr-range-at-slow-cold.rst).
@@ -406,16 +407,16 @@ capacitance and loss come from an .ac run of lasquen_bank at each
 code, and the centre-tap resistance from a .dc current sweep into
 lasquen_ctap. The model card of each run, with the run behind each value, is
 kept in its folder as lasquen_fit.model. The parameters fitted at tt in the
-clean-clone CI run of 7c06aa3 are listed below.
+clean-clone CI run of 3ea9095 are listed below.
 
 ==============  ===========  ===========  ========================
 parameter       transmit     listen       meaning
 ==============  ===========  ===========  ========================
-gm              11.94 mS     8.20 mS      small-signal Gm
-tau             49.4 ps      49.6 ps      excess-phase lag
-imax            1.815 mA     1.238 mA     tanh limit
-c_load          932.4 fF     911.3 fF     block capacitance
-g_load          133.2 uS     134.9 uS     block loss
+gm              11.92 mS     8.19 mS      small-signal Gm
+tau             49.5 ps      49.6 ps      excess-phase lag
+imax            1.812 mA     1.235 mA     tanh limit
+c_load          932.3 fF     911.2 fF     block capacitance
+g_load          132.8 uS     134.7 uS     block loss
 ==============  ===========  ===========  ========================
 
 The bank gives 389 fF and 21 uS at code 0, 655 fF and 110 uS at code 8 and
@@ -505,7 +506,7 @@ ngspice has no periodic noise analysis, so the phase-noise figure is an
 estimate and not a simulation of the running oscillator.
 
 The start-up in both ranges at tt and 1.80 V is shown below, from the
-clean-clone run of 7c06aa3 (``make plots``).
+clean-clone run of 3ea9095 (``make plots``).
 
 .. image:: plots/startup_tt.png
    :width: 80%
@@ -530,11 +531,11 @@ simulation of the running oscillator.
 signoff/pending lists every row that is not met. The tank common mode
 still moves by more than the own limit of 10 mV after ready in transmit at
 fast_hot (both supplies), slow_cold (1.62 V) and tt (1.98 V), and in listen
-at fast_hot, by up to 20.7 mV: the pair gates' mean voltage shifts as the
+at fast_hot, by up to 20.8 mV: the pair gates' mean voltage shifts as the
 swing grows and relaxes through the 40 kOhm gate resistors
 (doc/notes/settle-drift-at-large-swing.rst). The frequency and the swing
 hold their limits there. A bank code step leaves the span of the two
-codes for about one cycle at the edge by up to 53.2 MHz, against the own
+codes for about one cycle at the edge by up to 37.7 MHz, against the own
 limit of 10 MHz, after three attempts (doc/runs.rst, section 19). The
 power-down current is 3.48 uA at fast_hot and 85 C against the stretch
 row's 1 uA, and its leakage has not been broken down by device. The DR
@@ -545,7 +546,7 @@ sinks behind the corners' systematic common mode are not mended
 trim bench's settling check in transmit, because their bias creeps after
 the settle pulse as in settle_cm_tx, so the mismatch row has no figure
 there (section 5). The loop gain clears
-its limits by 0.7 to 3.4% at fast_hot, 1.62 V (section 5), short of the 5%
+its limits by 0.3 to 2.6% at fast_hot, 1.62 V (section 5), short of the 5%
 aimed at, and the reference and coil
 tolerances over which every row holds have not been stated yet.
 
@@ -555,7 +556,7 @@ Estimated at fast_hot and 1.62 V from the model's channel conductance at
 the operating point and from 48.2 Ohm per square of poly in fingers
 contacted at both ends, their Q at 2.44 GHz is about 63 for the nmos and 30
 for the pmos capacitors; together they would take about 3% of the tank's
-conductance and about as much loop gain, against the 0.7% by which the
+conductance and about as much loop gain, against the 0.3% by which the
 listen loop gain there clears its limit (section 5). At ss and 85 C the
 pmos Q falls to about 20 (about 3.7% in all); at ss and -40 C the pmos
 capacitors sit below threshold and the estimate does not apply. These are

@@ -31,7 +31,7 @@ The findings and their status are given in the following table.
        tail headroom raised. The second design step (F2) meets both rows at
        every corner and supply on the drawn transconductor.
      - loopgain_tx and loopgain_listen at every corner and supply. Worst
-       on the extracted transconductor and bank: 2.05 transmit and 1.51
+       on the extracted transconductor and bank: 2.05 transmit and 1.505
        listen at fast_hot, 1.62 V (README.md).
    * - R2
      - Tank loading by gate bias resistors and cascode outputs was left out

@@ -34,3 +34,15 @@ the old diode. That loop gain and the listen supply current at tt trade
 against each other through the one ratio, and 4.728 leaves each about 0.3%
 of margin. At the same point startup_tx gave a common-mode drift
 (settle_cm_tx) of 18.9 mV at DR 13 and 16.8 mV at DR 12.
+
+The clean-clone CI run of commit 3ea9095 (extracted) ended with only the
+pending rows failing. It gave 7.939 and 4.478 mA at tt, 1.80 V, and loop
+gains of 2.052 and 1.505 at fast_hot, 1.62 V, the least of every corner.
+Among the pending rows, settle_cm_tx peaked at 20.8 mV (20.7 before) and
+settle_cm_listen at 14.1 mV (14.1). code_step_excursion, whose figure
+moves with the phase of the code edge in the tank cycle, peaked at
+37.7 MHz (53.2 before), with tt at 25.6 MHz (15.7 before) and slow_hot at
+30.3 MHz (24.3). The worst mismatch error after trim at slow_hot went
+from 29.4 to 31.4 mV, and the two slow_cold samples that fail the trim
+bench's settling check still fail it (6.6 and 9.8 mV in 25 ns, against
+6.5 and 9.3).

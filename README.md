@@ -34,7 +34,7 @@ and trimmed DR of its corner and supply, read from benches/codes_table.txt
 
 ## Results
 
-The table below is from a sign-off run of commit 7c06aa3 on a clean clone
+The table below is from a sign-off run of commit 3ea9095 on a clean clone
 (`.ci/run` with an empty HOME, beside ../shared), whose configuration run
 of signoff/lasquen.toml ended with only the pending rows failing, and its
 typical column, where that run has no tt point at 1.80 V, from the benches
@@ -53,11 +53,11 @@ DR of benches/codes_table.txt.
 One row of the specification is missed: tank_cm_mismatch at slow_cold. The
 table gives that row no figure, because two of its forty runs (slow_cold
 samples 1 and 8) failed the trim bench's settling check in transmit: their
-common mode still moved 6.5 and 9.3 mV in the 25 ns window, against 5 mV,
+common mode still moved 6.6 and 9.8 mV in the 25 ns window, against 5 mV,
 as the bias creeps after the settle pulse. At their best DR codes they sat
-9.6 and 14.8 mV from half the supply. The forty runs' logs give the worst
-common-mode error after trim as 20.2 mV at tt, 14.8 mV at slow_cold,
-29.4 mV at slow_hot and 23.4 mV at fast_hot, against 60 mV. Every other row
+9.8 and 15.1 mV from half the supply. The forty runs' logs give the worst
+common-mode error after trim as 20.0 mV at tt, 15.1 mV at slow_cold,
+31.4 mV at slow_hot and 23.1 mV at fast_hot, against 60 mV. Every other row
 of the specification is met. The own rows settle_cm_tx, settle_cm_listen
 and code_step_excursion are missed at the points named, and the power-down
 stretch row at fast_hot. All five stand in signoff/pending with their
@@ -66,25 +66,25 @@ reasons.
 | row | limit | unit | netlist | typical | from | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | function_typical | at least 90 | % of vdd | extracted | 104.8 | sign-off | 104.8 |  |  |  | met |
-| function_tx | at least 90 | % of vdd | extracted | 104.8 | sign-off | 104.2 | 99.51 | 104.3 | 103.4 | met |
-| startup_tx | at most 100 | ns | extracted | 43.79 | typical | 46.74 | 63.28 | 58.61 | 46.7 | met |
-| startup_listen | at most 100 | ns | extracted | 58.89 | typical | 63.48 | 70.45 | 63.84 | 58.99 | met |
-| swing_tx | at least 600 | mV pp diff | extracted | 1110 | typical | 1026 | 792.9 | 1108 | 1150 | met |
-| swing_listen | at least 250 | mV pp diff | extracted | 675.7 | typical | 619.9 | 480 | 723.8 | 704.7 | met |
-| envelope_tx | at most 5 | % | extracted | 0.1151 | typical | 0.119 | 0.1076 | 0.09065 | 0.1277 | met |
-| envelope_listen | at most 5 | % | extracted | 0.07193 | typical | 0.07057 | 0.07447 | 0.1444 | 0.07278 | met |
-| loop_gain_tx | at least 2 |  | extracted | 2.306 | sign-off | 2.188 | 2.154 | 2.304 | 2.068 | met |
-| loop_gain_listen | at least 1.5 |  | extracted | 1.668 | sign-off | 1.586 | 1.565 | 1.676 | 1.511 | met |
-| band | at least 0 | MHz | extracted | 33.88 | typical | 33.42 | 29.11 | 30.14 | 32.24 | met |
-| band_step | at most 40 | MHz | extracted | 26.56 | typical | 26.72 | 28.68 | 33.06 | 22.78 | met |
-| band_model | at least 0 | MHz | model | 36.72 | sign-off | 36.72 | 32.13 | 40.2 | 38.62 | met |
-| band_step_model | at most 40 | MHz | model | 33.5 | sign-off | 33.5 | 39.02 | 34.18 | 28.78 | met |
-| tank_cm | at most 60 | mV | extracted | 7.284 | sign-off | 9.004 | 14.08 | 33.4 | 16.23 | met |
-| tank_cm_mismatch | at most 60 | mV |  | 7.284 | sign-off |  |  |  |  | no figure |
-| pushing | at most 80 | MHz/V | extracted | 8.809 | typical | 8.809 | 38.28 | 49.38 | 19.94 | met |
-| supply_current_tx | at most 8 | mA | extracted | 7.953 | sign-off | 7.953 |  |  |  | met |
-| supply_current_listen | at most 4.5 | mA | extracted | 4.487 | sign-off | 4.487 |  |  |  | met |
-| model_agreement | at most 1 | % | model against extracted | 0.1165 | sign-off | 0.1165 | 0.3472 | 0.4097 | 0.04459 | met |
+| function_tx | at least 90 | % of vdd | extracted | 104.8 | sign-off | 104.2 | 99.68 | 104.3 | 103.4 | met |
+| startup_tx | at most 100 | ns | extracted | 43.78 | typical | 46.96 | 63.17 | 58.61 | 48.01 | met |
+| startup_listen | at most 100 | ns | extracted | 59.35 | typical | 63.57 | 70.37 | 64.18 | 59.53 | met |
+| swing_tx | at least 600 | mV pp diff | extracted | 1107 | typical | 1023 | 795.2 | 1106 | 1138 | met |
+| swing_listen | at least 250 | mV pp diff | extracted | 673.2 | typical | 617.5 | 481.8 | 720.5 | 699.4 | met |
+| envelope_tx | at most 5 | % | extracted | 0.1139 | typical | 0.1177 | 0.1322 | 0.08807 | 0.1152 | met |
+| envelope_listen | at most 5 | % | extracted | 0.07597 | typical | 0.07672 | 0.07535 | 0.1437 | 0.07183 | met |
+| loop_gain_tx | at least 2 |  | extracted | 2.301 | sign-off | 2.184 | 2.158 | 2.297 | 2.052 | met |
+| loop_gain_listen | at least 1.5 |  | extracted | 1.664 | sign-off | 1.582 | 1.568 | 1.67 | 1.505 | met |
+| band | at least 0 | MHz | extracted | 33.72 | typical | 33.24 | 29.31 | 29.85 | 33.61 | met |
+| band_step | at most 40 | MHz | extracted | 26.55 | typical | 26.72 | 28.69 | 33.11 | 22.78 | met |
+| band_model | at least 0 | MHz | model | 36.64 | sign-off | 36.64 | 32.03 | 39.88 | 38.53 | met |
+| band_step_model | at most 40 | MHz | model | 33.5 | sign-off | 33.5 | 39.02 | 34.21 | 28.79 | met |
+| tank_cm | at most 60 | mV | extracted | 7.005 | sign-off | 9.257 | 14.13 | 32.91 | 9.998 | met |
+| tank_cm_mismatch | at most 60 | mV |  | 7.005 | sign-off |  |  |  |  | no figure |
+| pushing | at most 80 | MHz/V | extracted | 8.881 | typical | 8.881 | 38.26 | 48.01 | 16.22 | met |
+| supply_current_tx | at most 8 | mA | extracted | 7.939 | sign-off | 7.939 |  |  |  | met |
+| supply_current_listen | at most 4.5 | mA | extracted | 4.478 | sign-off | 4.478 |  |  |  | met |
+| model_agreement | at most 1 | % | model against extracted | 0.1199 | sign-off | 0.1199 | 0.3435 | 0.4088 | 0.03878 | met |
 | phase_noise_tx | at most -110 (stretch) | dBc/Hz | extracted | -116.6 | sign-off | -116.6 | -114.7 | -115 | -117.4 | met |
 | powerdown_current | at most 1 (stretch) | uA | extracted |  | none | 0.3776 | 0.04064 | 0.04064 | 3.48 | missed at fast_hot |
 | logic_bench | at most 0 |  | RTL and model | 0 | sign-off | 0 |  |  |  | met |
@@ -94,23 +94,23 @@ reasons.
 | flow_setup_fast | at least 0 | ns | routed netlist | 17.49 | sign-off | 17.49 |  |  |  | met |
 | flow_hold_fast | at least 0 | ns | routed netlist | 0.2034 | sign-off | 0.2034 |  |  |  | met |
 | flow_route | at most 0 |  | routed netlist | 0 | sign-off | 0 |  |  |  | met |
-| oscillation_tx | at least 1 |  | extracted | 2.306 | sign-off | 2.306 | 2.154 | 2.304 | 2.307 | met |
-| oscillation_listen | at least 1 |  | extracted | 1.668 | sign-off | 1.668 | 1.565 | 1.676 | 1.686 | met |
-| operating_code_centre | at most 20 | MHz | extracted | 7.9 | sign-off | 8.359 | 12.66 | 11.57 | 9.593 | met |
-| operating_code_typical | at most 20 | MHz | extracted | 7.9 | sign-off | 7.9 |  |  |  | met |
-| tank_cm_typical | at most 60 | mV | extracted | 7.284 | sign-off | 7.284 |  |  |  | met |
-| startup_after_supply | at most 100 | ns | extracted | 43.53 | sign-off | 43.53 | 64.87 | 58.56 | 38.88 | met |
-| startup_reenable | at most 100 | ns | extracted | 45.98 | sign-off | 45.98 | 60.63 | 58.53 | 38.01 | met |
-| startup_ctrl_tx | at most 100 | ns | extracted | 43.69 | sign-off | 43.69 | 63.12 | 58.54 | 40.71 | met |
-| ready_after_start | at least 0 | ns | extracted | 81.3 | sign-off | 81.3 | 61.86 | 66.44 | 84.27 | met |
-| settle_cm_tx | at most 10 | mV | extracted | 10.32 | typical | 11.53 | 10.41 | 3.612 | 20.72 | missed at tt, slow_cold, fast_hot |
-| settle_freq_tx | at most 2 | MHz | extracted | 0.6722 | typical | 0.8813 | 0.9094 | 0.3486 | 1.392 | met |
-| settle_swing_tx | at most 2 | % | extracted | 0.3762 | typical | 0.356 | 0.9461 | 0.1374 | 0.7264 | met |
-| settle_cm_listen | at most 10 | mV | extracted | 4.279 | typical | 5.508 | 2.643 | 0.8831 | 14.1 | missed at fast_hot |
-| settle_freq_listen | at most 2 | MHz | extracted | 0.2518 | typical | 0.338 | 0.3383 | 0.1338 | 1.07 | met |
-| settle_swing_listen | at most 2 | % | extracted | 0.1654 | typical | 0.1835 | 0.1235 | 0.03839 | 0.4888 | met |
-| code_step_excursion | at most 10 | MHz | extracted | 15.69 | sign-off | 15.69 | 17.99 | 24.29 | 53.24 | missed at tt, slow_cold, slow_hot, fast_hot |
-| code_step_settle | at most 125 | ns | extracted | 43.91 | sign-off | 43.91 | 34.67 | 45.36 | 43.78 | met |
+| oscillation_tx | at least 1 |  | extracted | 2.301 | sign-off | 2.301 | 2.158 | 2.297 | 2.298 | met |
+| oscillation_listen | at least 1 |  | extracted | 1.664 | sign-off | 1.664 | 1.568 | 1.67 | 1.679 | met |
+| operating_code_centre | at most 20 | MHz | extracted | 8.067 | sign-off | 8.538 | 12.46 | 11.86 | 8.217 | met |
+| operating_code_typical | at most 20 | MHz | extracted | 8.067 | sign-off | 8.067 |  |  |  | met |
+| tank_cm_typical | at most 60 | mV | extracted | 7.005 | sign-off | 7.005 |  |  |  | met |
+| startup_after_supply | at most 100 | ns | extracted | 43.5 | sign-off | 43.5 | 63.45 | 58.57 | 38.95 | met |
+| startup_reenable | at most 100 | ns | extracted | 44.94 | sign-off | 44.94 | 60.15 | 58.54 | 38.08 | met |
+| startup_ctrl_tx | at most 100 | ns | extracted | 43.69 | sign-off | 43.69 | 63.01 | 58.54 | 40.77 | met |
+| ready_after_start | at least 0 | ns | extracted | 81.3 | sign-off | 81.3 | 61.98 | 66.45 | 84.21 | met |
+| settle_cm_tx | at most 10 | mV | extracted | 10.33 | typical | 11.53 | 10.57 | 3.649 | 20.79 | missed at tt, slow_cold, fast_hot |
+| settle_freq_tx | at most 2 | MHz | extracted | 0.6742 | typical | 0.8819 | 0.9285 | 0.3541 | 1.258 | met |
+| settle_swing_tx | at most 2 | % | extracted | 0.3774 | typical | 0.3611 | 0.949 | 0.1396 | 0.5838 | met |
+| settle_cm_listen | at most 10 | mV | extracted | 4.307 | typical | 5.545 | 2.697 | 0.7525 | 14.14 | missed at fast_hot |
+| settle_freq_listen | at most 2 | MHz | extracted | 0.2544 | typical | 0.3405 | 0.3446 | 0.1157 | 1.074 | met |
+| settle_swing_listen | at most 2 | % | extracted | 0.1665 | typical | 0.1848 | 0.1252 | 0.03235 | 0.4933 | met |
+| code_step_excursion | at most 10 | MHz | extracted | 25.57 | sign-off | 25.57 | 5.55 | 30.3 | 37.74 | missed at tt, slow_hot, fast_hot |
+| code_step_settle | at most 125 | ns | extracted | 43.87 | sign-off | 43.87 | 34.99 | 45.6 | 44.18 | met |
 
 ## Supply current and the reference
 
@@ -124,20 +124,20 @@ tails carry 5.8% over that law. Supply current is the current
 of the vdd pin in steady oscillation, from 120 to 160 ns after the enable
 edge; it does not include iref. The specification holds it at the typical
 corner, and it follows the reference at the others. The clean-clone run of
-7c06aa3 gave the figures below, in mA, on the extracted transconductor and
+3ea9095 gave the figures below, in mA, on the extracted transconductor and
 bank, at each point's operating code and trimmed DR.
 
 | point | transmit | listen |
 |---|---|---|
-| tt, 1.80 V | 7.95 | 4.49 |
-| tt, 1.62 V | 7.58 | 4.32 |
-| tt, 1.98 V | 8.31 | 4.63 |
-| slow_cold, 1.62 V | 5.83 | 3.37 |
-| slow_cold, 1.98 V | 6.61 | 3.63 |
-| slow_hot, 1.62 V | 8.57 | 4.97 |
-| slow_hot, 1.98 V | 9.38 | 5.32 |
-| fast_hot, 1.62 V | 8.94 | 5.14 |
-| fast_hot, 1.98 V | 9.83 | 5.52 |
+| tt, 1.80 V | 7.94 | 4.48 |
+| tt, 1.62 V | 7.57 | 4.31 |
+| tt, 1.98 V | 8.29 | 4.62 |
+| slow_cold, 1.62 V | 5.84 | 3.37 |
+| slow_cold, 1.98 V | 6.62 | 3.64 |
+| slow_hot, 1.62 V | 8.55 | 4.95 |
+| slow_hot, 1.98 V | 9.35 | 5.30 |
+| fast_hot, 1.62 V | 8.88 | 5.12 |
+| fast_hot, 1.98 V | 9.80 | 5.49 |
 
 ## Set-up and use
 
@@ -174,25 +174,25 @@ one bench at one point while designing.
 
 ## CI time and memory
 
-The last `.ci/run` on a clean clone of main, at commit 7c06aa3, with an
-empty HOME, took 68.8 minutes from start to end, 4122 s of it in `make
+The last `.ci/run` on a clean clone of main, at commit 3ea9095, with an
+empty HOME, took 72.2 minutes from start to end, 4328 s of it in `make
 test` and `make results`, on the machine's 8 cores, exited 0, and ended
 `SIGNOFF OPEN` for signoff/lasquen.toml, with only the rows of
 signoff/pending failing, and `SIGNOFF PASS` for the two block
-configurations. The spec check of signoff/lasquen.toml took 3408 s and its
-fault check, which reruns each fault's row in a copy, 603 s. The run is
+configurations. The spec check of signoff/lasquen.toml took 3714 s and its
+fault check, which reruns each fault's row in a copy, 502 s. The run is
 well over the aim of 30 minutes: the mismatch row runs ten trim searches at
 each of the four corners, the pushing row runs at both supply ends of every
 corner, the start-up benches run to 560 ns to judge the bias after ready,
 the opcode and trim benches search at every corner and supply, and the
 band, pushing, noise and model benches run to 210 ns so that slow_cold has
 settled. Sampled every 5 s by .ci/run, the largest ngspice process of that
-run held 322 MB (the noise bench at fast_hot), within the aim of 500 MB. An
+run held 322 MB (the noise bench at slow_cold), within the aim of 500 MB. An
 earlier measurement with `/usr/bin/time`, on the clean-clone run of
 5447e61, found the transconductor's loop-gain bench of
 signoff/lasquen_gm.toml at 286 MB on the merged extraction against 1.21 GB
 on signoff's per-finger extraction; it was not repeated. The flow's memory
-was not measured. The commit after 7c06aa3 changes documents, comments
+was not measured. The commit after 3ea9095 changes documents, comments
 and plots only.
 
 ## Repository
