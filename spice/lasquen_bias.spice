@@ -4,10 +4,8 @@
 * Mirror units, shared with lasquen_gm and lasquen_buf:
 *   nmos  w=5  l=0.5        carries 52.9 uA with its gate at vtailn
 *   pmos  w=10 l=0.25       carries 52.9 uA with its gate at vtailp
-* The reference diode is 5.4% narrower than a unit, so every tail carries
-* 5.8% over the iref law that the pin carries. The bias's own sinks of
-* cascode current are narrower than their share of the units, each as its
-* comment says, so that mostly the pairs take the extra current.
+* The reference diode is 5.4% narrower than a unit, so every unit carries
+* 5.8% over the iref law that the pin carries.
 
 .subckt lasquen_bias vdd vss en tx vgn vgp vtailn vtailn_tx vtailp vtailp_tx
 + vcasn vcasn_tx vcasp vcasp_tx settle
