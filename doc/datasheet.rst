@@ -64,8 +64,8 @@ temperature in kelvin (41.4 uA at -40 C, 50 uA at 27 C, 59.7 uA at 85 C),
 from a source of at least 1 MOhm in parallel with at most 0.2 pF. That
 is the current into the pin: a source with 1 MOhm of its own must deliver
 about 0.8 uA more, which its shunt takes at the pin's level. Every
-current in the macro scales with it, which holds the pairs' gm nearly
-constant over temperature. The pin sits one nfet gate-source voltage above
+current in the macro scales with the pin's current, which holds the pairs'
+gm nearly constant over temperature. The pin sits one nfet gate-source voltage above
 vss (0.81 V at tt).
 
 The pins of lasquen_ctrl are listed below. Every input is registered on

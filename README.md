@@ -174,13 +174,13 @@ one bench at one point while designing.
 
 ## CI time and memory
 
-The last `.ci/run` on a clean clone of main, at commit 3ea9095, with an
-empty HOME, took 72.2 minutes from start to end, 4328 s of it in `make
+The last `.ci/run` on a clean clone of main, at commit 5499edb, with an
+empty HOME, took 62.0 minutes from start to end, 3715 s of it in `make
 test` and `make results`, on the machine's 8 cores, exited 0, and ended
 `SIGNOFF OPEN` for signoff/lasquen.toml, with only the rows of
 signoff/pending failing, and `SIGNOFF PASS` for the two block
-configurations. The spec check of signoff/lasquen.toml took 3714 s and its
-fault check, which reruns each fault's row in a copy, 502 s. The run is
+configurations. The spec check of signoff/lasquen.toml took 3229 s and its
+fault check, which reruns each fault's row in a copy, 402 s. The run is
 well over the aim of 30 minutes: the mismatch row runs ten trim searches at
 each of the four corners, the pushing row runs at both supply ends of every
 corner, the start-up benches run to 560 ns to judge the bias after ready,
@@ -192,8 +192,9 @@ earlier measurement with `/usr/bin/time`, on the clean-clone run of
 5447e61, found the transconductor's loop-gain bench of
 signoff/lasquen_gm.toml at 286 MB on the merged extraction against 1.21 GB
 on signoff's per-finger extraction; it was not repeated. The flow's memory
-was not measured. The commit after 3ea9095 changes documents, comments
-and plots only.
+was not measured. That run gave the same figures as the run of 3ea9095
+behind the tables above; the commits after 3ea9095 change documents,
+comments and plots only.
 
 ## Repository
 
