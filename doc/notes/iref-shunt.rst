@@ -22,8 +22,8 @@ its current.
 
 After the fix, ``signoff sim signoff/lasquen.toml startup_tx startup_listen
 loopgain_tx loopgain_listen band trim pushing opcode --corner tt --at
-vdd=1.8`` (extracted) gave 7.939 mA in transmit and 4.478
-mA in listen. The shunt took less at the hot corners, where the pin sits
+vdd=1.8`` (extracted) gave 7.939 mA in transmit and 4.478 mA in
+listen. The shunt took less at the hot corners, where the pin sits
 lower and the law is higher (1.2% at fast_hot), so those corners lose a
 little against the old benches. ``make codes`` moved the transmit DR code
 at fast_hot, 1.62 V from 12 to 13. ``signoff sim signoff/lasquen.toml
@@ -31,8 +31,8 @@ loopgain_tx loopgain_listen --corner fast_hot --at vdd=1.62`` gave 2.052 in
 transmit (2.061 at DR 12) and 1.505 in listen after the fix, against 2.068
 and 1.511 on the old benches and 2.090 and 1.529 with the new benches on
 the old diode. That loop gain and the listen supply current at tt trade
-against each other through the one ratio, and 4.728 leaves each about 0.3%
-of margin. At the same point startup_tx gave a common-mode drift
+against each other through the one ratio; 4.728 leaves the loop gain 0.3%
+and the supply current 0.5% of margin. At the same point startup_tx gave a common-mode drift
 (settle_cm_tx) of 18.9 mV at DR 13 and 16.8 mV at DR 12.
 
 The clean-clone CI run of commit 3ea9095 (extracted) ended with only the
