@@ -8,10 +8,7 @@
 * lasquen/model.py.
 
 vdd   vdd 0 {vdd}
-* iref carries the datasheet's law exactly, from an ideal source with the
-* largest capacitance the datasheet allows. A source's own shunt of 1 MOhm
-* would take about 0.8 uA of it at the pin's level; the datasheet's source
-* delivers the law into the pin, so the benches carry no shunt.
+* iref is fed as in benches/pins.inc, which says why.
 biref 0 iref i = 50u * (temper + 273.15) / 300.15
 ciref iref 0 0.2p
 ven   en  0 {vdd}

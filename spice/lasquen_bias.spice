@@ -64,7 +64,7 @@ xmop mboost mboostb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1
 * ----------------------------------------------------------------------------
 * Reference and mirror lines
 * ----------------------------------------------------------------------------
-xdref vtailn vtailn vss vss sky130_fd_pr__nfet_01v8 w=4.728 l=0.5 nf=1 ad=1.371 as=1.371 pd=10.056 ps=10.056   $ 50 uA, vtailn is the iref pin
+xdref vtailn vtailn vss vss sky130_fd_pr__nfet_01v8 w=4.728 l=0.5 nf=1 ad=1.371 as=1.371 pd=10.056 ps=10.056   $ 50 uA at 27 C, vtailn is the iref pin; 5.4% narrower than a unit, so the tails run 5.8% over the law, for loop gain, as far as the tt supply-current limit allows
 xpdn  vtailn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xtgtn vtailn txen  vtailn_tx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
