@@ -45,11 +45,12 @@ The pins of the macro are listed below. Every logic input is a CMOS gate
 input that draws no static current, and it is driven from the supply rails
 through 500 Ohm with 100 ps edges in every bench.
 
-==============  =========  ==================================================  =====================
+==============  =========  ==================================================  ===========================
 pin             direction  function                                            level or load
-==============  =========  ==================================================  =====================
+==============  =========  ==================================================  ===========================
 vdd, vss        supply     1.62 to 1.98 V                                      see section 3
-iref            input      reference current into a diode-connected nfet       50 uA at 27 C, PTAT
+iref            input      reference current into a diode-connected nfet       50 uA at 27 C, PTAT;
+                                                                               held at vss while en is low
 en              input      high runs the oscillator, low powers it down        rail to rail
 tx              input      high selects transmit, low selects listen           rail to rail
 code0..code3    input      bank code, 0 gives the highest frequency            rail to rail
@@ -57,7 +58,7 @@ dr0..dr3        input      common-mode trim of the present range, 8 nominal    r
 tankp, tankn    analog     coil ends                                           external coil
 ctap            analog     coil centre tap, held at half the supply            coil centre tap only
 outp, outn      output     full-swing carrier in transmit, low otherwise       50 fF each
-==============  =========  ==================================================  =====================
+==============  =========  ==================================================  ===========================
 
 The iref pin must carry 50 uA x T / 300.15 K, with T the junction
 temperature in kelvin (41.4 uA at -40 C, 50 uA at 27 C, 59.7 uA at 85 C),
@@ -65,8 +66,8 @@ from a source of at least 1 MOhm in parallel with at most 0.2 pF. That
 is the current into the pin: a source with 1 MOhm of its own must deliver
 about 0.8 uA more, which its shunt takes at the pin's level. Every
 current in the macro scales with the pin's current, which holds the pairs'
-gm nearly constant over temperature. The pin sits one nfet gate-source voltage above
-vss (0.81 V at tt).
+gm nearly constant over temperature. While en is high the pin sits one
+nfet gate-source voltage above vss (0.81 V at tt).
 
 The pins of lasquen_ctrl are listed below. Every input is registered on
 the rising edge of clk.
@@ -180,10 +181,12 @@ has grown, so the carrier should be taken after ready.
 
 The listen slice of the transconductor runs whenever en is high. In
 transmit the tx slice adds its tails, legs and cascodes, and the buffer is
-enabled. With en low every current path is open. The gate bias lines are
-parked at the rails, which keeps the pair fingers over the reference and
-replica units fully on during the settle pulse, and two long pfet diodes
-keep the centre tap near half the supply at tt and the slow corners. At ff
+enabled. With en low every current path from vdd is open, and iref is
+held at vss, so it sinks whatever the reference delivers. Switch the
+reference off with en. The gate bias lines are parked at the rails,
+which keeps the pair fingers over the reference and replica units fully
+on during the settle pulse, and two long pfet diodes keep the centre tap
+near half the supply at tt and the slow corners. At ff
 and 85 C leakage holds the centre tap at 1.27 V on a 1.62 V supply, and the
 settle divider brings it to half the supply within the pulse.
 
@@ -205,8 +208,9 @@ specification's or, for the project's own rows, its own, and st. marks a
 stretch row. The last column says what the figure was simulated on:
 extracted means the transconductor and the bank as extracted layouts with
 the other blocks at schematic level. Supply current is that of the vdd
-pin in steady oscillation and excludes iref. README.md gives every row at
-every corner.
+pin in steady oscillation and excludes iref. Power-down current is that
+of the vdd pin with en low and also excludes iref. README.md gives every
+row at every corner.
 
 ======================  ==========  ========  =======  ======  ===========  =======================
 row                     unit        min       typical  max     limit        simulated on

@@ -279,11 +279,13 @@ Review of the built macro
 The built macro was reviewed by reading and by runs on copies of main at
 b1a3d32. H18 and H19 were found later, when the pushing row first ran at
 both supply ends (main at 63e0881) and the mismatch row at every corner
-(main at 2b5d2e9), and H20 with iref carrying its documented current (main
-at 9e73cb6). The findings H1 to H6 and H12 to H20 are this table's; H7 to
-H11 (gate resistance, MIM overlap in the extraction, floorplan, mirrored
-wiring, tail-row dummies) are open and stand in signoff/pending. Section
-numbers refer to runs.rst, and the figures of the rows are in README.md.
+(main at 2b5d2e9), H20 with iref carrying its documented current (main
+at 9e73cb6), and H21 in a reading of the datasheet against lasquen_bias
+(main at 39558e6). The findings H1 to H6 and H12 to H21 are this table's;
+H7 to H11 (gate resistance, MIM overlap in the extraction, floorplan,
+mirrored wiring, tail-row dummies) are open and stand in signoff/pending.
+Section numbers refer to runs.rst, and the figures of the rows are in
+README.md.
 
 .. list-table::
    :header-rows: 1
@@ -410,3 +412,9 @@ numbers refer to runs.rst, and the figures of the rows are in README.md.
      - blocks supply current
      - Benches carry the law; reference diode widened to 4.728 um.
      - supply_current rows.
+   * - H21
+     - Datasheet section 4 said every current path is open with en low;
+       iref is held at vss and sinks what a running reference delivers.
+     - misleads the reader
+     - Datasheet sections 2, 4 and 5 say so.
+     - reading of lasquen_bias.spice.

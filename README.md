@@ -123,7 +123,8 @@ exactly. The reference diode is 5.4% narrower than a mirror unit, so the
 tails carry 5.8% over that law. Supply current is the current
 of the vdd pin in steady oscillation, from 120 to 160 ns after the enable
 edge; it does not include iref. The specification holds it at the typical
-corner, and it follows the reference at the others. The clean-clone run of
+corner, and it follows the reference at the others. The power-down current
+does not include iref either (datasheet section 4). The clean-clone run of
 3ea9095 gave the figures below, in mA, on the extracted transconductor and
 bank, at each point's operating code and trimmed DR.
 
