@@ -186,9 +186,9 @@ held at vss, so it sinks whatever the reference delivers. Switch the
 reference off with en. The gate bias lines are parked at the rails,
 which keeps the pair fingers over the reference and replica units fully
 on during the settle pulse, and two long pfet diodes keep the centre tap
-near half the supply at tt and the slow corners. At ff
-and 85 C leakage holds the centre tap at 1.27 V on a 1.62 V supply, and the
-settle divider brings it to half the supply within the pulse.
+near half the supply at tt and the slow corners. At ff and 85 C leakage
+holds the centre tap at 1.27 V on a 1.62 V supply, and the settle divider
+brings it to half the supply within the pulse.
 
 5. Electrical characteristics
 -----------------------------

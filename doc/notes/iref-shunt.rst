@@ -32,8 +32,8 @@ transmit (2.061 at DR 12) and 1.505 in listen after the fix, against 2.068
 and 1.511 on the old benches and 2.090 and 1.529 with the new benches on
 the old diode. That loop gain and the listen supply current at tt trade
 against each other through the one ratio; 4.728 leaves the loop gain 0.3%
-and the supply current 0.5% of margin. At the same point startup_tx gave a common-mode drift
-(settle_cm_tx) of 18.9 mV at DR 13 and 16.8 mV at DR 12.
+and the supply current 0.5% of margin. At the same point startup_tx gave a
+common-mode drift (settle_cm_tx) of 18.9 mV at DR 13 and 16.8 mV at DR 12.
 
 The clean-clone CI run of commit 3ea9095 (extracted) ended with only the
 pending rows failing. It gave 7.939 and 4.478 mA at tt, 1.80 V, and loop

@@ -175,20 +175,20 @@ one bench at one point while designing.
 
 ## CI time and memory
 
-The last `.ci/run` on a clean clone of main, at commit 5499edb, with an
-empty HOME, took 62.0 minutes from start to end, 3715 s of it in `make
+The last `.ci/run` on a clean clone of main, at commit 4545b61, with an
+empty HOME, took 44.1 minutes from start to end, 2643 s of it in `make
 test` and `make results`, on the machine's 8 cores, exited 0, and ended
 `SIGNOFF OPEN` for signoff/lasquen.toml, with only the rows of
 signoff/pending failing, and `SIGNOFF PASS` for the two block
-configurations. The spec check of signoff/lasquen.toml took 3229 s and its
-fault check, which reruns each fault's row in a copy, 402 s. The run is
+configurations. The spec check of signoff/lasquen.toml took 2237 s and its
+fault check, which reruns each fault's row in a copy, 343 s. The run is
 well over the aim of 30 minutes: the mismatch row runs ten trim searches at
 each of the four corners, the pushing row runs at both supply ends of every
 corner, the start-up benches run to 560 ns to judge the bias after ready,
 the opcode and trim benches search at every corner and supply, and the
 band, pushing, noise and model benches run to 210 ns so that slow_cold has
 settled. Sampled every 5 s by .ci/run, the largest ngspice process of that
-run held 322 MB (the noise bench at slow_cold), within the aim of 500 MB. An
+run held 322 MB (the noise bench at slow_hot), within the aim of 500 MB. An
 earlier measurement with `/usr/bin/time`, on the clean-clone run of
 5447e61, found the transconductor's loop-gain bench of
 signoff/lasquen_gm.toml at 286 MB on the merged extraction against 1.21 GB
